@@ -1,0 +1,73 @@
+# walledcap-primitives: `make` builds every layout and netlist into build/;
+# `make test` builds, runs the tests, runs `signoff run` on each configuration and prints
+# signoff/pending. Both create the Python environment on a fresh machine.
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+export PYTHONDONTWRITEBYTECODE := 1
+
+# Debian's Python makes the venv (a pyenv shim would need the caller's HOME).
+PYTHON3 ?= /usr/bin/python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+CELLS  := sample_switch dac_driver cap_unit
+CONFIGS := signoff/sar_core.toml
+GDS     := $(CELLS:%=build/gds/%.gds)
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+LIB_SRC := $(shell find src/walledcap -name '*.py')
+
+BENCHES := ron driver_settle
+
+.PHONY: all venv gds netlists pytest signoff benches test pending clean
+
+all: gds netlists
+
+# The Python environment: Debian's python3 with venv, packages from PyPI (pyproject.toml).
+$(VENV)/done: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+venv: $(VENV)/done
+
+gds: $(GDS)
+build/gds/%.gds: cells/%.py cells/_build.py $(LIB_SRC) $(VENV)/done
+	$(PY) cells/$*.py
+
+# xschem writes each cell's netlist (xschem/xschemrc makes the top a .subckt and keeps the
+# devices as calls of the kit's subcircuits); it needs $HOME/.xschem to exist. The
+# sch_path comment names the machine's folder and is dropped; LVS needs numeric sizes.
+netlists: $(NETLIST)
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
+	@sed -i '/^\*\* sch_path:/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+	@! grep -q '[{}]' $@ || { echo "parameter expression in $@: LVS needs numbers"; exit 1; }
+
+pytest: $(VENV)/done
+	$(PY) -m pytest -q tests
+
+# Each configuration whole; the last line of each run is its verdict. A FAIL fails make.
+signoff: all
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# Benches that no row of the specification reads yet: signoff's own simulation of each at
+# every corner, on the extracted netlists. They print figures and gate nothing but a failed run.
+benches: all
+	@for b in $(BENCHES); do echo "== signoff sim $$b"; signoff sim signoff/sar_core.toml $$b || exit 1; done
+
+pending:
+	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test: all pytest signoff benches pending
+
+clean:
+	rm -rf build

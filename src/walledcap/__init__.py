@@ -1,0 +1,1 @@
+"""walledcap: thick-oxide layout primitives for IHP SG13G2, drawn with klayout.db."""

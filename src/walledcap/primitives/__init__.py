@@ -1,0 +1,1 @@
+"""Primitives built from the library's devices: switch cells and guard rings."""

@@ -1,0 +1,122 @@
+"""Guard rings: a closed ring of tie Activ with contacts all round under a closed Metal1 ring.
+
+kind "p": p+ substrate tie (pSD over the ring, pSD.c1), drawn around nMOS.
+kind "n": n+ NWell tie, drawn around pMOS; the NWell covers the ring and all inside it, NW.e
+beyond the ring's outer edge.
+
+The ring keeps each rule's distance to what it surrounds (`clear_of`), so a ring never
+closes in on its own devices. The ring is left outside the ThickGateOx marker (TGO.b).
+"""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..draw import Rect, bbox_um, rect, snap, snap_up
+
+RING_W = round(tech.CNT_A + 2 * tech.CNT_C, 6)   # Activ and Metal1 ring width: one contact (Cnt.a, Cnt.c)
+PITCH = round(tech.CNT_A + tech.CNT_B, 6)         # contact pitch along the ring (Cnt.a + Cnt.b)
+KINDS = {"p": "substrate tie (p+ in pSD), around nMOS", "n": "NWell tie (n+ in NWell), around pMOS"}
+
+
+@dataclass
+class Ring:
+    kind: str
+    inner: Rect      # inner edge of the Activ ring
+    outer: Rect      # outer edge of the Activ ring
+    sides: list      # the four Metal1 sides, bottom, top, left, right
+    well: Rect = None
+    implant: Rect = None
+
+    @property
+    def metal(self):
+        return self.sides[0]
+
+
+def clear_of(cell, kind):
+    """The smallest inner edge a ring of this kind may have around what is drawn in cell."""
+    need = []
+
+    def add(name, distance):
+        b = bbox_um(cell, name)
+        if b is not None:
+            need.append(b.grown(distance))
+
+    add("Activ", tech.ACT_B)
+    add("ThickGateOx", tech.TGO_B)
+    add("GatPoly", tech.GAT_D)
+    add("Metal1", tech.M1_E)
+    if kind == "p":
+        # The ring's pSD (PSD_C1 beyond the ring) keeps pSD.d from N+ Activ and pSD.j1 from
+        # thick-oxide nFET gates; a gate lies inside the Activ's box.
+        add("Activ", tech.PSD_J1 + tech.PSD_C1)
+    else:
+        add("pSD", tech.PSD_D1)
+    if not need:
+        raise ValueError(f"cell {cell.name} holds nothing to surround")
+    box = need[0]
+    for b in need[1:]:
+        box = box.union(b)
+    return Rect(-snap_up(-box.x0), -snap_up(-box.y0), snap_up(box.x1), snap_up(box.y1))
+
+
+def _contact_row(cell, x0, x1, y0):
+    """Contacts along a ring side from x0 to x1 (centred, Cnt.b apart), bottom edge at y0."""
+    span = x1 - x0
+    n = max(1, int((span - tech.CNT_A) // PITCH + 1))
+    start = snap((x0 + x1 - (n * PITCH - tech.CNT_B)) / 2)
+    for i in range(n):
+        x = start + i * PITCH
+        rect(cell, "Cont", Rect(x, y0, x + tech.CNT_A, y0 + tech.CNT_A))
+
+
+def _contact_col(cell, y0, y1, x0):
+    span = y1 - y0
+    n = max(1, int((span - tech.CNT_A) // PITCH + 1))
+    start = snap((y0 + y1 - (n * PITCH - tech.CNT_B)) / 2)
+    for i in range(n):
+        y = start + i * PITCH
+        rect(cell, "Cont", Rect(x0, y, x0 + tech.CNT_A, y + tech.CNT_A))
+
+
+def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
+    """Draw a ring whose Activ starts at inner. `sides` leaves a side out only for the
+    library's own tests of the ring rule (an open ring is never drawn otherwise)."""
+    if kind not in KINDS:
+        raise ValueError(f"guard ring kind {kind!r}: 'p' ({KINDS['p']}) or 'n' ({KINDS['n']})")
+    outer = inner.grown(RING_W)
+    parts = {
+        "bottom": Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+        "top": Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+        "left": Rect(outer.x0, outer.y0, inner.x0, outer.y1),
+        "right": Rect(inner.x1, outer.y0, outer.x1, outer.y1),
+    }
+    drawn = []
+    for side in ("bottom", "top", "left", "right"):
+        if side not in sides:
+            continue
+        r = parts[side]
+        rect(cell, "Activ", r)
+        rect(cell, "Metal1", r)
+        drawn.append(r)
+        c = tech.CNT_C
+        if side in ("bottom", "top"):
+            _contact_row(cell, r.x0 + c, r.x1 - c, r.y0 + c)
+        else:
+            # Between the corner contacts of the bottom and top rows.
+            _contact_col(cell, inner.y0 + tech.CNT_B - c, inner.y1 - tech.CNT_B + c, r.x0 + c)
+    ring = Ring(kind, inner, outer, drawn)
+    if kind == "p":
+        ring.implant = outer.grown(tech.PSD_C1)
+        for side in ("bottom", "top", "left", "right"):
+            if side in sides:
+                p = parts[side]
+                rect(cell, "pSD", Rect(max(p.x0 - tech.PSD_C1, ring.implant.x0), max(p.y0 - tech.PSD_C1, ring.implant.y0),
+                                       min(p.x1 + tech.PSD_C1, ring.implant.x1), min(p.y1 + tech.PSD_C1, ring.implant.y1)))
+    else:
+        ring.well = rect(cell, "NWell", outer.grown(tech.NW_E))
+    return ring
+
+
+def around(cell, kind, sides=("bottom", "top", "left", "right")):
+    """A ring of the given kind around everything already drawn in cell."""
+    return draw(cell, kind, clear_of(cell, kind), sides)

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname w=@w l=@l ng=@ng"
+template="name=x1 w=4u l=0.45u ng=4"}
+V {}
+S {}
+E {}
+L 4 -40 -30 40 -30 {}
+L 4 40 -30 40 30 {}
+L 4 40 30 -40 30 {}
+L 4 -40 30 -40 -30 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=a dir=inout}
+L 4 -60 0 -40 0 {}
+T {a} -36 -6 0 0 0.2 0.2 {layer=7}
+B 5 57.5 -2.5 62.5 2.5 {name=b dir=inout}
+L 4 60 0 40 0 {}
+T {b} 36 -6 0 1 0.2 0.2 {layer=7}
+B 5 -2.5 47.5 2.5 52.5 {name=g dir=in}
+L 4 0 50 0 30 {}
+T {g} 0 15 0 0 0.2 0.2 {layer=7 hcenter=true}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+L 4 0 -50 0 -30 {}
+T {vdd} 0 -27 0 0 0.2 0.2 {layer=7 hcenter=true}
+T {@name} 45 -45 0 0 0.2 0.2 {}
+T {@symname} 45 32 0 0 0.2 0.2 {}
+T {@w / @l ng=@ng} 45 -24 0 0 0.15 0.15 {layer=13}
