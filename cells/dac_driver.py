@@ -2,7 +2,8 @@
 sized for the largest group, C1 half (128 unit capacitors).
 
 Ports ctl out vref vss: ctl low pulls out to vref through the pMOS (its NWell ring tied to
-vref), ctl high pulls out to vss through the nMOS (its substrate ring tied to vss). Sizes:
+vref), ctl high pulls out to vss through the nMOS (its substrate ring tied to vss). ctl
+swings from vss to vdd; from 1.2 V logic the pMOS is not turned off (README, pin levels). Sizes:
 benches/sizing/README.md gives the settling runs that chose them.
 Builds build/gds/dac_driver.gds.
 """

@@ -59,23 +59,15 @@ def clear_of(cell, kind):
     return Rect(-snap_up(-box.x0), -snap_up(-box.y0), snap_up(box.x1), snap_up(box.y1))
 
 
-def _contact_row(cell, x0, x1, y0):
-    """Contacts along a ring side from x0 to x1 (centred, Cnt.b apart), bottom edge at y0."""
-    span = x1 - x0
-    n = max(1, int((span - tech.CNT_A) // PITCH + 1))
-    start = snap((x0 + x1 - (n * PITCH - tech.CNT_B)) / 2)
+def _contacts_along(cell, a0, a1, b0, horizontal):
+    """Contacts from a0 to a1 along a ring side (centred, Cnt.b apart); b0 is the contacts'
+    lower (horizontal side) or left (vertical side) edge."""
+    n = max(1, int((a1 - a0 - tech.CNT_A) // PITCH + 1))
+    start = snap((a0 + a1 - (n * PITCH - tech.CNT_B)) / 2)
     for i in range(n):
-        x = start + i * PITCH
-        rect(cell, "Cont", Rect(x, y0, x + tech.CNT_A, y0 + tech.CNT_A))
-
-
-def _contact_col(cell, y0, y1, x0):
-    span = y1 - y0
-    n = max(1, int((span - tech.CNT_A) // PITCH + 1))
-    start = snap((y0 + y1 - (n * PITCH - tech.CNT_B)) / 2)
-    for i in range(n):
-        y = start + i * PITCH
-        rect(cell, "Cont", Rect(x0, y, x0 + tech.CNT_A, y + tech.CNT_A))
+        a = start + i * PITCH
+        r = (a, b0, a + tech.CNT_A, b0 + tech.CNT_A) if horizontal else (b0, a, b0 + tech.CNT_A, a + tech.CNT_A)
+        rect(cell, "Cont", Rect(*r))
 
 
 def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
@@ -100,10 +92,10 @@ def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
         drawn.append(r)
         c = tech.CNT_C
         if side in ("bottom", "top"):
-            _contact_row(cell, r.x0 + c, r.x1 - c, r.y0 + c)
+            _contacts_along(cell, r.x0 + c, r.x1 - c, r.y0 + c, horizontal=True)
         else:
             # Between the corner contacts of the bottom and top rows.
-            _contact_col(cell, inner.y0 + tech.CNT_B - c, inner.y1 - tech.CNT_B + c, r.x0 + c)
+            _contacts_along(cell, inner.y0 + tech.CNT_B - c, inner.y1 - tech.CNT_B + c, r.x0 + c, horizontal=False)
     ring = Ring(kind, inner, outer, drawn)
     if kind == "p":
         ring.implant = outer.grown(tech.PSD_C1)

@@ -1,0 +1,23 @@
+* logic_1v2: sample_switch and dac_driver driven from 1.2 V logic instead of vss-to-vdd levels
+* (second review of the plan, case 2). ctl = 1.2 V should pull the driver's out to vss; clk = 1.2 V,
+* clkb = 0 should turn the switch on (vin = 1.0 V, vtop 1 mV above it).
+* Run: .venv/bin/python benches/sizing/logic_1v2.py
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vctl ctl 0 1.2
+Xd ctl out vref 0 dac_driver
+Vin vin 0 1.0
+Vdv vtop vin 1m
+Vclk clk 0 1.2
+Vclkb clkb 0 0
+Xs vin vtop clk clkb vdd 0 sample_switch
+
+.control
+set num_threads=1
+op
+let out_low_v = v(out)
+let iref_ua = -i(Vref) * 1e6
+let ron_ohm = 1m / abs(i(Vdv))
+print out_low_v iref_ua ron_ohm
+.endc
+.end

@@ -52,3 +52,36 @@ and calls `make test`.
 
 Each transistor sits in its own guard ring: p+ substrate tie around the nMOS, n+ NWell tie
 around the pMOS.
+
+| cell | device | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| sample_switch | sg13_hv_nmos, gate clk | 6 | 0.45 (Gat.a3) | 4 |
+| sample_switch | sg13_hv_pmos, gate clkb | 14 | 0.40 (Gat.a4) | 8 |
+| dac_driver | sg13_hv_nmos, out to vss | 2 | 0.45 | 2 |
+| dac_driver | sg13_hv_pmos, out to vref | 6 | 0.40 | 4 |
+
+### Pin levels
+
+All digital pins (clk, clkb of sample_switch; ctl of dac_driver; the later core's clocks,
+enables, DAC controls and comparator outputs) swing from vss to vdd, 2.7 to 3.6 V. Logic in
+the kit's 1.2 V standard cells needs level shifters. From 1.2 V logic the cells fail
+(benches/sizing/logic_1v2.py, pre-layout): the switch with clk = 1.2 V, clkb = 0 has Ron of
+250 MOhm at tt, 3.3 V instead of 345 Ohm, and the driver with ctl = 1.2 V leaves out at 34 mV
+with 14 uA flowing from vref, because its pMOS (source at vref = 2.0 V) still conducts.
+
+### Bench figures after extraction
+
+`make benches` runs `signoff sim` of each bench at every corner on the extracted netlists.
+Figures of the run of 2026-12-23 (this README's commit):
+
+| corner | ron_max_ohm | ron_at_vcm_ohm | driver settle_ns (1 mV into 1.25 pF) |
+|---|---|---|---|
+| tt_3v3_27 | 470 | 374 | 13.6 |
+| ss_2v7_125 | 1082 | 865 | 18.6 |
+| ss_2v7_m40 | 948 | 435 | 14.5 |
+| ff_3v6_m40 | 267 | 246 | 10.2 |
+| ff_3v6_125 | 462 | 433 | 13.6 |
+
+Targets of the foundation issue: Ron at or below 1.5 kOhm over vin 0 to 2.0 V at ss, 2.7 V
+(worst 1082 Ohm, at ss_2v7_125); driver settling within 25 ns (worst 18.6 ns). No row of the
+specification reads these benches yet; the sizing runs are in benches/sizing/README.md.

@@ -5,11 +5,11 @@ The table is updated with each issue that adds a covering test or run; "last sho
 
 | finding | fix in the plan | covers it now | last shown by |
 |---|---|---|---|
-| 1. Top-plate parasitic shrinks the coarse tolerance and clips full scale | Cu 4 to 9 um2; alpha >= 0.97 from the extracted weights; the loop models C_top (architecture, sections 6.1, 8.3, 12) | In part: cap_unit, Cu = 2.5 um x 2.5 um MIM = 9.775 fF from the kit's model, in 4 to 9 um2. Not built yet: the cap array (issue 4); the loop with C_top and tolerances at alpha (issue 3); alpha from the extracted weights (issue 5) | none yet |
+| 1. Top-plate parasitic shrinks the coarse tolerance and clips full scale | Cu 4 to 9 um2; alpha >= 0.97 from the extracted weights; the loop models C_top (architecture, sections 6.1, 8.3, 12) | In part: cap_unit, Cu = 2.5 um x 2.5 um MIM = 9.775 fF from the kit's model, in 4 to 9 um2. Not built yet: the cap array (issue 4); the loop with C_top and tolerances at alpha (issue 3); alpha from the extracted weights (issue 5) | cap_unit drc, lvs, pex pass in `signoff run signoff/sar_core.toml` (.ci/run on a clean clone of main, 2026-12-23) |
 | 2. The loop had no source for comparator offsets and noise | One deck a sample measures the group weights, the seven trip points and the fine comparator's .noise (architecture, section 7) | Not built yet: the loop (issue 3); the deck's weight steps on the DAC (issue 5); trip points and .noise with the comparator (later issue) | none yet |
 | 3. The C2 fault in the layout alone fails LVS before DNL runs | Patch layout and schematic, DNL step 0.88 LSB by hand; top plates labelled dacp, dacn (architecture, sections 11, 6.1) | Not built yet: the C2 fault (issue 5); the dacp, dacn pins of sar_core (later issue) | none yet |
 | 4. Idling a coarse preamp after cycle 2 dumps charge on a top plate | Bias of a top-plate device changes only while sampling; carry run at the cycle-1 and cycle-2 region boundaries (architecture, sections 6.3, 7) | Not built yet: the comparator and the carry bench on sar_core (later issues) | none yet |
-| 5. R extraction of the array does not fit CI | "c" on cells holding the array, "rc" on comparator, switch and driver; the array signed off once, in sar_core (architecture, section 12) | In part: signoff/sar_core.toml extracts sample_switch and dac_driver with "rc", cap_unit with "c". Not built yet: "c" on the DAC and the 10 s loop sample (issues 3, 5); the array inside sar_core and the rc run outside CI (later issues) | none yet |
+| 5. R extraction of the array does not fit CI | "c" on cells holding the array, "rc" on comparator, switch and driver; the array signed off once, in sar_core (architecture, section 12) | In part: signoff/sar_core.toml extracts sample_switch and dac_driver with "rc", cap_unit with "c". Not built yet: "c" on the DAC and the 10 s loop sample (issues 3, 5); the array inside sar_core and the rc run outside CI (later issues) | `signoff run signoff/sar_core.toml` (.ci/run on a clean clone of main, 2026-12-23): Magic extraction 0.3 s a cell, "c" and "rc" |
 | 6. The tolerance bench measured a different case than its row | Error injected on the six cycle-2 coarse comparisons only, cycle 1 ideal, exhaustive ramp (architecture, section 7) | Not built yet: the loop with cycle-2 injection (issue 3); the tolerance bench on sar_core (later issue) | none yet |
 | 7. C3b at the C5b size fails INL through C3's weight | Fault expects INL through the weight; lift shortfall run apart at the extracted alpha, a listed miss if no decision leaves tolerance (architecture, section 11) | Not built yet: the DAC it patches (issue 5) and the loop (issue 3); the issue that adds this fault is not named yet | none yet |
 | 8. The half-width input device raises noise only 6 to 20 % | Noise band fs/4096 to 1 GHz; trip search +-150 mV; fault ratio against the intact margin at the worst corner, else a listed miss (architecture, sections 6.3, 7, 11) | Not built yet: the comparator, its noise bench and this fault (later issues) | none yet |
@@ -17,3 +17,14 @@ The table is updated with each issue that adds a covering test or run; "last sho
 
 Figures of row 1, by calculation from the kit's model (cmim_core, CJ = 1.5 fF/um2, CJSW = 40 aF/um, typical corner): Cu = 1.5 fF/um2 x 6.25 um2 + 0.04 fF/um x 10 um = 9.775 fF.
 512 Cu a side is 5.00 pF; against the estimate of about 100 fF on each top plate (Design review of the plan, finding 1) that gives alpha = 0.980, by calculation, not from extraction.
+
+## Second review of the plan
+
+Cases found by reading the plan and the specification (nothing was simulated by that review).
+Each was run here at the shortest level that shows it, or worked by hand where its part is not
+built yet.
+
+| case | held for the plan? | what was run | status |
+|---|---|---|---|
+| 1. Input common mode away from Vcm gives gross code errors | Yes, by hand from the schedule of architecture, section 6.2: vinp = 1.3 V, vinn = 1.1 V (CM 1.2 V, d = 0.2 V). Cycle 1 lifted plates 1.425 V and 1.225 V pass only the 1.0 V level, so no step; cycle 2 plates 1.331 V and 1.131 V both pass 0.875, 1.0 and 1.125 V, the same cell as the swapped input, so no entry of the correction table serves both. With CM at Vcm (1.1 V, 0.9 V) cycle 2 gives plates 1.131 V and 0.931 V in different regions and the right step. | Not built yet: the allowed input common mode is to be derived in the loop with worst-case offsets (study), stated in the pin list and datasheet of sar_core, and the carry bench run at both ends of it. Listed in signoff/pending as miss:review2_input_common_mode. |
+| 2. Logic levels of the digital pins are undefined | Yes. benches/sizing/logic_1v2.py (pre-layout, three corners): with clk = 1.2 V, clkb = 0 the sample switch's Ron is 250 MOhm at tt, 3.3 V (345 Ohm with vss-to-vdd levels); with ctl = 1.2 V the driver's out sits at 34 mV and 14 uA flows from vref (61 mV, 15 uA at ss, 2.7 V, 125 C). | Fixed for the cells built: README (pin levels) and the cells' descriptions state that digital pins swing from vss to vdd and that 1.2 V logic needs level shifters; the benches drive clk, clkb and ctl from {vdd}. Not built yet for sar_core's pin list, LEF, Verilog model header and datasheet: listed in signoff/pending as miss:review2_logic_levels. |
