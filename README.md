@@ -35,14 +35,18 @@ and calls `make test`.
 
     src/walledcap/   tech.py (layers, rule values with their rule names), draw.py,
                      devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py)
-    cells/           one script a signed-off cell; each writes build/gds/CELL.gds
+    cells/           one script a cell of the core; each writes build/gds/CELL.gds
     xschem/          symbols and schematics of every primitive and cell; xschemrc
     benches/         ngspice decks that signoff runs; sizing/ holds the sizing runs
     signoff/         sar_core.toml, the locked *.limits.toml, pending
     docs/            review.md (the review table)
     tests/           pytest; cases/ (inputs the project writes), fixtures/ (from elsewhere)
 
-## Cells signed off so far
+## Cells built so far
+
+drc, lvs and pex pass for each in `signoff run signoff/sar_core.toml`; the run as a whole ends
+SIGNOFF OPEN (every row of the specification waits for its bench, listed in signoff/pending),
+so nothing is signed off yet.
 
 | cell | what | extraction |
 |---|---|---|
