@@ -23,7 +23,7 @@ LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle
 
-.PHONY: all venv gds netlists pytest signoff benches test pending clean
+.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study
 
 all: gds netlists
 
@@ -53,6 +53,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 
 pytest: $(VENV)/done
 	$(PY) -m pytest -q tests
+
+# The exhaustive test of the correction table (Python against the thresholds, Verilog against
+# Python); the fault correction_swap runs it.
+check-correction: $(VENV)/done
+	$(PY) -m pytest -q tests/test_sar.py tests/test_verilog.py -k "exhaustive or truth_table or correction"
+
+# Every figure of docs/study.md (about 90 s; not part of `make test`).
+study: $(VENV)/done
+	$(PY) -m walledcap.sar.study
 
 # Each configuration whole; the last line of each run is its verdict. A FAIL fails make.
 signoff: all

@@ -28,18 +28,21 @@ and calls `make test`.
 | ngspice | 45 | benches, one thread a run |
 | Magic | 8.3.629 | extraction, through `signoff` only |
 | netgen | 1.5.321 | LVS, through `signoff` only |
-| Python | 3.13 (Debian) with numpy, scipy, gdstk, pytest from PyPI | library, tests |
+| Python | 3.13 (Debian) with numpy, scipy, gdstk, pytest from PyPI | library, study, tests |
+| Icarus Verilog | 13.0 | SAR logic test benches (tests/test_verilog.py) |
 | IHP SG13G2 kit | 0.3.0 in `$PDK_ROOT/ihp-sg13g2` | models, layout rules, DRC deck, Magic and netgen set-up |
 
 ## Layout
 
     src/walledcap/   tech.py (layers, rule values with their rule names), draw.py,
-                     devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py)
+                     devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py),
+                     sar/ (schedule, thresholds, correction, loop, metrics, tolerance, study)
+    verilog/         sar_logic.v, correction.v; tb/ (Icarus test benches)
     cells/           one script a cell of the core; each writes build/gds/CELL.gds
     xschem/          symbols and schematics of every primitive and cell; xschemrc
     benches/         ngspice decks that signoff runs; sizing/ holds the sizing runs
     signoff/         sar_core.toml, the locked *.limits.toml, pending
-    docs/            review.md (the review table)
+    docs/            review.md (the review table), study.md (the 2.5-bit/cycle study)
     tests/           pytest; cases/ (inputs the project writes), fixtures/ (from elsewhere)
 
 ## Cells built so far
@@ -89,3 +92,13 @@ Figures of the run of 2026-12-23 (this README's commit):
 Targets of the foundation issue: Ron at or below 1.5 kOhm over vin 0 to 2.0 V at ss, 2.7 V
 (worst 1082 Ohm, at ss_2v7_125); driver settling within 25 ns (worst 18.6 ns). No row of the
 specification reads these benches yet; the sizing runs are in benches/sizing/README.md.
+
+## The converter's algorithm
+
+walledcap.sar holds the schedule as data, derives the coarse threshold levels and the
+correction table from the weights, and converts through a charge-conserving behavioural loop
+(per-group weights of both sides, top-plate parasitic, seven comparator offsets, seeded noise);
+verilog/ holds the same logic for Icarus. docs/study.md gives the tolerance of each coarse
+cycle; `make study` prints every table of it, and `.venv/bin/python -m walledcap.sar.tolerance`
+prints the tolerance bench's figure, cycle2_mv (31.3 mV at alpha = 1: the common cycle-2 error
+that every code of an exhaustive ramp tolerates).
