@@ -15,7 +15,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 PYTHON3 ?= /usr/bin/python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-CELLS  := sample_switch dac_driver cap_unit
+CELLS  := sample_switch dac_driver cap_unit dac_array
 CONFIGS := signoff/sar_core.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
@@ -23,7 +23,7 @@ LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle
 
-.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study
+.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights
 
 all: gds netlists
 
@@ -36,7 +36,7 @@ $(VENV)/done: pyproject.toml
 venv: $(VENV)/done
 
 gds: $(GDS)
-build/gds/%.gds: cells/%.py cells/_build.py $(LIB_SRC) $(VENV)/done
+build/gds/%.gds: cells/%.py cells/_build.py $(wildcard cells/cap_unit.py) $(LIB_SRC) $(VENV)/done
 	$(PY) cells/$*.py
 
 # xschem writes each cell's netlist (xschem/xschemrc makes the top a .subckt and keeps the
@@ -54,6 +54,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 pytest: $(VENV)/done
 	$(PY) -m pytest -q tests
 
+# The library's own layout rules (walledcap.rules) on every built layout: dummy rings of the
+# cap arrays, guard rings of the marked transistor groups.
+rules: gds
+	$(PY) -m walledcap.rules $(GDS)
+
 # The exhaustive test of the correction table (Python against the thresholds, Verilog against
 # Python); the fault correction_swap runs it.
 check-correction: $(VENV)/done
@@ -67,6 +72,11 @@ study: $(VENV)/done
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
+# The array's weights at one point against the hand calculation, on the netlist that
+# `signoff run` extracted (run `make signoff` first; a missing netlist fails).
+weights: $(VENV)/done
+	$(PY) benches/array_weights.py build/signoff/sar_core/netlists/dac_array.spice
+
 # Benches that no row of the specification reads yet: signoff's own simulation of each at
 # every corner, on the extracted netlists. They print figures and gate nothing but a failed run.
 benches: all
@@ -76,7 +86,7 @@ pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: all pytest signoff benches pending
+test: all pytest rules signoff weights benches pending
 
 clean:
 	rm -rf build

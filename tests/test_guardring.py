@@ -56,14 +56,22 @@ def ring_closes(gds_path, cell_name, ring_layer):
     return False
 
 
-def ringed(kind, sides=ALL_SIDES, ring=True):
-    """A device of the given kind placed in a cell 'ringed' with the tie ring that fits it."""
+def ringed(kind, cut=None, ring=True):
+    """A device of the given kind placed in a cell 'ringed' with the tie ring that fits it; `cut`
+    names a side whose Activ and Metal1 the test then removes (an open ring)."""
     layout = new_layout()
     mos = hvmos.draw(layout, kind, 2.0, 0.45 if kind == "n" else 0.40, 2)
     cell = layout.create_cell("ringed")
     cell.insert(kdb.CellInstArray(mos.cell.cell_index(), kdb.Trans()))
     if ring:
-        guardring.around(cell, "p" if kind == "n" else "n", sides)
+        r = guardring.around(cell, "p" if kind == "n" else "n")
+        if cut is not None:
+            side = r.sides[ALL_SIDES.index(cut)]
+            for layer in (ACTIV, METAL1):
+                index = layout.layer(layer, 0)
+                rest = kdb.Region(cell.shapes(index)) - kdb.Region(side.box())
+                cell.shapes(index).clear()
+                cell.shapes(index).insert(rest)
     return layout
 
 
@@ -94,14 +102,13 @@ def test_full_ring_closes(to_gds, kind, layer):
 @pytest.mark.parametrize("layer", [ACTIV, METAL1])
 def test_ring_with_a_side_left_out_is_open(to_gds, missing, layer):
     """Just past the limit: with one side left out the check answers 'open'."""
-    sides = tuple(s for s in ALL_SIDES if s != missing)
-    path, _ = to_gds(ringed("n", sides))
+    path, _ = to_gds(ringed("n", cut=missing))
     assert not ring_closes(path, "ringed", layer)
 
 
 def test_open_pmos_ring_is_open(to_gds):
     """The n ring (around a pMOS) with its right side left out is open too."""
-    path, _ = to_gds(ringed("p", ("bottom", "top", "left")))
+    path, _ = to_gds(ringed("p", cut="right"))
     assert not ring_closes(path, "ringed", ACTIV)
 
 
@@ -122,10 +129,10 @@ def test_check_refuses_cell_without_ring(to_gds):
 
 
 @pytest.mark.parametrize("build, groups", [
-    (lambda lay: switch.single(lay, "sw", "n", (1.0, 0.45, 1)), ["sw_n"]),
-    (lambda lay: switch.single(lay, "sw", "p", (1.0, 0.40, 2)), ["sw_p"]),
-    (lambda lay: switch.transmission_gate(lay, "tg", (1.0, 0.45, 1), (2.0, 0.40, 2)), ["tg_n", "tg_p"]),
-    (lambda lay: switch.driver(lay, "drv", (1.0, 0.45, 1), (2.0, 0.40, 2)), ["drv_n", "drv_p"]),
+    (lambda lay: switch.single(lay, "sw", "n", (1.0, 0.45, 1)), ["sw_n__ring_p"]),
+    (lambda lay: switch.single(lay, "sw", "p", (1.0, 0.40, 2)), ["sw_p__ring_n"]),
+    (lambda lay: switch.transmission_gate(lay, "tg", (1.0, 0.45, 1), (2.0, 0.40, 2)), ["tg_n__ring_p", "tg_p__ring_n"]),
+    (lambda lay: switch.driver(lay, "drv", (1.0, 0.45, 1), (2.0, 0.40, 2)), ["drv_n__ring_p", "drv_p__ring_n"]),
 ])
 def test_switch_rings_close(to_gds, build, groups):
     """Every transistor group of the switch cells sits in a closed ring (Activ and Metal1)."""

@@ -29,6 +29,8 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 PIN_DATATYPE = 2     # Metal1.pin (8/2) and the like: a shape with a port label
 TEXT_DATATYPE = 25   # Metal1.text (8/25) and the like: the net name for the kit's LVS deck
@@ -106,6 +108,15 @@ TV1_B = 0.42         # TV1.b  min. TopVia1 space
 TV1_D = 0.42         # TV1.d  min. TopMetal1 enclosure of TopVia1
 TM1_A = 1.64         # TM1.a  min. TopMetal1 width
 TM1_B = 1.64         # TM1.b  min. TopMetal1 space
+
+TV1_C = 0.10         # TV1.c  min. Metal5 enclosure of TopVia1
+
+# TopVia2 (section 5.24), TopMetal2 (section 5.25)
+TV2_A = 0.90         # TV2.a  min. and max. TopVia2 width
+TV2_C = 0.50         # TV2.c  min. TopMetal1 enclosure of TopVia2
+TV2_D = 0.50         # TV2.d  min. TopMetal2 enclosure of TopVia2
+TM2_A = 2.00         # TM2.a  min. TopMetal2 width
+TM2_B = 2.00         # TM2.b  min. TopMetal2 space
 
 # MIM (section 6.11)
 MIM_A = 1.14         # MIM.a  min. MIM width

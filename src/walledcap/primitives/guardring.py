@@ -18,6 +18,14 @@ PITCH = round(tech.CNT_A + tech.CNT_B, 6)         # contact pitch along the ring
 KINDS = {"p": "substrate tie (p+ in pSD), around nMOS", "n": "NWell tie (n+ in NWell), around pMOS"}
 
 
+def group_name(base, ring_kind):
+    """Name of a transistor group's cell: the suffix __ring_p or __ring_n marks the group for
+    the library's own ring rule (walledcap.rules, ring.guard) with its tie type."""
+    if ring_kind not in KINDS:
+        raise ValueError(f"guard ring kind {ring_kind!r}: 'p' or 'n'")
+    return f"{base}__ring_{ring_kind}"
+
+
 @dataclass
 class Ring:
     kind: str
@@ -70,9 +78,8 @@ def _contacts_along(cell, a0, a1, b0, horizontal):
         rect(cell, "Cont", Rect(*r))
 
 
-def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
-    """Draw a ring whose Activ starts at inner. `sides` leaves a side out only for the
-    library's own tests of the ring rule (an open ring is never drawn otherwise)."""
+def draw(cell, kind, inner: Rect):
+    """Draw a closed ring whose Activ starts at inner."""
     if kind not in KINDS:
         raise ValueError(f"guard ring kind {kind!r}: 'p' ({KINDS['p']}) or 'n' ({KINDS['n']})")
     outer = inner.grown(RING_W)
@@ -84,8 +91,6 @@ def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
     }
     drawn = []
     for side in ("bottom", "top", "left", "right"):
-        if side not in sides:
-            continue
         r = parts[side]
         rect(cell, "Activ", r)
         rect(cell, "Metal1", r)
@@ -100,15 +105,14 @@ def draw(cell, kind, inner: Rect, sides=("bottom", "top", "left", "right")):
     if kind == "p":
         ring.implant = outer.grown(tech.PSD_C1)
         for side in ("bottom", "top", "left", "right"):
-            if side in sides:
-                p = parts[side]
-                rect(cell, "pSD", Rect(max(p.x0 - tech.PSD_C1, ring.implant.x0), max(p.y0 - tech.PSD_C1, ring.implant.y0),
-                                       min(p.x1 + tech.PSD_C1, ring.implant.x1), min(p.y1 + tech.PSD_C1, ring.implant.y1)))
+            p = parts[side]
+            rect(cell, "pSD", Rect(max(p.x0 - tech.PSD_C1, ring.implant.x0), max(p.y0 - tech.PSD_C1, ring.implant.y0),
+                                   min(p.x1 + tech.PSD_C1, ring.implant.x1), min(p.y1 + tech.PSD_C1, ring.implant.y1)))
     else:
         ring.well = rect(cell, "NWell", outer.grown(tech.NW_E))
     return ring
 
 
-def around(cell, kind, sides=("bottom", "top", "left", "right")):
-    """A ring of the given kind around everything already drawn in cell."""
-    return draw(cell, kind, clear_of(cell, kind), sides)
+def around(cell, kind):
+    """A closed ring of the given kind around everything already drawn in cell."""
+    return draw(cell, kind, clear_of(cell, kind))

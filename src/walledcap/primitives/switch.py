@@ -39,9 +39,10 @@ class Group:
 def group(layout, name, kind, w, l, ng):
     """One transistor in its guard ring, as a cell."""
     mos = hvmos.draw(layout, kind, w, l, ng)
-    cell = layout.create_cell(name)
+    ring_kind = "p" if kind == "n" else "n"
+    cell = layout.create_cell(guardring.group_name(name, ring_kind))
     cell.insert(kdb.CellInstArray(mos.cell.cell_index(), kdb.Trans()))
-    ring = guardring.around(cell, "p" if kind == "n" else "n")
+    ring = guardring.around(cell, ring_kind)
     return Group(cell, mos, ring)
 
 

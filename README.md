@@ -36,7 +36,8 @@ and calls `make test`.
 
     src/walledcap/   tech.py (layers, rule values with their rule names), draw.py,
                      devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py),
-                     sar/ (schedule, thresholds, correction, loop, metrics, tolerance, study)
+                     sar/ (schedule, thresholds, correction, loop, metrics, tolerance, study),
+                     primitives/caparray.py, rules.py (the library's own layout rules)
     verilog/         sar_logic.v, correction.v; tb/ (Icarus test benches)
     cells/           one script a cell of the core; each writes build/gds/CELL.gds
     xschem/          symbols and schematics of every primitive and cell; xschemrc
@@ -56,6 +57,7 @@ so nothing is signed off yet.
 | sample_switch | top-plate sampling transmission gate, ports vin vtop clk clkb vdd vss | rc |
 | dac_driver | bottom-plate driver between vref and vss, ports ctl out vref vss | rc |
 | cap_unit | unit capacitor, cap_cmim 2.5 um x 2.5 um (9.775 fF from the kit's model), ports top bot | c |
+| dac_array | the split DAC's capacitors, both sides in one common-centroid 32 x 32 grid of cap_unit with a ring of 132 dummies (1156 units, 156 um x 158 um), ports dacp dacn, c1a_p .. cd_p, c1a_n .. cd_n, vss | c |
 
 Each transistor sits in its own guard ring: p+ substrate tie around the nMOS, n+ NWell tie
 around the pMOS.
@@ -102,3 +104,20 @@ verilog/ holds the same logic for Icarus. docs/study.md gives the tolerance of e
 cycle; `make study` prints every table of it, and `.venv/bin/python -m walledcap.sar.tolerance`
 prints the tolerance bench's figure, cycle2_mv (31.3 mV at alpha = 1: the common cycle-2 error
 that every code of an exhaustive ramp tolerates).
+
+## The capacitor array and the library's own rules
+
+`walledcap.primitives.caparray` places named groups of both sides in one grid, each group on
+pairs of slots that a half turn about the centre swaps (so every even group's centroid is the
+array's centre), with the sides in row blocks p, n, n, p and a ring of dummy units whose plates
+are tied to one net. `make rules` runs `walledcap.rules` on every built layout: ring.dummy (a
+complete, tied ring of dummies round each array) and ring.guard (a closed ring of the right tie
+type round each marked transistor group). Figures of dac_array from `make test` on 2026-12-23
+(signoff's "c" extraction, 0.9 s in Magic; `make weights`):
+
+| figure | p side | n side |
+|---|---|---|
+| array capacitance (cap_cmim devices) | 5005 fF | 5005 fF |
+| top plate to ground (vss and substrate) | 45.1 fF | 22.9 fF |
+| top plate to the other top plate | 26.4 fF | 26.4 fF |
+| C1a: devices / extracted wiring between the same plates | 1251.2 fF / 34.6 fF | 1251.2 fF / 34.9 fF |
