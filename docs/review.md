@@ -5,7 +5,7 @@ The table is updated with each issue that adds a covering test or run; "last sho
 
 | finding | fix in the plan | covers it now | last shown by |
 |---|---|---|---|
-| 1. Top-plate parasitic shrinks the coarse tolerance and clips full scale | Cu 4 to 9 um2; alpha >= 0.97 from the extracted weights; the loop models C_top (architecture, sections 6.1, 8.3, 12) | In part: cap_unit, Cu = 2.5 um x 2.5 um MIM = 9.775 fF from the kit's model, in 4 to 9 um2. dac_array extracted with "c" (`make weights`): 5005 fF of devices a side, top plate to ground 45.1 fF (p) and 22.9 fF (n), 26.4 fF between the top plates (2 C_pn = 53 fF on differential steps after the sides were put in row blocks p, n, n, p; interleaved rows gave 198 fF). The loop models c_top; docs/study.md, section 4, restates every tolerance at alpha = 1 and 0.97. Not built yet: alpha from the extracted weights with the switches and comparators on the top plates (issue 5 and later) | `make test` (signoff run, make weights), 2026-12-23; study figures from `python -m walledcap.sar.study` |
+| 1. Top-plate parasitic shrinks the coarse tolerance and clips full scale | Cu 4 to 9 um2; alpha >= 0.97 from the extracted weights; the loop models C_top (architecture, sections 6.1, 8.3, 12) | In part: cap_unit, Cu = 2.5 um x 2.5 um MIM = 9.775 fF from the kit's model, in 4 to 9 um2. dac_array extracted with "c" (`make weights`): 5005 fF of devices a side, top plate to ground 45.1 fF (p) and 22.9 fF (n), 26.4 fF between the top plates (2 C_pn = 53 fF on differential steps after the sides were put in row blocks p, n, n, p; an earlier draw in the same session with the rows interleaved p, n, n, p row by row gave 198 fF). The loop models c_top; docs/study.md, section 4, restates every tolerance at alpha = 1 and 0.97. Not built yet: alpha from the extracted weights with the switches and comparators on the top plates (issue 5 and later) | `make test` (signoff run, make weights), 2026-12-23; study figures from `python -m walledcap.sar.study` |
 | 2. The loop had no source for comparator offsets and noise | One deck a sample measures the group weights, the seven trip points and the fine comparator's .noise (architecture, section 7) | In part: walledcap.sar.loop takes per-group weights of both sides, c_top, seven comparator offsets and seeded noise as inputs (tests/test_sar.py). Not built yet: the deck that measures them a sample (issue 5); trip points and .noise with the comparator (later issue) | pytest (`make test`, 2026-12-23) |
 | 3. The C2 fault in the layout alone fails LVS before DNL runs | Patch layout and schematic, DNL step 0.88 LSB by hand; top plates labelled dacp, dacn (architecture, sections 11, 6.1) | In part: the loop with C2a one unit short on one side gives DNL -0.924 LSB at code 576 against 0.877 LSB by hand (tests/test_sar.py::test_c2_missing_unit_dnl_by_hand); dac_array routes each group's bottom plate to its own pin and LVS matches its 31 groups and 33 ports. Not built yet: the C2 fault patch on layout and schematic (issue 5); the dacp, dacn pins of sar_core (later issue) | `make test` (pytest, signoff run), 2026-12-23 |
 | 4. Idling a coarse preamp after cycle 2 dumps charge on a top plate | Bias of a top-plate device changes only while sampling; carry run at the cycle-1 and cycle-2 region boundaries (architecture, sections 6.3, 7) | Not built yet: the comparator and the carry bench on sar_core (later issues) | none yet |
