@@ -10,12 +10,14 @@ $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
+# The library runs from this tree (also in signoff's copies under a planted fault).
+export PYTHONPATH := $(CURDIR)/src:$(CURDIR)/cells
 
 # Debian's Python makes the venv (a pyenv shim would need the caller's HOME).
 PYTHON3 ?= /usr/bin/python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-CELLS  := sample_switch dac_driver cap_unit dac_array
+CELLS  := sample_switch dac_driver cap_unit dac_array dac
 CONFIGS := signoff/sar_core.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
@@ -27,27 +29,27 @@ BENCHES := ron driver_settle
 
 all: gds netlists
 
-# The Python environment: Debian's python3 with venv, packages from PyPI (pyproject.toml).
-$(VENV)/done: pyproject.toml
+# The Python environment: Debian's python3 with venv, packages from PyPI (requirements.txt).
+$(VENV)/done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e ".[test]"
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
 venv: $(VENV)/done
 
 gds: $(GDS)
-build/gds/%.gds: cells/%.py cells/_build.py $(wildcard cells/cap_unit.py) $(LIB_SRC) $(VENV)/done
+build/gds/%.gds: cells/%.py cells/_build.py cells/cap_unit.py cells/dac_array.py $(LIB_SRC) $(VENV)/done
 	$(PY) cells/$*.py
 
 # xschem writes each cell's netlist (xschem/xschemrc makes the top a .subckt and keeps the
 # devices as calls of the kit's subcircuits); it needs $HOME/.xschem to exist. The
-# sch_path comment names the machine's folder and is dropped; LVS needs numeric sizes.
+# sch_path and sym_path comments name the machine's folders and are dropped; LVS needs numeric sizes.
 netlists: $(NETLIST)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
-	@sed -i '/^\*\* sch_path:/d' $@
+	@sed -i '/^\*\* s[cy][hm]_path:/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@! grep -q '[{}]' $@ || { echo "parameter expression in $@: LVS needs numbers"; exit 1; }
 

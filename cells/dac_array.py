@@ -19,8 +19,13 @@ def groups():
     return [(f"{g.lower()}_{side}", side, units) for side in schedule.SIDES for g, units in schedule.UNITS.items()]
 
 
+def build_array(layout):
+    """The array (a CapArray): this cell's layout, placed whole in the cell dac."""
+    return caparray.draw(layout, "dac_array", W, L, groups(), top_names={"p": "dacp", "n": "dacn"})
+
+
 def build(layout):
-    return caparray.draw(layout, "dac_array", W, L, groups(), top_names={"p": "dacp", "n": "dacn"}).cell
+    return build_array(layout).cell
 
 
 if __name__ == "__main__":

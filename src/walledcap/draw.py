@@ -127,6 +127,26 @@ def pin(cell, metal, name, r: Rect):
     return r
 
 
+def pin_rects(cell):
+    """{label: Rect} of the pins drawn by pin() in cell itself: each pin shape (datatype 2) and
+    the label inside it, on every metal of the kit."""
+    layout = cell.layout()
+    found = {}
+    for name, (number, _) in tech.LAYERS.items():
+        index = layout.find_layer(number, tech.PIN_DATATYPE)
+        if index is None:
+            continue
+        boxes = [sh.dbbox() for sh in cell.shapes(index).each() if sh.is_box()]
+        for sh in cell.shapes(index).each():
+            if not sh.is_text():
+                continue
+            at = sh.dtext.trans.disp
+            for b in boxes:
+                if b.contains(kdb.DPoint(at.x, at.y)):
+                    found[sh.dtext.string] = (name, Rect(b.left, b.bottom, b.right, b.top))
+    return found
+
+
 def bbox_um(cell, name=None):
     """Bounding box of a cell, or of one of its layers, as a Rect (None if empty)."""
     if name is None:

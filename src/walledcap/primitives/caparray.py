@@ -134,6 +134,7 @@ class CapArray:
     pitch: float
     unit: object
     pins: dict = field(default_factory=dict)     # net -> Rect of its pin
+    buses: dict = field(default_factory=dict)    # group -> Rect of its Metal3 bus below the ring
 
 
 def pitch_for(unit):
@@ -285,10 +286,11 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
         by = bus_y[g]
         rect(cell, "Metal4", Rect(x - TRACK_W / 2, by - TRACK_W / 2, x + TRACK_W / 2, y_top + TRACK_W / 2))
         _via(cell, "Via3", x, by, tech.VN_A, None, None)
+    buses = {}
     for g, by in bus_y.items():
-        rect(cell, "Metal3", Rect(bus_x0, by - TRACK_W / 2, bus_x1, by + TRACK_W / 2))
+        buses[g] = rect(cell, "Metal3", Rect(bus_x0, by - TRACK_W / 2, bus_x1, by + TRACK_W / 2))
         pins[g] = pin(cell, "Metal3", g, Rect(bus_x0, by - TRACK_W / 2, bus_x0 + 0.6, by + TRACK_W / 2))
     for side in SIDES:
         s = spine[side]
         pins[top_names[side]] = pin(cell, "TopMetal2", top_names[side], Rect(s.x0, s.cy - 1.0, s.x1, s.cy + 1.0))
-    return CapArray(cell, placement, pitch, unit, pins)
+    return CapArray(cell, placement, pitch, unit, pins, buses)
