@@ -25,7 +25,7 @@ LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle
 
-.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights
+.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights crosscheck
 
 all: gds netlists
 
@@ -79,6 +79,11 @@ signoff: all
 weights: $(VENV)/done
 	$(PY) benches/array_weights.py build/signoff/sar_core/netlists/dac_array.spice
 
+# The loop bench at one point against a second simulation (.ac weights) and the quantiser's
+# ENOB, on the netlists that `signoff run` extracted.
+crosscheck: $(VENV)/done
+	$(PY) benches/loop_crosscheck.py
+
 # Benches that no row of the specification reads yet: signoff's own simulation of each at
 # every corner, on the extracted netlists. They print figures and gate nothing but a failed run.
 benches: all
@@ -88,7 +93,7 @@ pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: all pytest rules signoff weights benches pending
+test: all pytest rules signoff weights crosscheck benches pending
 
 clean:
 	rm -rf build

@@ -57,6 +57,7 @@ so nothing is signed off yet.
 | sample_switch | top-plate sampling transmission gate, ports vin vtop clk clkb vdd vss | rc |
 | dac_driver | bottom-plate driver between vref and vss, ports ctl out vref vss | rc |
 | cap_unit | unit capacitor, cap_cmim 2.5 um x 2.5 um (9.775 fF from the kit's model), ports top bot | c |
+| dac | dac_array with 28 bottom-plate drivers (dac_driver scaled with each group), ports dacp dacn vref vss ctl_c1a_p .. ctl_c9_n; 182 um x 179 um | c |
 | dac_array | the split DAC's capacitors, both sides in one common-centroid 32 x 32 grid of cap_unit with a ring of 132 dummies (1156 units, 156 um x 158 um), ports dacp dacn, c1a_p .. cd_p, c1a_n .. cd_n, vss | c |
 
 Each transistor sits in its own guard ring: p+ substrate tie around the nMOS, n+ NWell tie
@@ -121,3 +122,26 @@ type round each marked transistor group). Figures of dac_array from `make test` 
 | top plate to ground (vss and substrate) | 45.1 fF | 22.9 fF |
 | top plate to the other top plate | 26.4 fF | 26.4 fF |
 | C1a: devices / extracted wiring between the same plates | 1251.2 fF / 34.6 fF | 1251.2 fF / 34.9 fF |
+
+## The loop bench: DNL, INL, ENOB and SFDR on the DAC's extracted weights
+
+`benches/loop.py` (a command bench on the cell dac) toggles each of the 28 controls of the
+extracted DAC in one ngspice transient a corner and sample, reads each group's step on dacp and
+dacn, and converts with those weights (cross-coupling between the sides folded in) through the
+behavioural loop. Until the core's comparators exist, the loop's seven comparator offsets are
+drawn from the plan's 5 mV sigma with the sample's seed and its noise is the specification's
+1 mV rms bound: the rows below are met on stood-in comparators. Figures of `make test` on
+2026-12-23 (40 Monte Carlo samples at tt_3v3_27; the corners without mismatch):
+
+| row | limit | worst of 40 samples | corners (tt / ss 125 / ss -40 / ff -40 / ff 125) |
+|---|---|---|---|
+| dnl | <= 0.75 LSB | 0.333 LSB (sample 30) | 0.212 / 0.193 / 0.194 / 0.233 / 0.233 |
+| inl | <= 1.0 LSB | 0.398 LSB (sample 39) | 0.290 / 0.265 / 0.265 / 0.320 / 0.320 |
+| enob | >= 9.0 bit | 9.497 bit (sample 37) | 9.535 / 9.541 / 9.541 / 9.527 / 9.527 |
+| sfdr (stretch) | >= 70 dB | - | 77.96 / 79.78 / 79.79 / 77.55 / 77.55 |
+| alpha on d (array and drivers only) | - | - | 0.980 / 0.982 / 0.982 / 0.978 / 0.978 |
+
+The fault c2_missing_unit (one unit out of C2a, p side, in layout and schematic; 0.88 LSB short
+by hand) fails dnl in all 40 samples: 0.77 to 1.06 LSB. `make crosscheck` compares the weights
+with an .ac run on the extracted array (largest difference 0.006 %) and the loop's ENOB with the
+noise off, 9.911 bits, with an ideal quantiser's 9.978 bits on the same sine.

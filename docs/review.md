@@ -6,10 +6,10 @@ The table is updated with each issue that adds a covering test or run; "last sho
 | finding | fix in the plan | covers it now | last shown by |
 |---|---|---|---|
 | 1. Top-plate parasitic shrinks the coarse tolerance and clips full scale | Cu 4 to 9 um2; alpha >= 0.97 from the extracted weights; the loop models C_top (architecture, sections 6.1, 8.3, 12) | In part: cap_unit, Cu = 2.5 um x 2.5 um MIM = 9.775 fF from the kit's model, in 4 to 9 um2. dac_array extracted with "c" (`make weights`): 5005 fF of devices a side, top plate to ground 45.1 fF (p) and 22.9 fF (n), 26.4 fF between the top plates (2 C_pn = 53 fF on differential steps after the sides were put in row blocks p, n, n, p; an earlier draw in the same session with the rows interleaved p, n, n, p row by row gave 198 fF). The loop models c_top; docs/study.md, section 4, restates every tolerance at alpha = 1 and 0.97. Not built yet: alpha from the extracted weights with the switches and comparators on the top plates (issue 5 and later) | `make test` (signoff run, make weights), 2026-12-23; study figures from `python -m walledcap.sar.study` |
-| 2. The loop had no source for comparator offsets and noise | One deck a sample measures the group weights, the seven trip points and the fine comparator's .noise (architecture, section 7) | In part: walledcap.sar.loop takes per-group weights of both sides, c_top, seven comparator offsets and seeded noise as inputs (tests/test_sar.py). Not built yet: the deck that measures them a sample (issue 5); trip points and .noise with the comparator (later issue) | pytest (`make test`, 2026-12-23) |
-| 3. The C2 fault in the layout alone fails LVS before DNL runs | Patch layout and schematic, DNL step 0.88 LSB by hand; top plates labelled dacp, dacn (architecture, sections 11, 6.1) | In part: the loop with C2a one unit short on one side gives DNL -0.924 LSB at code 576 against 0.877 LSB by hand (tests/test_sar.py::test_c2_missing_unit_dnl_by_hand); dac_array routes each group's bottom plate to its own pin and LVS matches its 31 groups and 33 ports. Not built yet: the C2 fault patch on layout and schematic (issue 5); the dacp, dacn pins of sar_core (later issue) | `make test` (pytest, signoff run), 2026-12-23 |
+| 2. The loop had no source for comparator offsets and noise | One deck a sample measures the group weights, the seven trip points and the fine comparator's .noise (architecture, section 7) | In part: the loop bench (benches/loop.py) measures every group's weight on dacp and dacn and alpha from one ngspice run of the extracted dac a sample, in its own folder, and feeds walledcap.sar.loop; weights against a second simulation (.ac on the extracted array) within 0.006 % (`make crosscheck`). Not built yet: the seven trip points and the fine comparator's .noise in the same deck, with the comparator; until then the offsets are drawn from 5 mV sigma with the sample's seed and the noise is the 1 mV bound (listed under unbuilt:cell:comparator) | `make test` (signoff run: rows dnl, inl, enob over 40 samples; make crosscheck), 2026-12-23 |
+| 3. The C2 fault in the layout alone fails LVS before DNL runs | Patch layout and schematic, DNL step 0.88 LSB by hand; top plates labelled dacp, dacn (architecture, sections 11, 6.1) | The fault c2_missing_unit takes the unit out of the layout (cells/dac_array.py) and the schematic (m = 63) together, so LVS passes and the loop runs on the faulted DAC: dnl fails in all 40 samples, 0.77 to 1.06 LSB, against 0.877 LSB by hand (1 - 63/511) and 0.924 LSB from the loop on nominal weights (tests/test_sar.py). Not built yet: the dacp, dacn pins of sar_core (later issue) | `signoff run signoff/sar_core.toml`, faults check (`make test`, 2026-12-23) |
 | 4. Idling a coarse preamp after cycle 2 dumps charge on a top plate | Bias of a top-plate device changes only while sampling; carry run at the cycle-1 and cycle-2 region boundaries (architecture, sections 6.3, 7) | Not built yet: the comparator and the carry bench on sar_core (later issues) | none yet |
-| 5. R extraction of the array does not fit CI | "c" on cells holding the array, "rc" on comparator, switch and driver; the array signed off once, in sar_core (architecture, section 12) | signoff/sar_core.toml extracts sample_switch and dac_driver with "rc", cap_unit and dac_array with "c": Magic's "c" extraction of the 1156-unit array takes 0.9 s. Not built yet: the DAC with drivers (issue 5); the array inside sar_core and the rc run outside CI (later issues) | `signoff run signoff/sar_core.toml` (`make test`, 2026-12-23) |
+| 5. R extraction of the array does not fit CI | "c" on cells holding the array, "rc" on comparator, switch and driver; the array signed off once, in sar_core (architecture, section 12) | "c" on dac_array and dac (the array with its drivers), "rc" on sample_switch and dac_driver: Magic's "c" extraction of the 1156-unit array takes 0.9 s; a loop sample about 4 s (45 runs in 23 s on 8 cores); all four faults re-run in 79 s. Not built yet: the array inside sar_core and the rc run outside CI (later issues) | `signoff run signoff/sar_core.toml` (`make test`, 2026-12-23) |
 | 6. The tolerance bench measured a different case than its row | Error injected on the six cycle-2 coarse comparisons only, cycle 1 ideal, exhaustive ramp (architecture, section 7) | The loop injects an error on the six cycle-2 comparisons only, cycle 1 ideal (walledcap.sar.tolerance; `python -m walledcap.sar.tolerance` prints cycle2_mv, the largest error for which every code of an exhaustive ramp of 16 inputs a code is right); tests/test_sar.py::test_cycle2_tolerance_matches_the_exact_figure holds it to the exact table tolerance, vref/64. Not built yet: the tolerance bench on sar_core (later issue) | pytest (`make test`, 2026-12-23): cycle2_mv = 31.3 mV at alpha = 1 |
 | 7. C3b at the C5b size fails INL through C3's weight | Fault expects INL through the weight; lift shortfall run apart at the extracted alpha, a listed miss if no decision leaves tolerance (architecture, section 11) | Run apart in docs/study.md, section 5 (`python -m walledcap.sar.study`): the lift shortfall alone (93.75 mV at alpha = 1, 90.9 mV at 0.97) changes no code of the ramp; C3's weight alone gives INL -40.7 LSB and the whole fault -28.1 LSB. No decision leaves tolerance, so the fault is caught through the weight only: listed as miss:c3b_lift_shortfall_tolerated. Not built yet: the fault itself, with the DAC | `python -m walledcap.sar.study` (2026-12-23) |
 | 8. The half-width input device raises noise only 6 to 20 % | Noise band fs/4096 to 1 GHz; trip search +-150 mV; fault ratio against the intact margin at the worst corner, else a listed miss (architecture, sections 6.3, 7, 11) | Not built yet: the comparator, its noise bench and this fault (later issues) | none yet |
