@@ -57,8 +57,8 @@ so nothing is signed off yet.
 | sample_switch | top-plate sampling transmission gate, ports vin vtop clk clkb vdd vss | rc |
 | dac_driver | bottom-plate driver between vref and vss, ports ctl out vref vss | rc |
 | cap_unit | unit capacitor, cap_cmim 2.5 um x 2.5 um (9.775 fF from the kit's model), ports top bot | c |
-| dac | dac_array with 28 bottom-plate drivers (dac_driver scaled with each group), ports dacp dacn vref vss ctl_c1a_p .. ctl_c9_n; 182 um x 179 um | c |
-| dac_array | the split DAC's capacitors, both sides in one common-centroid 32 x 32 grid of cap_unit with a ring of 132 dummies (1156 units, 156 um x 158 um), ports dacp dacn, c1a_p .. cd_p, c1a_n .. cd_n, vss | c |
+| dac | dac_array with 28 bottom-plate drivers (dac_driver scaled with each group), ports dacp dacn vref vss ctl_c1a_p .. ctl_c9_n; 201.5 um x 161.8 um (bounding box of build/gds/dac.gds) | c |
+| dac_array | the split DAC's capacitors, both sides in one common-centroid 32 x 32 grid of cap_unit with a ring of 132 dummies (1156 units, 156.2 um x 157.7 um), ports dacp dacn, c1a_p .. cd_p, c1a_n .. cd_n, vss | c |
 
 Each transistor sits in its own guard ring: p+ substrate tie around the nMOS, n+ NWell tie
 around the pMOS.
