@@ -93,7 +93,21 @@ pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: all pytest rules signoff weights crosscheck benches pending
+# Each part of the test in order, with its wall time (CI prints them).
+define timed
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(1); rc=$$?; \
+	echo "== make $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$rc
+endef
+
+test:
+	$(call timed,all)
+	$(call timed,pytest)
+	$(call timed,rules)
+	$(call timed,signoff)
+	$(call timed,weights)
+	$(call timed,crosscheck)
+	$(call timed,benches)
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

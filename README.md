@@ -2,9 +2,9 @@
 
 A Python library, `walledcap`, that draws thick-oxide layout primitives for IHP SG13G2 with
 klayout.db and its own device code for `sg13_hv_nmos`, `sg13_hv_pmos` and `cap_cmim` (no kit
-PCell, no kit macro): switch, guard ring, and in later steps current mirror, differential pair
-with dummies and a common-centroid unit-capacitor array with a dummy ring. Each primitive has
-an xschem symbol and schematic. The library is proved on one block, `sar_core`, the analog
+PCell, no kit macro): switch, guard ring and a common-centroid unit-capacitor array with a
+dummy ring; the current mirror and the differential pair with dummies come with the
+comparator. Each primitive has an xschem symbol and schematic. The library is proved on one block, `sar_core`, the analog
 core of a 10-bit 2.5-bit/cycle differential SAR converter with input level lifting: 1 MS/s,
 Vref 2.0 V, supply 2.7 to 3.6 V, -40 to 125 C. The specification is
 signoff/sar_core.limits.toml; what is still open is signoff/pending.
