@@ -18,16 +18,23 @@ PYTHON3 ?= /usr/bin/python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := sample_switch dac_driver cap_unit dac_array dac
-CONFIGS := signoff/sar_core.toml
+CONFIGS := signoff/sar_core.toml signoff/primitives.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle
 
-.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights crosscheck
+.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
 
-all: gds netlists
+all: gds netlists gallery
+
+# The primitive gallery: its layouts and its netlists from one table of sizes (cells/gallery.py).
+gallery: build/gallery.done
+build/gallery.done: cells/gallery.py cells/_build.py $(LIB_SRC) $(VENV)/done
+	$(PY) cells/gallery.py layouts
+	$(PY) cells/gallery.py netlists
+	@touch $@
 
 # The Python environment: Debian's python3 with venv, packages from PyPI (requirements.txt).
 $(VENV)/done: requirements.txt
@@ -58,8 +65,8 @@ pytest: $(VENV)/done
 
 # The library's own layout rules (walledcap.rules) on every built layout: dummy rings of the
 # cap arrays, guard rings of the marked transistor groups.
-rules: gds
-	$(PY) -m walledcap.rules $(GDS)
+rules: gds gallery
+	$(PY) -m walledcap.rules $(GDS) $(wildcard build/gds/gal_*.gds)
 
 # The exhaustive test of the correction table (Python against the thresholds, Verilog against
 # Python); the fault correction_swap runs it.

@@ -42,7 +42,7 @@ and calls `make test`.
     cells/           one script a cell of the core; each writes build/gds/CELL.gds
     xschem/          symbols and schematics of every primitive and cell; xschemrc
     benches/         ngspice decks that signoff runs; sizing/ holds the sizing runs
-    signoff/         sar_core.toml, the locked *.limits.toml, pending
+    signoff/         sar_core.toml, primitives.toml (the gallery), the locked *.limits.toml, pending
     docs/            review.md (the review table), study.md (the 2.5-bit/cycle study)
     tests/           pytest; cases/ (inputs the project writes), fixtures/ (from elsewhere)
 
@@ -145,3 +145,14 @@ The fault c2_missing_unit (one unit out of C2a, p side, in layout and schematic;
 by hand) fails dnl in all 40 samples: 0.77 to 1.06 LSB. `make crosscheck` compares the weights
 with an .ac run on the extracted array (largest difference 0.006 %) and the loop's ENOB with the
 noise off, 9.911 bits, with an ideal quantiser's 9.978 bits on the same sine.
+
+## The primitive gallery
+
+`signoff run signoff/primitives.toml` holds every device and primitive at several sizes to the
+kit's DRC, to LVS and to extraction: sg13_hv_nmos at w/l/ng 0.3/0.45/1 (the smallest the kit
+allows), 2/0.45/2 and 10/1/5; sg13_hv_pmos at 0.3/0.40/1, 4/0.40/4 and 12/2/3; transmission
+gates and drivers small and large; cap_cmim at 1.14 x 1.145 um (MIM.a, MIM.f), 4 x 4 and
+20 x 10 um; a 4 x 4 cap_array with its ring. cells/gallery.py draws them and writes their
+netlists from the same table of sizes without the layout code. drc, lvs and pex pass for all
+14 (`make test`, 2026-12-23); the gallery's two rows (mirror ratio, pair offset) wait for the
+mirror and the differential pair.

@@ -13,7 +13,7 @@ The table is updated with each issue that adds a covering test or run; "last sho
 | 6. The tolerance bench measured a different case than its row | Error injected on the six cycle-2 coarse comparisons only, cycle 1 ideal, exhaustive ramp (architecture, section 7) | The loop injects an error on the six cycle-2 comparisons only, cycle 1 ideal (walledcap.sar.tolerance; `python -m walledcap.sar.tolerance` prints cycle2_mv, the largest error for which every code of an exhaustive ramp of 16 inputs a code is right); tests/test_sar.py::test_cycle2_tolerance_matches_the_exact_figure holds it to the exact table tolerance, vref/64. Not built yet: the tolerance bench on sar_core (later issue) | pytest (`make test`, 2026-12-23): cycle2_mv = 31.3 mV at alpha = 1 |
 | 7. C3b at the C5b size fails INL through C3's weight | Fault expects INL through the weight; lift shortfall run apart at the extracted alpha, a listed miss if no decision leaves tolerance (architecture, section 11) | Run apart in docs/study.md, section 5 (`python -m walledcap.sar.study`): the lift shortfall alone (93.75 mV at alpha = 1, 90.9 mV at 0.97) changes no code of the ramp; C3's weight alone gives INL -40.7 LSB and the whole fault -28.1 LSB. No decision leaves tolerance, so the fault is caught through the weight only: listed as miss:c3b_lift_shortfall_tolerated. Not built yet: the fault itself, with the DAC | `python -m walledcap.sar.study` (2026-12-23) |
 | 8. The half-width input device raises noise only 6 to 20 % | Noise band fs/4096 to 1 GHz; trip search +-150 mV; fault ratio against the intact margin at the worst corner, else a listed miss (architecture, sections 6.3, 7, 11) | Not built yet: the comparator, its noise bench and this fault (later issues) | none yet |
-| 9. An analog configuration without a row cannot run its spec check | The gallery holds two rows: mirror ratio error <= 1 %, pair offset <= 0.5 mV (architecture, section 10) | Not built yet: signoff/primitives.toml with the mirror, the diff pair and their benches (later issues); the two rows sit in the locked signoff/primitives.limits.toml | none yet |
+| 9. An analog configuration without a row cannot run its spec check | The gallery holds two rows: mirror ratio error <= 1 %, pair offset <= 0.5 mV (architecture, section 10) | signoff/primitives.toml includes the locked gallery limits with their two rows, so its spec check runs and names each row's missing bench (open in signoff/pending as primitives:spec:*); drc, lvs and pex pass for the gallery's 14 cells. Not built yet: the mirror and the differential pair and the benches of the two rows (later issue) | `signoff run signoff/primitives.toml` (`make test`, 2026-12-23) |
 
 Figures of row 1, by calculation from the kit's model (cmim_core, CJ = 1.5 fF/um2, CJSW = 40 aF/um, typical corner): Cu = 1.5 fF/um2 x 6.25 um2 + 0.04 fF/um x 10 um = 9.775 fF.
 512 Cu a side is 5.00 pF; against the estimate of about 100 fF on each top plate (Design review of the plan, finding 1) that gives alpha = 0.980, by calculation, not from extraction.
