@@ -142,7 +142,8 @@ drawn from the plan's 5 mV sigma with the sample's seed and its noise is the spe
 | alpha on d (array and drivers only) | - | - | 0.980 / 0.982 / 0.982 / 0.978 / 0.978 |
 
 The fault c2_missing_unit (one unit out of C2a, p side, in layout and schematic; 0.88 LSB short
-by hand) fails dnl in all 40 samples: 0.77 to 1.06 LSB. `make crosscheck` compares the weights
+by hand) fails dnl in all 40 samples: 0.77 to 1.06 LSB. The fault c3b_at_c5b_size (C3b at 8
+units a side) fails inl in all 40: 27.8 to 28.3 LSB. `make crosscheck` compares the weights
 with an .ac run on the extracted array (largest difference 0.006 %) and the loop's ENOB with the
 noise off, 9.911 bits, with an ideal quantiser's 9.978 bits on the same sine.
 

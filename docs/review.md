@@ -11,7 +11,7 @@ The table is updated with each issue that adds a covering test or run; "last sho
 | 4. Idling a coarse preamp after cycle 2 dumps charge on a top plate | Bias of a top-plate device changes only while sampling; carry run at the cycle-1 and cycle-2 region boundaries (architecture, sections 6.3, 7) | Not built yet: the comparator and the carry bench on sar_core (later issues) | none yet |
 | 5. R extraction of the array does not fit CI | "c" on cells holding the array, "rc" on comparator, switch and driver; the array signed off once, in sar_core (architecture, section 12) | "c" on dac_array and dac (the array with its drivers), "rc" on sample_switch and dac_driver: Magic's "c" extraction of the 1156-unit array takes 0.9 s; a loop sample about 4 s (45 runs in 23 s on 8 cores); all four faults re-run in 79 s. Not built yet: the array inside sar_core and the rc run outside CI (later issues) | `signoff run signoff/sar_core.toml` (`make test`, 2026-12-23) |
 | 6. The tolerance bench measured a different case than its row | Error injected on the six cycle-2 coarse comparisons only, cycle 1 ideal, exhaustive ramp (architecture, section 7) | The loop injects an error on the six cycle-2 comparisons only, cycle 1 ideal (walledcap.sar.tolerance; `python -m walledcap.sar.tolerance` prints cycle2_mv, the largest error for which every code of an exhaustive ramp of 16 inputs a code is right); tests/test_sar.py::test_cycle2_tolerance_matches_the_exact_figure holds it to the exact table tolerance, vref/64. Not built yet: the tolerance bench on sar_core (later issue) | pytest (`make test`, 2026-12-23): cycle2_mv = 31.3 mV at alpha = 1 |
-| 7. C3b at the C5b size fails INL through C3's weight | Fault expects INL through the weight; lift shortfall run apart at the extracted alpha, a listed miss if no decision leaves tolerance (architecture, section 11) | Run apart in docs/study.md, section 5 (`python -m walledcap.sar.study`): the lift shortfall alone (93.75 mV at alpha = 1, 90.9 mV at 0.97) changes no code of the ramp; C3's weight alone gives INL -40.7 LSB and the whole fault -28.1 LSB. No decision leaves tolerance, so the fault is caught through the weight only: listed as miss:c3b_lift_shortfall_tolerated. Not built yet: the fault itself, with the DAC | `python -m walledcap.sar.study` (2026-12-23) |
+| 7. C3b at the C5b size fails INL through C3's weight | Fault expects INL through the weight; lift shortfall run apart at the extracted alpha, a listed miss if no decision leaves tolerance (architecture, section 11) | Run apart in docs/study.md, section 5 (`python -m walledcap.sar.study`): the lift shortfall alone (93.75 mV at alpha = 1, 90.9 mV at 0.97) changes no code of the ramp; C3's weight alone gives INL -40.7 LSB and the whole fault -28.1 LSB. The fault c3b_at_c5b_size (layout and schematic, 8 units of C3b a side) fails inl in all 40 samples of signoff's fault run, 27.8 to 28.3 LSB. No decision leaves tolerance, so it is caught through the weight only: listed as miss:c3b_lift_shortfall_tolerated | `signoff run signoff/sar_core.toml`, faults check (`make test`, 2026-12-23); `python -m walledcap.sar.study` |
 | 8. The half-width input device raises noise only 6 to 20 % | Noise band fs/4096 to 1 GHz; trip search +-150 mV; fault ratio against the intact margin at the worst corner, else a listed miss (architecture, sections 6.3, 7, 11) | Not built yet: the comparator, its noise bench and this fault (later issues) | none yet |
 | 9. An analog configuration without a row cannot run its spec check | The gallery holds two rows: mirror ratio error <= 1 %, pair offset <= 0.5 mV (architecture, section 10) | signoff/primitives.toml includes the locked gallery limits with their two rows, so its spec check runs and names each row's missing bench (open in signoff/pending as primitives:spec:*); drc, lvs and pex pass for the gallery's 14 cells. Not built yet: the mirror and the differential pair and the benches of the two rows (later issue) | `signoff run signoff/primitives.toml` (`make test`, 2026-12-23) |
 
