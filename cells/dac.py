@@ -19,7 +19,7 @@ import klayout.db as kdb
 from _build import write
 from dac_array import build_array
 from walledcap import tech
-from walledcap.draw import Rect, bbox_um, dbu, new_layout, pin, pin_rects, rect, snap
+from walledcap.draw import Rect, bbox_um, dbu, new_layout, pin, pin_rects, rect, snap, via_stack
 from walledcap.primitives import switch
 from walledcap.sar import schedule
 
@@ -41,20 +41,6 @@ SWITCHED = [g for g in schedule.GROUPS if g != "Cd"]
 def driver_size(units):
     """The DRIVERS entry for a group of `units`: the smallest size at or above it."""
     return min(u for u in DRIVERS if u >= units)
-
-
-def via_stack(cell, x, y, lower, upper):
-    """Vias from metal `lower` to `upper` (numbers 1..5) at (x, y), with pads on every metal."""
-    half = tech.VN_A / 2
-    for m in range(lower, upper):
-        name = "Via1" if m == 1 else f"Via{m}"
-        v = Rect(x - half, y - half, x + half, y + half)
-        rect(cell, name, v)
-        for metal in (m, m + 1):
-            pad = v.grown(tech.VN_C1 if metal > 1 else tech.V1_C1)
-            least = tech.MN_D if metal > 1 else tech.M1_D                  # Mn.d, M1.d on a lone pad
-            grow = max(0.0, least / pad.w - pad.h) / 2
-            rect(cell, f"Metal{metal}", pad.grown(0, snap(grow + 0.0025)))
 
 
 def build(layout):

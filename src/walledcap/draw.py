@@ -106,14 +106,34 @@ def square_row(cell, name, area: Rect, size, space, enclosure):
     return squares
 
 
+def via(cell, name, cx, cy, below=None, above=None):
+    """One via square of the kit's size centred at (cx, cy) on layer `name` (Via1..Via4), with
+    pads on the metals named below and above at the metals' endcap enclosure (V1.c1, Mn.c1,
+    Vn.c1) on every side; returns the via's Rect."""
+    half = (tech.V1_A if name == "Via1" else tech.VN_A) / 2
+    v = Rect(cx - half, cy - half, cx + half, cy + half)
+    rect(cell, name, v)
+    for metal in (below, above):
+        if metal:
+            rect(cell, metal, v.grown(tech.V1_C1 if metal == "Metal1" else tech.MN_C1))
+    return v
+
+
+def via_stack(cell, x, y, lower, upper):
+    """Vias from Metal`lower` up to Metal`upper` (1..5) at (x, y), a pad on every metal, each
+    pad grown to the metal's least area (M1.d, Mn.d) where it stands alone."""
+    for m in range(lower, upper):
+        v = via(cell, f"Via{m}", x, y)
+        for metal in (m, m + 1):
+            pad = v.grown(tech.V1_C1 if metal == 1 else tech.VN_C1)
+            least = tech.M1_D if metal == 1 else tech.MN_D
+            grow = max(0.0, least / pad.w - pad.h) / 2
+            rect(cell, f"Metal{metal}", pad.grown(0, snap(grow + 0.0025)))
+
+
 def via1_stack(cell, at: Rect):
     """One Via1 centred in at, with Metal1 and Metal2 pads that meet V1.c1 and Mn.c1 on every side."""
-    half = tech.V1_A / 2
-    v = Rect(at.cx - half, at.cy - half, at.cx + half, at.cy + half)
-    rect(cell, "Via1", v)
-    rect(cell, "Metal1", v.grown(tech.V1_C1))
-    rect(cell, "Metal2", v.grown(tech.MN_C1))
-    return v
+    return via(cell, "Via1", at.cx, at.cy, "Metal1", "Metal2")
 
 
 def pin(cell, metal, name, r: Rect):

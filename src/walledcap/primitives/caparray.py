@@ -29,7 +29,7 @@ import klayout.db as kdb
 
 from .. import tech
 from ..devices import mim
-from ..draw import Rect, dbu, pin, rect, snap, snap_up
+from ..draw import Rect, dbu, pin, rect, snap, snap_up, via
 
 SIDES = ("p", "n")
 BLOCKS = ("p", "n", "n", "p")     # row blocks of R/4 rows each, from the bottom
@@ -143,17 +143,6 @@ def pitch_for(unit):
     return snap_up(max(unit.bottom.w + tech.MN_E, tech.TM2_A + tech.TM2_B, unit.top.w + tech.TM1_B))
 
 
-def _via(cell, name, cx, cy, size, below, above, enc=tech.VN_C1):
-    half = size / 2
-    v = Rect(cx - half, cy - half, cx + half, cy + half)
-    rect(cell, name, v)
-    if below:
-        rect(cell, below, v.grown(enc))
-    if above:
-        rect(cell, above, v.grown(enc))
-    return v
-
-
 def _dummy_ring(cell, place, centre, rows, cols, half_m5, half_tm1, net):
     """Dummy units on every position of the outermost ring; their Metal5 plates joined along
     each side into a Metal5 ring and their TopMetal1 plates into a TopMetal1 ring; the two
@@ -244,7 +233,7 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
                 tx = x + (-COLUMN_TRACK_DX if side == "p" else COLUMN_TRACK_DX)
                 for (_, r) in units:
                     _, y = centre(0, r + 1)
-                    _via(cell, "Via4", tx, y, tech.VN_A, "Metal4", None)
+                    via(cell, "Via4", tx, y, "Metal4")
                 verticals.append((g, tx, max(centre(0, r + 1)[1] for _, r in units)))
             else:
                 for (_, r) in units:
@@ -260,11 +249,11 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
                 coll_names[side].append(g)
             ty = y + ROW_TRACK_SLOTS[k]
             for x in row_tracks[(r, g)]:
-                _via(cell, "Via4", x, y, tech.VN_A, "Metal4", None)
+                via(cell, "Via4", x, y, "Metal4")
                 lo, hi = min(y, ty) - TRACK_W / 2, max(y, ty) + TRACK_W / 2
                 hi = max(hi, lo + snap_up(tech.MN_D / TRACK_W))        # Mn.d on a stub in place
                 rect(cell, "Metal4", Rect(x - TRACK_W / 2, lo, x + TRACK_W / 2, hi))
-                _via(cell, "Via3", x, ty, tech.VN_A, None, None)
+                via(cell, "Via3", x, ty)
             row_tracks[(r, g)] = (ty, row_tracks[(r, g)])
     coll_x = {}
     for side in SIDES:
@@ -276,7 +265,7 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
     for (r, g), (ty, xs) in row_tracks.items():
         cx = coll_x[g]
         rect(cell, "Metal3", Rect(min(xs + [cx]) - TRACK_W / 2, ty - TRACK_W / 2, max(xs + [cx]) + TRACK_W / 2, ty + TRACK_W / 2))
-        _via(cell, "Via3", cx, ty, tech.VN_A, None, None)
+        via(cell, "Via3", cx, ty)
     for g, cx in coll_x.items():
         top_y = max(ty for (r, gg), (ty, _) in row_tracks.items() if gg == g)
         verticals.append((g, cx, top_y))
@@ -285,7 +274,7 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
     for g, x, y_top in verticals:
         by = bus_y[g]
         rect(cell, "Metal4", Rect(x - TRACK_W / 2, by - TRACK_W / 2, x + TRACK_W / 2, y_top + TRACK_W / 2))
-        _via(cell, "Via3", x, by, tech.VN_A, None, None)
+        via(cell, "Via3", x, by)
     buses = {}
     for g, by in bus_y.items():
         buses[g] = rect(cell, "Metal3", Rect(bus_x0, by - TRACK_W / 2, bus_x1, by + TRACK_W / 2))

@@ -16,7 +16,7 @@ import klayout.db as kdb
 
 from .. import tech
 from ..devices import hvmos
-from ..draw import Rect, bbox_um, dbu, pin, rect, snap, via1_stack
+from ..draw import Rect, bbox_um, dbu, pin, rect, snap, via, via1_stack
 from . import guardring
 
 # Between a p+ ring and the NWell of the next group: NW.f1 (0.62 um, the thick-oxide value,
@@ -56,15 +56,6 @@ def _place(top, groups):
         x = g.dx + b.x1 + GROUP_GAP
 
 
-def _via2(cell, cx, cy):
-    half = tech.VN_A / 2
-    v = Rect(cx - half, cy - half, cx + half, cy + half)
-    rect(cell, "Via2", v)
-    rect(cell, "Metal2", v.grown(tech.VN_C1))
-    rect(cell, "Metal3", v.grown(tech.VN_C1))
-    return v
-
-
 def _drains_on_m3(top, groups, y_of=None):
     """Join the drain straps of groups on Metal3; returns the Metal3 bar."""
     ys = [g.at(g.mos.drain).cy for g in groups]
@@ -72,7 +63,7 @@ def _drains_on_m3(top, groups, y_of=None):
     xs = []
     for g in groups:
         d = g.at(g.mos.drain)
-        _via2(top, d.cx, d.cy)
+        via(top, "Via2", d.cx, d.cy, "Metal2", "Metal3")
         rect(top, "Metal3", Rect(d.cx - WIRE / 2, min(d.cy, y) - WIRE / 2, d.cx + WIRE / 2, max(d.cy, y) + WIRE / 2))
         xs.append(d.cx)
     return rect(top, "Metal3", Rect(min(xs) - WIRE / 2, y - WIRE / 2, max(xs) + WIRE / 2, y + WIRE / 2))
@@ -146,7 +137,7 @@ def single(layout, name, kind, dev, pins=("a", "b", "g", "tie")):
     x = _source_down(top, g, y_bus)
     pin(top, "Metal2", a, rect(top, "Metal2", Rect(x - WIRE / 2, y_bus - WIRE / 2, x + WIRE / 2, y_bus + WIRE / 2)))
     d = g.at(g.mos.drain)
-    _via2(top, d.cx, d.cy)
+    via(top, "Via2", d.cx, d.cy, "Metal2", "Metal3")
     pin(top, "Metal3", b, rect(top, "Metal3", Rect(d.x0, d.cy - WIRE / 2, d.x1, d.cy + WIRE / 2)))
     riser = _gate_up(top, g, snap(top_y + 1.0))
     pin(top, "Metal2", g_name, Rect(riser.x0, riser.y1 - WIRE, riser.x1, riser.y1))
