@@ -1,7 +1,3 @@
-# walledcap-primitives: `make` builds every layout and netlist into build/;
-# `make test` builds, runs the tests, runs `signoff run` on each configuration and prints
-# signoff/pending. Both create the Python environment on a fresh machine.
-
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
@@ -10,49 +6,53 @@ $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
-# The library runs from this tree (also in signoff's copies under a planted fault).
-export PYTHONPATH := $(CURDIR)/src:$(CURDIR)/cells
 
-# Debian's Python makes the venv (a pyenv shim would need the caller's HOME).
+# Debian's Python makes the venv, because a pyenv shim would need the caller's HOME.
 PYTHON3 ?= /usr/bin/python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
+SITE   := $(VENV)/lib/python$(shell $(PYTHON3) -c 'import sys; print("%d.%d" % sys.version_info[:2])')/site-packages
+TREE   := $(SITE)/walledcap-tree.pth
 CELLS  := sample_switch dac_driver cap_unit dac_array dac
 CONFIGS := signoff/sar_core.toml signoff/primitives.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 LIB_SRC := $(shell find src/walledcap -name '*.py')
 
-BENCHES := ron driver_settle
+BENCHES := ron driver_settle dac_settle
 
-.PHONY: all venv gds netlists pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
+.PHONY: all venv gds netlists views pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
 
 all: gds netlists gallery
 
-# The primitive gallery: its layouts and its netlists from one table of sizes (cells/gallery.py).
+# primitive gallery
 gallery: build/gallery.done
-build/gallery.done: cells/gallery.py cells/_build.py $(LIB_SRC) $(VENV)/done
+build/gallery.done: cells/gallery.py cells/_build.py $(LIB_SRC) $(TREE)
 	$(PY) cells/gallery.py layouts
 	$(PY) cells/gallery.py netlists
 	@touch $@
 
-# The Python environment: Debian's python3 with venv, packages from PyPI (requirements.txt).
+# python environment
 $(VENV)/done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --upgrade pip
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
-venv: $(VENV)/done
+
+# The library is found through this .pth alone. Its path is relative to site-packages, so a
+# copy of the tree with its .venv (signoff's fault copies) runs its own src/, not this one.
+$(TREE): $(VENV)/done
+	echo ../../../../src > $@
+venv: $(TREE)
 
 gds: $(GDS)
-build/gds/%.gds: cells/%.py cells/_build.py cells/cap_unit.py cells/dac_array.py $(LIB_SRC) $(VENV)/done
+build/gds/%.gds: cells/%.py cells/_build.py cells/cap_unit.py cells/dac_array.py cells/driver_sizes.py $(LIB_SRC) $(TREE)
 	$(PY) cells/$*.py
 
-# xschem writes each cell's netlist (xschem/xschemrc makes the top a .subckt and keeps the
-# devices as calls of the kit's subcircuits); it needs $HOME/.xschem to exist. The
-# sch_path and sym_path comments name the machine's folders and are dropped; LVS needs numeric sizes.
+# xschem needs $HOME/.xschem to exist. The sch_path and sym_path comments name the machine's
+# folders and are dropped. LVS needs numeric sizes.
 netlists: $(NETLIST)
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
@@ -60,39 +60,37 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@! grep -q '[{}]' $@ || { echo "parameter expression in $@: LVS needs numbers"; exit 1; }
 
-pytest: $(VENV)/done
+# The DAC's driver views are written from the table in cells/driver_sizes.py and committed.
+views: $(TREE)
+	$(PY) cells/driver_sizes.py xschem
+
+pytest: $(TREE)
 	$(PY) -m pytest -q tests
 
-# The library's own layout rules (walledcap.rules) on every built layout: dummy rings of the
-# cap arrays, guard rings of the marked transistor groups.
+# library's own layout rules
 rules: gds gallery
 	$(PY) -m walledcap.rules $(GDS) $(wildcard build/gds/gal_*.gds)
 
-# The exhaustive test of the correction table (Python against the thresholds, Verilog against
-# Python); the fault correction_swap runs it.
-check-correction: $(VENV)/done
+# exhaustive correction table, run by the fault correction_swap
+check-correction: $(TREE)
 	$(PY) -m pytest -q tests/test_sar.py tests/test_verilog.py -k "exhaustive or truth_table or correction"
 
-# Every figure of docs/study.md (about 90 s; not part of `make test`).
-study: $(VENV)/done
+# every figure of docs/study.md, about 90 s and not part of make test
+study: $(TREE)
 	$(PY) -m walledcap.sar.study
 
-# Each configuration whole; the last line of each run is its verdict. A FAIL fails make.
+# each configuration whole, a FAIL fails make
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# The array's weights at one point against the hand calculation, on the netlist that
-# `signoff run` extracted (run `make signoff` first; a missing netlist fails).
-weights: $(VENV)/done
+# These read the netlists that signoff run extracted, and a missing netlist fails.
+weights: $(TREE)
 	$(PY) benches/array_weights.py build/signoff/sar_core/netlists/dac_array.spice
 
-# The loop bench at one point against a second simulation (.ac weights) and the quantiser's
-# ENOB, on the netlists that `signoff run` extracted.
-crosscheck: $(VENV)/done
+crosscheck: $(TREE)
 	$(PY) benches/loop_crosscheck.py
 
-# Benches that no row of the specification reads yet: signoff's own simulation of each at
-# every corner, on the extracted netlists. They print figures and gate nothing but a failed run.
+# Benches that no row of the specification reads yet print figures and gate nothing but a failed run.
 benches: all
 	@for b in $(BENCHES); do echo "== signoff sim $$b"; signoff sim signoff/sar_core.toml $$b || exit 1; done
 
@@ -100,7 +98,7 @@ pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-# Each part of the test in order, with its wall time (CI prints them).
+# each part of the test with its wall time
 define timed
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(1); rc=$$?; \
 	echo "== make $(1) took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$rc

@@ -1,10 +1,8 @@
 """Shared by the cell scripts: where a cell's GDS goes, and writing it."""
 
 import pathlib
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "src"))
 
 
 def write(layout, top, name):

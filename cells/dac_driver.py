@@ -1,19 +1,12 @@
-"""dac_driver: one bottom-plate driver between vref and vss (architecture, section 6.4),
-sized for the largest group, C1 half (128 unit capacitors).
-
-Ports ctl out vref vss: ctl low pulls out to vref through the pMOS (its NWell ring tied to
-vref), ctl high pulls out to vss through the nMOS (its substrate ring tied to vss). ctl
-swings from vss to vdd; from 1.2 V logic the pMOS is not turned off (README, pin levels). Sizes:
-benches/sizing/README.md gives the settling runs that chose them.
-Builds build/gds/dac_driver.gds.
-"""
+"""dac_driver, one bottom-plate driver between vref and vss for a C1 half of 128 units. Its
+sizes come from the settling runs of benches/sizing/README.md."""
 
 from _build import write
+from driver_sizes import DRIVERS
 from walledcap.draw import new_layout
 from walledcap.primitives import switch
 
-NMOS = (2.0, 0.45, 2)     # w total (um), l (um), fingers
-PMOS = (6.0, 0.40, 4)
+NMOS, PMOS = DRIVERS[128]
 
 
 def build(layout):

@@ -1,15 +1,6 @@
-"""The primitive gallery (architecture, section 10): each device and primitive of the library at
-several sizes, the smallest the kit allows among them, each as a cell that signoff holds to the
-kit's DRC, to LVS and to extraction (signoff/primitives.toml).
-
-    python cells/gallery.py layouts    builds build/gds/gal_*.gds
-    python cells/gallery.py netlists   writes build/netlist/gal_*.spice from the same table of
-                                       sizes, as device lines of the kit's models: the layout
-                                       code is not used, so LVS compares the drawn devices
-                                       with the sizes asked for
-
-A transistor stands in its guard ring (switch.single): alone it would fail the kit's latch-up
-rules. Ports: a (source) b (drain) g (gate) and the ring's tie.
+"""The primitive gallery: each device and primitive of the library at several sizes, signed off
+by signoff/primitives.toml. `python cells/gallery.py layouts|netlists` writes build/gds/gal_*.gds
+or build/netlist/gal_*.spice from the one table of sizes.
 """
 
 import sys
@@ -21,7 +12,7 @@ from walledcap.devices import mim
 from walledcap.draw import Rect, new_layout, pin
 from walledcap.primitives import caparray, switch
 
-# name: (kind, size); sizes in um: (w total, l, fingers); MIM: (w, l).
+# name: kind and size, a transistor (w total, l, fingers) and a MIM (w, l), in um
 ITEMS = {
     "gal_hvn_min": ("n", (0.3, 0.45, 1)),          # Gat.a3, one contact a finger
     "gal_hvn_mid": ("n", (2.0, 0.45, 2)),
@@ -36,7 +27,10 @@ ITEMS = {
     "gal_mim_min": ("mim", (1.14, 1.145)),         # MIM.a, MIM.f
     "gal_mim_mid": ("mim", (4.0, 4.0)),
     "gal_mim_big": ("mim", (20.0, 10.0)),
-    # 8 units a side fill a 4 x 4 grid; its ring holds (4 + 2)^2 - 16 = 20 dummies.
+    "gal_mim_two_vias": ("mim", (1.98, 1.98)),     # 2 x 2 Vmim just fit, 2 x MIM.d + 2 x TV1.a + TV1.b
+    "gal_mim_one_column": ("mim", (1.975, 2.82)),  # 5 nm short of a second Vmim column, 3 just fit along
+    "gal_mim_off_grid": ("mim", (2.5, 1.985)),     # MIM centre 2.5 nm off the 5 nm grid
+    # 8 units a side fill a 4 x 4 grid, and its ring holds (4 + 2)^2 - 16 = 20 dummies
     "gal_array_4x4": ("array", (2.5, 2.5, [("a_p", "p", 4), ("b_p", "p", 4), ("a_n", "n", 4), ("b_n", "n", 4)], 20)),
 }
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
@@ -44,6 +38,8 @@ MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 def layout_of(name, kind, size):
     layout = new_layout()
+
+    # A transistor stands in its guard ring, because alone it would fail the kit's latch-up rules.
     if kind in MODELS:
         tie = "vss" if kind == "n" else "vdd"
         top, _ = switch.single(layout, name, kind, size, pins=("a", "b", "g", tie))
@@ -56,23 +52,24 @@ def layout_of(name, kind, size):
         cap = mim.draw(layout, *size)
         top.insert(kdb.CellInstArray(cap.cell.cell_index(), kdb.Trans()))
         pin(top, "TopMetal1", "top", cap.top)
-        b = cap.bottom
-        pin(top, "Metal5", "bot", Rect(b.x0, b.y0, b.x1, b.y0 + 0.4))
+        bottom = cap.bottom
+        pin(top, "Metal5", "bot", Rect(bottom.x0, bottom.y0, bottom.x1, bottom.y0 + 0.4))
     else:
         w, l, groups, _ = size
         top = caparray.draw(layout, name, w, l, groups).cell
     return layout, top
 
 
-def u(value):
+def microns(value):
     return f"{value:g}u"
 
 
 def netlist_of(name, kind, size):
-    """SPICE of one gallery cell from its sizes alone."""
-    def mos(tag, model, d, g, s, b, dev):
-        w, l, ng = dev
-        return f"X{tag} {d} {g} {s} {b} {model} w={u(w)} l={u(l)} ng={ng} m=1"
+    """SPICE of one gallery cell from its sizes alone. The layout code is not used, so LVS
+    compares the drawn devices with the sizes asked for."""
+    def mos(tag, model, drain, gate, source, bulk, device):
+        w, l, ng = device
+        return f"X{tag} {drain} {gate} {source} {bulk} {model} w={microns(w)} l={microns(l)} ng={ng} m=1"
     if kind in MODELS:
         tie = "vss" if kind == "n" else "vdd"
         ports, body = f"a b g {tie}", [mos("M1", MODELS[kind], "b", "g", "a", tie, size)]
@@ -84,13 +81,13 @@ def netlist_of(name, kind, size):
         body = [mos("M1", MODELS["n"], "out", "ctl", "vss", "vss", size[0]),
                 mos("M2", MODELS["p"], "out", "ctl", "vref", "vref", size[1])]
     elif kind == "mim":
-        ports, body = "top bot", [f"XC1 top bot cap_cmim w={u(size[0])} l={u(size[1])} m=1"]
+        ports, body = "top bot", [f"XC1 top bot cap_cmim w={microns(size[0])} l={microns(size[1])} m=1"]
     else:
         w, l, groups, dummies = size
         tops = {"p": "top_p", "n": "top_n"}
         ports = " ".join([tops["p"], tops["n"]] + [g for g, _, _ in groups] + ["vss"])
-        body = [f"XC_{g} {tops[side]} {g} cap_cmim w={u(w)} l={u(l)} m={units}" for g, side, units in groups]
-        body.append(f"XC_dummy vss vss cap_cmim w={u(w)} l={u(l)} m={dummies}")
+        body = [f"XC_{g} {tops[side]} {g} cap_cmim w={microns(w)} l={microns(l)} m={units}" for g, side, units in groups]
+        body.append(f"XC_dummy vss vss cap_cmim w={microns(w)} l={microns(l)} m={dummies}")
     return "\n".join([f"* {name}: written by cells/gallery.py from its table of sizes", f".subckt {name} {ports}"]
                      + body + [".ends", ""])
 

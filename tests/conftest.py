@@ -1,16 +1,5 @@
-"""Shared set-up: the library's source on sys.path, and a GDS round trip through gdstk.
-
-The tests run from the repository root with `python -m pytest -q tests`; src/ is put on
-sys.path here, so no PYTHONPATH is needed.
-"""
-
-import pathlib
-import sys
-
 import gdstk
 import pytest
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
 
 
 @pytest.fixture

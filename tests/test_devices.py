@@ -1,9 +1,6 @@
 """sg13_hv_nmos, sg13_hv_pmos and cap_cmim as drawn, read back from the GDS with gdstk.
-
-Layer numbers are written out here from the SG13G2 Layout Rules layer table rather than
-taken from walledcap.tech, so a wrong entry there fails these tests. Rule values carry the
-rule's name from the SG13G2 Layout Rules. Lengths in um; a match is to 1 nm.
-"""
+signoff's drc holds them to the kit's layout rules, so these tests check what was asked for and
+the Vmim rules that the kit's deck leaves out."""
 
 import re
 
@@ -14,9 +11,11 @@ from walledcap.devices import hvmos, mim
 from walledcap.devices.params import ParameterError
 from walledcap.draw import new_layout
 
+# Layer numbers come from the SG13G2 Layout Rules layer table, not from walledcap.tech, so
+# that a wrong entry there fails these tests.
 ACTIV, GATPOLY, PSD, NWELL, TGO = 1, 5, 14, 31, 44
-METAL5, MIM, VMIM, TOPMETAL1 = 67, 36, 129, 126
-NM = 0.001  # 1 nm in um
+MIM, VMIM, TOPMETAL1 = 36, 129, 126
+NM = 0.001
 
 MOS_SIZES = [  # kind, w, l, ng
     ("n", 0.30, 0.45, 1),    # Gat.a3 minimum l, narrowest finger
@@ -29,7 +28,8 @@ MOS_SIZES = [  # kind, w, l, ng
     ("p", 1.20, 4.00, 2),
 ]
 MIM_SIZES = [(1.14, 1.145), (2.5, 2.5), (1.14, 2.0), (3.005, 1.145), (10.0, 5.005),
-             (1.98, 1.98), (1.975, 2.82)]   # 2 Vmim just fit (0.72 + 1.26), 5 nm short of 2, 3 just fit
+             (1.98, 1.98), (1.975, 2.82),   # 2 Vmim just fit (0.72 + 1.26), 5 nm short of 2, 3 just fit
+             (2.5, 1.985)]                  # MIM centre 2.5 nm off grid
 
 
 def polys(cell, layer):
@@ -37,10 +37,14 @@ def polys(cell, layer):
     return cell.get_polygons(layer=layer, datatype=0)
 
 
+def inside(outer, inner):
+    """True if outer holds all of inner."""
+    return not gdstk.boolean(inner, outer, "not")
+
+
 def covers(outer, inner, margin):
     """True if outer holds inner grown by margin on every side (square grow)."""
-    grown = gdstk.offset(inner, margin, join="miter")
-    return not gdstk.boolean(grown, outer, "not")
+    return inside(outer, gdstk.offset(inner, margin, join="miter"))
 
 
 def mos_gds(to_gds, kind, w, l, ng):
@@ -54,7 +58,7 @@ def gate_regions(cell):
     return gdstk.boolean(polys(cell, GATPOLY), polys(cell, ACTIV), "and")
 
 
-# 1. Drawn W and L, read back -------------------------------------------------------------
+# drawn w and l
 
 @pytest.mark.parametrize("kind, w, l, ng", MOS_SIZES)
 def test_mos_gates_match_request(to_gds, kind, w, l, ng):
@@ -69,67 +73,65 @@ def test_mos_gates_match_request(to_gds, kind, w, l, ng):
 
 
 @pytest.mark.parametrize("kind, w, l, ng", MOS_SIZES)
-def test_mos_thick_oxide(to_gds, kind, w, l, ng):
-    """ThickGateOx covers each gate by TGO.c 0.34 and the Activ by TGO.a 0.27."""
+def test_mos_device_kind(to_gds, kind, w, l, ng):
+    """Every gate is thick oxide; a pMOS gate lies in pSD and NWell, an nMOS gate in neither."""
     cell = mos_gds(to_gds, kind, w, l, ng)
-    tgo = polys(cell, TGO)
-    assert covers(tgo, gate_regions(cell), 0.34)
-    assert covers(tgo, polys(cell, ACTIV), 0.27)
+    gates = gate_regions(cell)
+    assert inside(polys(cell, TGO), gates)
+    for layer in (PSD, NWELL):
+        if kind == "p":
+            assert inside(polys(cell, layer), gates)
+        else:
+            assert not gdstk.boolean(gates, polys(cell, layer), "and")
 
 
-@pytest.mark.parametrize("kind, w, l, ng", [s for s in MOS_SIZES if s[0] == "p"])
-def test_pmos_implant_and_well(to_gds, kind, w, l, ng):
-    """pMOS: pSD over its gates (pSD.i1 0.40) and NWell around its Activ (NW.c1 0.62)."""
-    cell = mos_gds(to_gds, kind, w, l, ng)
-    assert covers(polys(cell, PSD), gate_regions(cell), 0.40)
-    assert covers(polys(cell, NWELL), polys(cell, ACTIV), 0.62)
-
-
-@pytest.mark.parametrize("kind, w, l, ng", [s for s in MOS_SIZES if s[0] == "n"])
-def test_nmos_has_no_psd_on_gates(to_gds, kind, w, l, ng):
-    """nMOS: no pSD over any gate (an n+ device; pSD.j1)."""
-    cell = mos_gds(to_gds, kind, w, l, ng)
-    assert not gdstk.boolean(gate_regions(cell), polys(cell, PSD), "and")
-
-
-def test_covers_stops_at_its_margin(to_gds):
-    """The enclosure check holds at the drawn 0.34 (TGO.c) and fails 5 nm past it."""
+def test_inside_fails_on_a_larger_inner(to_gds):
+    """The check fails when the inner shape reaches past the outer one: the TGO around a gate."""
     cell = mos_gds(to_gds, "n", 0.30, 0.45, 1)
     gates, tgo = gate_regions(cell), polys(cell, TGO)
-    assert covers(tgo, gates, 0.34) and not covers(tgo, gates, 0.345)
+    assert inside(tgo, gates) and not inside(gates, tgo)
 
 
 @pytest.mark.parametrize("w, l", MIM_SIZES)
-def test_mim_layers(to_gds, w, l):
-    """MIM area w x l; Metal5 around it by MIM.c 0.60; Vmim 0.42 squares (TV1.a) MIM.d 0.36
-    inside; TopMetal1 at least TM1.a 1.64 wide."""
+def test_mim_plate_matches_request(to_gds, w, l):
+    """The MIM plate is w x l, with Vmim and a TopMetal1 top plate on it."""
     layout, cap = mim.standalone(w, l)
     _, cells = to_gds(layout)
     cell = cells[cap.cell.name]
     plate = gdstk.boolean(polys(cell, MIM), [], "or")
-    assert sum(p.area() for p in plate) == pytest.approx(w * l, abs=NM * NM)
-    assert covers(polys(cell, METAL5), plate, 0.60)
+    assert len(plate) == 1
+    (x0, y0), (x1, y1) = plate[0].bounding_box()
+    assert (x1 - x0, y1 - y0) == pytest.approx((w, l), abs=NM)
+    assert plate[0].area() == pytest.approx(w * l, abs=NM * NM)
+    assert polys(cell, VMIM) and polys(cell, TOPMETAL1)
+
+
+@pytest.mark.parametrize("w, l", MIM_SIZES)
+def test_mim_vmim(to_gds, w, l):
+    """Vmim squares of TV1.a 0.42, MIM.d 0.36 inside the MIM, TopMetal1 round them by TV1.d 0.42.
+    The kit's DRC deck applies these rules to TopVia1 only, not to Vmim, so they are checked
+    here. At 2.5 x 1.985 the MIM centre is 2.5 nm off grid, where a top plate centred on the
+    MIM came out 5 nm short of the Vmim on one side."""
+    layout, cap = mim.standalone(w, l)
+    _, cells = to_gds(layout)
+    cell = cells[cap.cell.name]
     vmim = polys(cell, VMIM)
     assert vmim
     for v in vmim:
         (x0, y0), (x1, y1) = v.bounding_box()
         assert (x1 - x0, y1 - y0) == pytest.approx((0.42, 0.42), abs=NM)
         assert v.area() == pytest.approx(0.42 * 0.42, abs=NM * NM)
-    assert covers(plate, vmim, 0.36)
-    for top in gdstk.boolean(polys(cell, TOPMETAL1), [], "or"):
-        (x0, y0), (x1, y1) = top.bounding_box()
-        assert min(x1 - x0, y1 - y0) >= 1.64 - NM
+    assert covers(polys(cell, MIM), vmim, 0.36)
+    assert covers(polys(cell, TOPMETAL1), vmim, 0.42)
 
 
-@pytest.mark.parametrize("w, l", MIM_SIZES + [(2.5, 1.985)])
-def test_mim_top_plate_holds_vmim(to_gds, w, l):
-    """TopMetal1 holds every Vmim by TV1.d 0.42 (the library holds Vmim to the TopVia1
-    rules). 2.5 x 1.985 has a MIM centre 2.5 nm off grid: a top plate centred on the MIM
-    apart from the Vmim grid came out 5 nm short on one side there."""
-    layout, cap = mim.standalone(w, l)
+def test_covers_stops_at_its_margin(to_gds):
+    """The enclosure check holds at the drawn TV1.d 0.42 and fails 5 nm past it."""
+    layout, cap = mim.standalone(10.0, 5.005)
     _, cells = to_gds(layout)
     cell = cells[cap.cell.name]
-    assert covers(polys(cell, TOPMETAL1), polys(cell, VMIM), 0.42)
+    top, vmim = polys(cell, TOPMETAL1), polys(cell, VMIM)
+    assert covers(top, vmim, 0.42) and not covers(top, vmim, 0.425)
 
 
 def test_mim_capacitance_by_hand():
@@ -138,7 +140,7 @@ def test_mim_capacitance_by_hand():
     assert mim.capacitance_ff(2.5, 2.5) == pytest.approx(9.775, abs=1e-9)
 
 
-# 2. Kit minimums: just below is refused (rule named, nothing drawn), the minimum drawn ---------
+# kit minimums
 
 REFUSED = [  # drawing call, rule named in the error
     (lambda lay: hvmos.draw(lay, "n", 1.0, 0.445), "Gat.a3"),
@@ -183,7 +185,7 @@ def test_mim_minimum_drawn(to_gds, w, l):
     assert sum(p.area() for p in plate) == pytest.approx(w * l, abs=NM * NM)
 
 
-# 3. Garbled and missing parameters -------------------------------------------------------
+# garbled and missing parameters
 
 GOOD_MOS = {"kind": "n", "w": 1.0, "l": 0.45, "ng": 1}
 GARBLED_MOS = [

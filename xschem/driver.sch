@@ -38,7 +38,6 @@ N 20 -50 20 0 {lab=out}
 N 20 0 20 50 {lab=out}
 N 20 0 140 0 {lab=out}
 C {lab_pin.sym} 140 0 2 0 {name=l7 lab=out}
-T {Bottom-plate driver. pMOS M2: source and bulk vref, drain out. nMOS M1: source and bulk vss, drain out.} -340 -320 0 0 0.3 0.3 {}
-T {Gates joined at ctl.} -340 -290 0 0 0.3 0.3 {}
-T {Sizes: the symbol's parameters w_n l_n ng_n, w_p l_p ng_p, passed as SPICE parameters} -340 -260 0 0 0.3 0.3 {}
-T {(not ln: ngspice reads ln as the natural log function).} -340 -230 0 0 0.3 0.3 {}
+T {Bottom-plate driver, sized by the parameters w_n, l_n, ng_n and w_p, l_p, ng_p of its symbol.} -340 -320 0 0 0.3 0.3 {}
+T {With ctl low the pMOS M2 (source and bulk on vref) pulls out to vref, with ctl high the nMOS M1 (source and bulk on vss) pulls it to vss.} -340 -290 0 0 0.3 0.3 {}
+T {The nMOS length is named l_n, because ngspice reads ln as the natural logarithm.} -340 -260 0 0 0.3 0.3 {}
