@@ -1,6 +1,3 @@
-"""cap_array placement (walledcap.primitives.caparray): common centroid, both sides in one grid,
-refusals of what it cannot place; the dac_array table of architecture, section 6.1."""
-
 import pytest
 
 from walledcap.devices.params import ParameterError
@@ -10,38 +7,38 @@ from walledcap.sar import schedule
 
 
 def dac_table():
-    return [(f"{g.lower()}_{side}", side, u) for side in schedule.SIDES for g, u in schedule.UNITS.items()]
+    return [(f"{group.lower()}_{side}", side, units) for side in schedule.SIDES for group, units in schedule.UNITS.items()]
 
 
 def test_dac_table_fills_a_32_by_32_grid():
     """512 units a side: 32 x 32, the rows in blocks p, n, n, p of 8."""
-    p = caparray.plan(dac_table())
-    assert (p.rows, p.cols) == (32, 32)
-    assert [p.side_of_row(r) for r in (0, 7, 8, 23, 24, 31)] == ["p", "p", "n", "n", "p", "p"]
-    assert len(p.slot) == 1024
+    placement = caparray.plan(dac_table())
+    assert (placement.rows, placement.cols) == (32, 32)
+    assert [placement.side_of_row(r) for r in (0, 7, 8, 23, 24, 31)] == ["p", "p", "n", "n", "p", "p"]
+    assert len(placement.slot) == 1024
 
 
 def test_every_even_group_is_centred():
     """Each group of an even count has its centroid at the array's centre (15.5, 15.5) exactly;
     the two single units (C9, Cd) of a side share the pair nearest the centre: the centre
     columns and the side's innermost rows (7 and 24 for p, 15 and 16 for n)."""
-    p = caparray.plan(dac_table())
-    centre = ((p.cols - 1) / 2, (p.rows - 1) / 2)
-    for name, g in p.groups.items():
-        c = caparray.centroid(p, name)
-        if g.units % 2 == 0:
-            assert c == centre, name
+    placement = caparray.plan(dac_table())
+    centre = ((placement.cols - 1) / 2, (placement.rows - 1) / 2)
+    for name, group in placement.groups.items():
+        centroid = caparray.centroid(placement, name)
+        if group.units % 2 == 0:
+            assert centroid == centre, name
         else:
-            inner = {"p": (7, 24), "n": (15, 16)}[g.side]
-            assert abs(c[0] - centre[0]) == 0.5 and c[1] in inner, (name, c)
+            inner = {"p": (7, 24), "n": (15, 16)}[group.side]
+            assert abs(centroid[0] - centre[0]) == 0.5 and centroid[1] in inner, (name, centroid)
 
 
 def test_units_per_group_and_side():
-    p = caparray.plan(dac_table())
-    for name, g in p.groups.items():
-        units = p.units_of(name)
-        assert len(units) == g.units
-        assert all(p.side_of_row(r) == g.side for _, r in units)
+    placement = caparray.plan(dac_table())
+    for name, group in placement.groups.items():
+        units = placement.units_of(name)
+        assert len(units) == group.units
+        assert all(placement.side_of_row(r) == group.side for _, r in units)
 
 
 @pytest.mark.parametrize("table, message", [
@@ -59,8 +56,8 @@ def test_tables_it_cannot_place_are_refused(table, message):
 
 def test_odd_groups_in_twos_are_placed():
     """Just inside the rule: two, and four, odd groups a side share pairs."""
-    p = caparray.plan([("a", "p", 3), ("b", "p", 5), ("c", "n", 3), ("d", "n", 5)])
-    assert len(p.slot) == 16
+    placement = caparray.plan([("a", "p", 3), ("b", "p", 5), ("c", "n", 3), ("d", "n", 5)])
+    assert len(placement.slot) == 16
     four = [("a", "p", 3), ("b", "p", 5), ("c", "p", 7), ("d", "p", 1), ("e", "p", 16), ("f", "n", 32)]
     assert len(caparray.plan(four).slot) == 64
 
@@ -76,6 +73,6 @@ def test_unit_below_the_mim_minimum_is_refused():
 def test_pins_of_the_drawn_array():
     """Every group, both top plates and the ring have a pin."""
     layout = new_layout()
-    arr = caparray.draw(layout, "arr", 2.5, 2.5, [("a_p", "p", 4), ("b_p", "p", 4), ("a_n", "n", 4), ("b_n", "n", 4)])
-    assert set(arr.pins) == {"a_p", "b_p", "a_n", "b_n", "top_p", "top_n", "vss"}
-    assert arr.pitch == 4.0
+    array = caparray.draw(layout, "arr", 2.5, 2.5, [("a_p", "p", 4), ("b_p", "p", 4), ("a_n", "n", 4), ("b_n", "n", 4)])
+    assert set(array.pins) == {"a_p", "b_p", "a_n", "b_n", "top_p", "top_n", "vss"}
+    assert array.pitch == 4.0

@@ -1,27 +1,5 @@
-"""Common-centroid array of unit cap_cmim with a ring of dummy units (architecture, section 5).
-
-Placement. Both sides of a differential array share one grid of R rows x C columns (R a
-multiple of 4, C even). The rows fall in four blocks of R/4: p, n, n, p from the bottom, so each
-side is symmetric under a half turn about the array's centre and the two top plates meet at two
-block edges only (their coupling, 2 C_pn on d, shrinks the differential steps but not the lifts). Every unit slot of a side is paired
-with its image under that half turn; a group takes whole pairs, so each group's centroid is the
-array's centre. Pairs are handed out from the centre outwards (columns first, then rows), the
-smallest groups first. Groups with an odd count share one pair two by two (a unit each at the
-two slots of the pair nearest the centre). Sides of unequal size, or a size with no such grid
-(which takes every side with an odd number of odd groups), are refused.
-
-Ring. One ring of dummy units surrounds the grid. Their bottom plates join in a Metal5 ring,
-their top plates in a TopMetal1 ring, and the two rings meet through TopVia1 outside a corner:
-every dummy is tied to the ring's net, none floats.
-
-Wiring. Top plates: a TopVia2 on each unit's TopMetal1 plate, a TopMetal2 strip along each row,
-the p rows joined by a TopMetal2 spine left of the ring, the n rows by one on the right.
-Bottom plates: where one group of a side fills a column, its units drop through Via4 onto a
-Metal4 track of that column (p track left of the centre line, n right); elsewhere a unit drops
-to a Metal4 stub and Via3 onto a Metal3 track of its row, which runs out to a Metal4 collector
-of the group beside the ring (p left, n right). Every column track and collector ends on the
-group's Metal3 bus below the ring, whose left end is the group's pin.
-"""
+"""Common-centroid array of unit cap_cmim, both sides of a differential DAC in one grid, with a
+ring of dummy units tied to one net."""
 
 from dataclasses import dataclass, field
 
@@ -29,13 +7,14 @@ import klayout.db as kdb
 
 from .. import tech
 from ..devices import mim
-from ..draw import Rect, dbu, pin, rect, snap, snap_up, via
+from ..draw import Rect, dbu, pin, rect, snap_up, via
 
 SIDES = ("p", "n")
 BLOCKS = ("p", "n", "n", "p")     # row blocks of R/4 rows each, from the bottom
-TRACK_W = 0.30           # Metal3/Metal4 track width (>= Mn.a; holds a Via with Vn.c on its sides)
-TRACK_PITCH = 0.70       # track width + space, > Mn.b (wide tracks never exceed 0.39 um, Mn.e)
-COLUMN_TRACK_DX = 1.0    # Metal4 column track of the p side at -1.0 um from the unit centre, n at +1.0
+UNIT_MARK = "__unit"     # ends the unit cell's name; marks its placing cell as an array for ring.dummy
+TRACK_WIDTH = 0.30       # Metal3 and Metal4 tracks, Mn.a, wide enough for a via with Vn.c on its sides
+TRACK_PITCH = 0.70       # track width and space, Mn.b (a track never exceeds the 0.39 um of Mn.e)
+COLUMN_TRACK_OFFSET = 1.0    # Metal4 column track left of the unit centre on the p side, right on n
 ROW_TRACK_SLOTS = (-1.4, -0.7, 0.0, 0.7, 1.4)   # Metal3 row tracks about the row centre
 
 
@@ -87,7 +66,13 @@ def _grid(per_side):
 
 
 def plan(groups):
-    """Place a group table [(name, side, units), ...]; returns a Placement."""
+    """Place a group table [(name, side, units), ...]; returns a Placement.
+
+    The rows fall in four blocks, p, n, n, p from the bottom, so each side maps onto itself
+    under a half turn about the centre. A group takes whole pairs of slots that the half turn
+    swaps, handed out from the centre outwards, smallest groups first; odd groups share a pair
+    two by two. Unequal sides and a side count that fills no such grid are refused; a side with
+    an odd number of odd groups is one."""
     table = [g if isinstance(g, Group) else Group(*g) for g in groups]
     names = [g.name for g in table]
     if len(set(names)) != len(names):
@@ -105,15 +90,19 @@ def plan(groups):
     for side in SIDES:
         mine = [g for g in table if g.side == side]
         odd = [g for g in mine if g.units % 2]      # an even number: the side's total is even (grid)
-        # Pair representatives in the left half, ordered from the centre outwards.
-        reps = [(c, r) for c in range(cols // 2) for r in range(rows) if side_of_row(r, rows) == side]
-        reps.sort(key=lambda cr: (cols // 2 - 1 - cr[0], abs(2 * cr[1] - (rows - 1)), cr[1]))
-        pairs = iter(reps)
-        # Odd groups two by two: one unit each at the two slots of a shared pair.
+
+        # pairs by their left slot, centre outwards
+        left_slots = [(c, r) for c in range(cols // 2) for r in range(rows) if side_of_row(r, rows) == side]
+        left_slots.sort(key=lambda position: (cols // 2 - 1 - position[0], abs(2 * position[1] - (rows - 1)), position[1]))
+        pairs = iter(left_slots)
+
+        # odd groups two by two
         for a, b in zip(odd[0::2], odd[1::2]):
             c, r = next(pairs)
             slot[(c, r)] = a.name
             slot[(cols - 1 - c, rows - 1 - r)] = b.name
+
+        # even groups, smallest first
         for g in sorted(mine, key=lambda g: (g.units, mine.index(g))):
             for _ in range(g.units // 2):
                 c, r = next(pairs)
@@ -143,28 +132,37 @@ def pitch_for(unit):
     return snap_up(max(unit.bottom.w + tech.MN_E, tech.TM2_A + tech.TM2_B, unit.top.w + tech.TM1_B))
 
 
-def _dummy_ring(cell, place, centre, rows, cols, half_m5, half_tm1, net):
-    """Dummy units on every position of the outermost ring; their Metal5 plates joined along
-    each side into a Metal5 ring and their TopMetal1 plates into a TopMetal1 ring; the two
-    rings tied through TopVia1 on pads left of the lower-left dummy; returns the pin on the
-    Metal5 pad."""
-    x_lo, y_lo = centre(0, 0)
-    x_hi, y_hi = centre(cols + 1, rows + 1)
+def unit_name(array_name):
+    """Name of an array's unit cell, which carries the mark of walledcap.rules."""
+    return f"{array_name}{UNIT_MARK}"
+
+
+def _dummy_ring(cell, place, centre, rows, cols, half_metal5, half_topmetal1, net):
+    """Dummy units on every position of the outermost ring, their Metal5 plates joined into a
+    Metal5 ring and their TopMetal1 plates into a TopMetal1 ring, the two rings tied through
+    TopVia1 left of the lower-left dummy; returns the ring's pin."""
+    x_low, y_low = centre(0, 0)
+    x_high, y_high = centre(cols + 1, rows + 1)
     for i in range(cols + 2):
         for j in (0, rows + 1):
             place(i, j)
     for j in range(1, rows + 1):
         for i in (0, cols + 1):
             place(i, j)
-    for lo, hi in (((x_lo, y_lo), (x_hi, y_lo)), ((x_lo, y_hi), (x_hi, y_hi)),
-                   ((x_lo, y_lo), (x_lo, y_hi)), ((x_hi, y_lo), (x_hi, y_hi))):
-        rect(cell, "Metal5", Rect(lo[0] - half_m5, lo[1] - half_m5, hi[0] + half_m5, hi[1] + half_m5))
-        rect(cell, "TopMetal1", Rect(lo[0] - half_tm1, lo[1] - half_tm1, hi[0] + half_tm1, hi[1] + half_tm1))
-    via_x0 = x_lo - half_m5 - 1.0 - tech.TV1_A
-    tv = rect(cell, "TopVia1", Rect(via_x0, y_lo - tech.TV1_A / 2, via_x0 + tech.TV1_A, y_lo + tech.TV1_A / 2))
-    rect(cell, "TopMetal1", Rect(tv.x0 - tech.TV1_D, y_lo - half_tm1, x_lo, y_lo + half_tm1))     # TV1.d
-    m5_pad = rect(cell, "Metal5", Rect(tv.x0 - tech.TV1_D, y_lo - half_m5, x_lo, y_lo + half_m5))  # > TV1.c
-    return pin(cell, "Metal5", net, Rect(m5_pad.x0, m5_pad.y0, m5_pad.x0 + 0.6, m5_pad.y1))
+
+    # one strip a side on each plate layer
+    for start, end in (((x_low, y_low), (x_high, y_low)), ((x_low, y_high), (x_high, y_high)),
+                       ((x_low, y_low), (x_low, y_high)), ((x_high, y_low), (x_high, y_high))):
+        rect(cell, "Metal5", Rect(start[0] - half_metal5, start[1] - half_metal5, end[0] + half_metal5, end[1] + half_metal5))
+        rect(cell, "TopMetal1", Rect(start[0] - half_topmetal1, start[1] - half_topmetal1,
+                                     end[0] + half_topmetal1, end[1] + half_topmetal1))
+
+    # tie through TopVia1
+    via_x0 = x_low - half_metal5 - 1.0 - tech.TV1_A
+    tie_via = rect(cell, "TopVia1", Rect(via_x0, y_low - tech.TV1_A / 2, via_x0 + tech.TV1_A, y_low + tech.TV1_A / 2))
+    rect(cell, "TopMetal1", Rect(tie_via.x0 - tech.TV1_D, y_low - half_topmetal1, x_low, y_low + half_topmetal1))  # TV1.d
+    metal5_pad = rect(cell, "Metal5", Rect(tie_via.x0 - tech.TV1_D, y_low - half_metal5, x_low, y_low + half_metal5))  # TV1.c
+    return pin(cell, "Metal5", net, Rect(metal5_pad.x0, metal5_pad.y0, metal5_pad.x0 + 0.6, metal5_pad.y1))
 
 
 def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
@@ -173,11 +171,11 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
     mim.check(w, l)
     placement = plan(groups)
     top_names = top_names or {"p": "top_p", "n": "top_n"}
-    unit = mim.draw(layout, w, l, name=f"{name}_unit")
+    unit = mim.draw(layout, w, l, name=unit_name(name))
     pitch = pitch_for(unit)
     cell = layout.create_cell(name)
     rows, cols = placement.rows, placement.cols
-    ucx, ucy = unit.mim.cx, unit.mim.cy
+    unit_x, unit_y = unit.mim.cx, unit.mim.cy
 
     def centre(i, j):
         """Centre of grid position (i, j); active slots are i = c + 1, j = r + 1."""
@@ -185,22 +183,22 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
 
     def place(i, j):
         x, y = centre(i, j)
-        cell.insert(kdb.CellInstArray(unit.cell.cell_index(), kdb.Trans(dbu(x - ucx), dbu(y - ucy))))
+        cell.insert(kdb.CellInstArray(unit.cell.cell_index(), kdb.Trans(dbu(x - unit_x), dbu(y - unit_y))))
 
-    half_m5 = unit.bottom.w / 2
-    half_tm1 = unit.top.w / 2
+    half_metal5 = unit.bottom.w / 2
+    half_topmetal1 = unit.top.w / 2
 
-    # Dummy ring: units all round, their Metal5 and TopMetal1 joined along each side.
-    x_lo, y_lo = centre(0, 0)
-    x_hi, y_hi = centre(cols + 1, rows + 1)
-    pins = {ring_net: _dummy_ring(cell, place, centre, rows, cols, half_m5, half_tm1, ring_net)}
-    ring_outer = Rect(x_lo - half_m5, y_lo - half_m5, x_hi + half_m5, y_hi + half_m5)
+    # dummy ring
+    x_low, y_low = centre(0, 0)
+    x_high, y_high = centre(cols + 1, rows + 1)
+    pins = {ring_net: _dummy_ring(cell, place, centre, rows, cols, half_metal5, half_topmetal1, ring_net)}
+    ring_outer = Rect(x_low - half_metal5, y_low - half_metal5, x_high + half_metal5, y_high + half_metal5)
 
-    # Active units and their top plates.
-    tv2_half = tech.TV2_A / 2
-    strip_half = tech.TM2_A / 2
-    spine = {"p": Rect(ring_outer.x0 - 1.0 - tech.TM2_A, y_lo + pitch - strip_half, ring_outer.x0 - 1.0, y_hi - pitch + strip_half),
-             "n": Rect(ring_outer.x1 + 1.0, y_lo + pitch - strip_half, ring_outer.x1 + 1.0 + tech.TM2_A, y_hi - pitch + strip_half)}
+    # top plates: TopVia2 on each unit, a TopMetal2 strip a row, a spine a side
+    half_topvia2 = tech.TV2_A / 2
+    half_strip = tech.TM2_A / 2
+    spine = {"p": Rect(ring_outer.x0 - 1.0 - tech.TM2_A, y_low + pitch - half_strip, ring_outer.x0 - 1.0, y_high - pitch + half_strip),
+             "n": Rect(ring_outer.x1 + 1.0, y_low + pitch - half_strip, ring_outer.x1 + 1.0 + tech.TM2_A, y_high - pitch + half_strip)}
     for side in SIDES:
         rect(cell, "TopMetal2", spine[side])
     for r in range(rows):
@@ -210,19 +208,22 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
         for c in range(cols):
             x, _ = centre(c + 1, r + 1)
             place(c + 1, r + 1)
-            rect(cell, "TopVia2", Rect(x - tv2_half, y - tv2_half, x + tv2_half, y + tv2_half))
+            rect(cell, "TopVia2", Rect(x - half_topvia2, y - half_topvia2, x + half_topvia2, y + half_topvia2))
             xs.append(x)
-        x0 = spine["p"].x0 if side == "p" else min(xs) - tv2_half - tech.TV2_D
-        x1 = spine["n"].x1 if side == "n" else max(xs) + tv2_half + tech.TV2_D
-        rect(cell, "TopMetal2", Rect(x0, y - strip_half, x1, y + strip_half))
+        x0 = spine["p"].x0 if side == "p" else min(xs) - half_topvia2 - tech.TV2_D
+        x1 = spine["n"].x1 if side == "n" else max(xs) + half_topvia2 + tech.TV2_D
+        rect(cell, "TopMetal2", Rect(x0, y - half_strip, x1, y + half_strip))
 
-    # Bottom plates.
+    # bottom plates: a Metal4 column track where one group fills a side's column, else Metal3
+    # row tracks out to a Metal4 collector beside the ring; each ends on its group's Metal3 bus
     group_order = list(placement.groups)
-    y_band = ring_outer.y0 - 1.5
-    bus_y = {g: y_band - k * TRACK_PITCH for k, g in enumerate(group_order)}
-    coll_names = {s: [] for s in SIDES}
+    bus_top = ring_outer.y0 - 1.5
+    bus_y = {g: bus_top - k * TRACK_PITCH for k, g in enumerate(group_order)}
+    collectors = {s: [] for s in SIDES}
     verticals = []                      # (group, x, y_top): Metal4 down to the group's bus
     row_tracks = {}                     # (row, group) -> (y, xs of its units)
+
+    # column tracks
     for c in range(cols):
         for side in SIDES:
             units = [(c, r) for r in range(rows) if placement.side_of_row(r) == side]
@@ -230,56 +231,64 @@ def draw(layout, name, w, l, groups, top_names=None, ring_net="vss"):
             x, _ = centre(c + 1, 0)
             if len(owners) == 1:
                 g = owners.pop()
-                tx = x + (-COLUMN_TRACK_DX if side == "p" else COLUMN_TRACK_DX)
+                track_x = x + (-COLUMN_TRACK_OFFSET if side == "p" else COLUMN_TRACK_OFFSET)
                 for (_, r) in units:
                     _, y = centre(0, r + 1)
-                    via(cell, "Via4", tx, y, "Metal4")
-                verticals.append((g, tx, max(centre(0, r + 1)[1] for _, r in units)))
+                    via(cell, "Via4", track_x, y, "Metal4")
+                verticals.append((g, track_x, max(centre(0, r + 1)[1] for _, r in units)))
             else:
                 for (_, r) in units:
                     row_tracks.setdefault((r, placement.slot[(c, r)]), []).append(x)
+
+    # row tracks and their stubs
     for r in range(rows):
-        names = sorted({g for (rr, g) in row_tracks if rr == r}, key=group_order.index)
+        names = sorted({g for (row, g) in row_tracks if row == r}, key=group_order.index)
         if len(names) > len(ROW_TRACK_SLOTS):
             raise PlacementError(f"row {r}: {len(names)} groups need row tracks, at most {len(ROW_TRACK_SLOTS)} fit")
         _, y = centre(0, r + 1)
         for k, g in enumerate(names):
             side = placement.groups[g].side
-            if g not in coll_names[side]:
-                coll_names[side].append(g)
-            ty = y + ROW_TRACK_SLOTS[k]
+            if g not in collectors[side]:
+                collectors[side].append(g)
+            track_y = y + ROW_TRACK_SLOTS[k]
             for x in row_tracks[(r, g)]:
                 via(cell, "Via4", x, y, "Metal4")
-                lo, hi = min(y, ty) - TRACK_W / 2, max(y, ty) + TRACK_W / 2
-                hi = max(hi, lo + snap_up(tech.MN_D / TRACK_W))        # Mn.d on a stub in place
-                rect(cell, "Metal4", Rect(x - TRACK_W / 2, lo, x + TRACK_W / 2, hi))
-                via(cell, "Via3", x, ty)
-            row_tracks[(r, g)] = (ty, row_tracks[(r, g)])
-    coll_x = {}
+                low, high = min(y, track_y) - TRACK_WIDTH / 2, max(y, track_y) + TRACK_WIDTH / 2
+                high = max(high, low + snap_up(tech.MN_D / TRACK_WIDTH))        # Mn.d
+                rect(cell, "Metal4", Rect(x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high))
+                via(cell, "Via3", x, track_y)
+            row_tracks[(r, g)] = (track_y, row_tracks[(r, g)])
+
+    # collectors
+    collector_x = {}
     for side in SIDES:
-        for k, g in enumerate(coll_names[side]):
+        for k, g in enumerate(collectors[side]):
             if side == "p":
-                coll_x[g] = spine["p"].x0 - 1.0 - k * TRACK_PITCH
+                collector_x[g] = spine["p"].x0 - 1.0 - k * TRACK_PITCH
             else:
-                coll_x[g] = spine["n"].x1 + 1.0 + k * TRACK_PITCH
-    for (r, g), (ty, xs) in row_tracks.items():
-        cx = coll_x[g]
-        rect(cell, "Metal3", Rect(min(xs + [cx]) - TRACK_W / 2, ty - TRACK_W / 2, max(xs + [cx]) + TRACK_W / 2, ty + TRACK_W / 2))
-        via(cell, "Via3", cx, ty)
-    for g, cx in coll_x.items():
-        top_y = max(ty for (r, gg), (ty, _) in row_tracks.items() if gg == g)
-        verticals.append((g, cx, top_y))
+                collector_x[g] = spine["n"].x1 + 1.0 + k * TRACK_PITCH
+    for (r, g), (track_y, xs) in row_tracks.items():
+        x = collector_x[g]
+        rect(cell, "Metal3", Rect(min(xs + [x]) - TRACK_WIDTH / 2, track_y - TRACK_WIDTH / 2,
+                                  max(xs + [x]) + TRACK_WIDTH / 2, track_y + TRACK_WIDTH / 2))
+        via(cell, "Via3", x, track_y)
+    for g, x in collector_x.items():
+        top_y = max(track_y for (_, group), (track_y, _) in row_tracks.items() if group == g)
+        verticals.append((g, x, top_y))
+
+    # buses and pins
     bus_x0 = min(x for _, x, _ in verticals) - 1.0
-    bus_x1 = max(x for _, x, _ in verticals) + TRACK_W
+    bus_x1 = max(x for _, x, _ in verticals) + TRACK_WIDTH
     for g, x, y_top in verticals:
-        by = bus_y[g]
-        rect(cell, "Metal4", Rect(x - TRACK_W / 2, by - TRACK_W / 2, x + TRACK_W / 2, y_top + TRACK_W / 2))
-        via(cell, "Via3", x, by)
+        y = bus_y[g]
+        rect(cell, "Metal4", Rect(x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, y_top + TRACK_WIDTH / 2))
+        via(cell, "Via3", x, y)
     buses = {}
-    for g, by in bus_y.items():
-        buses[g] = rect(cell, "Metal3", Rect(bus_x0, by - TRACK_W / 2, bus_x1, by + TRACK_W / 2))
-        pins[g] = pin(cell, "Metal3", g, Rect(bus_x0, by - TRACK_W / 2, bus_x0 + 0.6, by + TRACK_W / 2))
+    for g, y in bus_y.items():
+        buses[g] = rect(cell, "Metal3", Rect(bus_x0, y - TRACK_WIDTH / 2, bus_x1, y + TRACK_WIDTH / 2))
+        pins[g] = pin(cell, "Metal3", g, Rect(bus_x0, y - TRACK_WIDTH / 2, bus_x0 + 0.6, y + TRACK_WIDTH / 2))
     for side in SIDES:
-        s = spine[side]
-        pins[top_names[side]] = pin(cell, "TopMetal2", top_names[side], Rect(s.x0, s.cy - 1.0, s.x1, s.cy + 1.0))
+        spine_rect = spine[side]
+        pins[top_names[side]] = pin(cell, "TopMetal2", top_names[side],
+                                    Rect(spine_rect.x0, spine_rect.cy - 1.0, spine_rect.x1, spine_rect.cy + 1.0))
     return CapArray(cell, placement, pitch, unit, pins, buses)
