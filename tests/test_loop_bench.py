@@ -1,6 +1,3 @@
-"""benches/loop.py: the weight arithmetic, the readings of the ngspice log, and one run of the
-bench on a stand-in dac netlist of kit devices at tt against the hand figure."""
-
 import importlib.util
 import math
 import os
@@ -17,54 +14,87 @@ from walledcap.sar import loop, metrics, schedule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-lb = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lb)
+loop_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop_bench)
 
 VREF = 2.0
+START_LIMIT_V = 1e-3        # first reading against vref/2
+RETURN_LIMIT_LSB = 0.05     # toggle against return
 UNIT_FF = 1.5 * 2.5 * 2.5 + 0.040 * 2 * (2.5 + 2.5)     # cap_cmim 2.5 um x 2.5 um, typical: 9.775 fF
 
 
-def plates_from(own, cross, vref=VREF, start=1.0):
-    """Top-plate readings that the edges of the bench would give for these weights."""
-    plates = {"p": [start], "n": [start]}
-    for e in lb.edges():
-        dv = e.direction * vref
-        moved = {e.side: own[e.side][e.group] * dv, lb.OTHER[e.side]: cross[e.side][e.group] * dv}
-        for s in ("p", "n"):
+def plates_from(own, cross, vref=VREF, start=None, back=None):
+    """Top-plate readings that the edges of the bench would give for these weights. start holds
+    a side's first reading where it is not vref/2, back a group's own weight on its return edge
+    where that differs from its toggle's."""
+    start = {"p": vref / 2, "n": vref / 2} | (start or {})
+    back = back or {}
+    plates = {s: [start[s]] for s in "pn"}
+    for k, edge in enumerate(loop_bench.edges()):
+        step = edge.direction * vref
+        weight = own[edge.side][edge.group]
+        if k % 2 == 1:
+            weight = back.get((edge.group, edge.side), weight)
+        moved = {edge.side: weight * step, loop_bench.OTHER[edge.side]: cross[edge.side][edge.group] * step}
+        for s in "pn":
             plates[s].append(plates[s][-1] + moved[s])
-    return {s: np.array(v) for s, v in plates.items()}
+    return {s: np.array(values) for s, values in plates.items()}
 
 
 def made_up():
     """Weights of 0.98 x units/512 with 0.2 % spread, cross-coupling 0.4 % of each weight."""
     rng = np.random.default_rng(7)
-    own = {s: {g: 0.98 * schedule.UNITS[g] / 512 * (1 + rng.normal(0, 2e-3)) for g in lb.SWITCHED} for s in "pn"}
-    cross = {s: {g: 4e-3 * own[s][g] for g in lb.SWITCHED} for s in "pn"}
+    own = {s: {g: 0.98 * schedule.UNITS[g] / 512 * (1 + rng.normal(0, 2e-3)) for g in loop_bench.SWITCHED}
+           for s in "pn"}
+    cross = {s: {g: 4e-3 * own[s][g] for g in loop_bench.SWITCHED} for s in "pn"}
+    return own, cross
+
+
+def unequal_sides(smaller):
+    """Steps of the extracted dac_array's sides (5005 fF of devices a side, 26.4 fF between the
+    top plates), with the side named smaller carrying the 45.1 fF top plate to ground and the
+    other the 22.9 fF."""
+    ground = {smaller: 45.1, loop_bench.OTHER[smaller]: 22.9}
+    total = {s: 5005.0 + ground[s] + 26.4 for s in "pn"}
+    own = {s: {g: 5005.0 * schedule.UNITS[g] / 512 / total[s] for g in loop_bench.SWITCHED} for s in "pn"}
+    cross = {s: {g: own[s][g] * 26.4 / total[loop_bench.OTHER[s]] for g in loop_bench.SWITCHED} for s in "pn"}
     return own, cross
 
 
 def log_of(plates, t_last=None):
     lines = [f"v{s}_{k:02d} = {plates[s][k]:.12e}" for k in range(len(plates["p"])) for s in "pn"]
-    t_last = lb.reading_ns(len(lb.edges())) * 1e-9 if t_last is None else t_last
+    t_last = loop_bench.reading_ns(len(loop_bench.edges())) * 1e-9 if t_last is None else t_last
     return "\n".join(lines + [f"t_last = {t_last:.12e}", ""])
 
 
+@pytest.fixture
+def bench_environment(monkeypatch, tmp_path):
+    told = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VREF": "2.0",
+            "SIGNOFF_VDD": "3.3", "SIGNOFF_FS": "1e6", "SIGNOFF_SEED": "3"}
+    for name, value in told.items():
+        monkeypatch.setenv(name, value)
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
 def test_edges_toggle_each_group_from_its_sampling_state_and_back():
-    plan = lb.edges()
+    plan = loop_bench.edges()
     assert len(plan) == 56
     for k in range(0, 56, 2):
-        a, b = plan[k], plan[k + 1]
-        assert (a.group, a.side) == (b.group, b.side) and a.direction == -b.direction
-        assert a.direction == (-1 if schedule.SAMPLE_STATE[a.group] == 1 else 1)
+        toggle, back = plan[k], plan[k + 1]
+        assert (toggle.group, toggle.side) == (back.group, back.side) and toggle.direction == -back.direction
+        assert toggle.direction == (-1 if schedule.SAMPLE_STATE[toggle.group] == 1 else 1)
 
 
 def test_deck_holds_the_ports_the_sampling_state_and_one_thread():
-    text = lb.deck("/h/header.spice", "/h/cells.spice", 2.0, 3.3)
+    text = loop_bench.deck("/h/header.spice", "/h/cells.spice", 2.0, 3.3)
     lines = text.splitlines()
     assert '.include "/h/header.spice"' in lines and '.include "/h/cells.spice"' in lines
-    x = next(line for line in lines if line.startswith("Xdac "))
-    assert x.split()[1:] == list(lb.PORTS) + ["dac"]
-    assert x.split()[5:8] == ["ctl_c1a_p", "ctl_c1b_p", "ctl_c2a_p"] and x.split()[-2] == "ctl_c9_n"
+    instance = next(line for line in lines if line.startswith("Xdac ")).split()
+    assert instance[1:] == list(loop_bench.PORTS) + ["dac"]
+    assert instance[5:8] == ["ctl_c1a_p", "ctl_c1b_p", "ctl_c2a_p"] and instance[-2] == "ctl_c9_n"
     assert ".ic v(dacp)=1 v(dacn)=1" in lines and "set num_threads=1" in lines
     assert not any(" uic" in line for line in lines)
     # ctl low puts vref: the a halves and C6..C9 start at 0, the b halves at vdd
@@ -75,41 +105,41 @@ def test_deck_holds_the_ports_the_sampling_state_and_one_thread():
 
 def test_weights_and_loop_inputs_of_a_made_up_step_table():
     own, cross = made_up()
-    w = lb.weights(lb.edges(), plates_from(own, cross), VREF)
+    w = loop_bench.weights(loop_bench.edges(), plates_from(own, cross), VREF)
     for s in "pn":
-        for g in lb.SWITCHED:
+        for g in loop_bench.SWITCHED:
             assert w.own[s][g] == pytest.approx(own[s][g], rel=1e-9)
             assert w.cross[s][g] == pytest.approx(cross[s][g], rel=1e-6)
     assert w.return_diff < 1e-12
-    units_p, units_n, c_top_p, c_top_n = lb.loop_inputs(w.own)
+    units_p, units_n, c_top_p, c_top_n = loop_bench.loop_inputs(w.own)
     for s, units, c_top in (("p", units_p, c_top_p), ("n", units_n, c_top_n)):
         assert units["Cd"] == 1 / 512
         assert c_top == pytest.approx(1 - sum(own[s].values()) - 1 / 512, abs=1e-12)
-        conv = loop.Converter(units_p=units_p, units_n=units_n, c_top_p=c_top_p, c_top_n=c_top_n)
-        # the loop moves a plate by c_g dV / (sum of c + c_top): that denominator is 1, so each
-        # group's step in the loop is the measured one
-        c = conv.units_p if s == "p" else conv.units_n
-        assert sum(c.values()) + (conv.c_top_p if s == "p" else conv.c_top_n) == pytest.approx(1.0, abs=1e-12)
-        assert all(c[g] == pytest.approx(own[s][g], rel=1e-9) for g in lb.SWITCHED)
-        assert conv.alpha(s) == pytest.approx(sum(own[s].values()) + 1 / 512, abs=1e-12)
+        converter = loop.Converter(units_p=units_p, units_n=units_n, c_top_p=c_top_p, c_top_n=c_top_n)
+        # the loop moves a plate by c_g dV / (sum of c + c_top). That denominator is 1, so each
+        # group's step in the loop is the measured one.
+        shares = converter.units_p if s == "p" else converter.units_n
+        c_top_side = converter.c_top_p if s == "p" else converter.c_top_n
+        assert sum(shares.values()) + c_top_side == pytest.approx(1.0, abs=1e-12)
+        assert all(shares[g] == pytest.approx(own[s][g], rel=1e-9) for g in loop_bench.SWITCHED)
+        assert converter.alpha(s) == pytest.approx(sum(own[s].values()) + 1 / 512, abs=1e-12)
 
 
-def test_the_loop_on_measured_steps_finds_the_study_s_c2a_short():
-    """C2a one unit short on the p side (the 2.5-bit/cycle study, section 6: DNL -0.924 LSB at code 576):
-    the steps of that array, through the weights and loop_inputs, give the study's converter's
-    DNL to 1e-6 LSB."""
+def test_the_loop_on_measured_steps_finds_a_c2a_unit_short():
+    """C2a one unit short on the p side: the steps of that array, through the weights and
+    loop_inputs, give the DNL of the loop on unit counts to 1e-6 LSB."""
     units_p = dict(schedule.UNITS, C2a=63)
     total = {"p": sum(units_p.values()), "n": 512}
-    own = {"p": {g: units_p[g] / total["p"] for g in lb.SWITCHED},
-           "n": {g: schedule.UNITS[g] / total["n"] for g in lb.SWITCHED}}
-    zero = {s: {g: 0.0 for g in lb.SWITCHED} for s in "pn"}
-    w = lb.weights(lb.edges(), plates_from(own, zero), VREF)
-    mine = loop.Converter(*lb.loop_inputs(w.own))
-    study = loop.Converter(units_p=units_p)
-    T = {name: metrics.transitions_vec(c.convert_d, -2.1, 2.1) for name, c in (("mine", mine), ("study", study))}
-    dnl = {name: metrics.dnl_inl(t)[0] for name, t in T.items()}
-    assert dnl["mine"][575] == pytest.approx(-0.924, abs=0.05)      # dnl[575] is code 576
-    assert np.max(np.abs(dnl["mine"] - dnl["study"])) < 1e-6
+    own = {"p": {g: units_p[g] / total["p"] for g in loop_bench.SWITCHED},
+           "n": {g: schedule.UNITS[g] / total["n"] for g in loop_bench.SWITCHED}}
+    zero = {s: {g: 0.0 for g in loop_bench.SWITCHED} for s in "pn"}
+    w = loop_bench.weights(loop_bench.edges(), plates_from(own, zero), VREF)
+    measured = loop.Converter(*loop_bench.loop_inputs(w.own))
+    counted = loop.Converter(units_p=units_p)
+    dnl = {name: metrics.dnl_inl(metrics.transitions_vec(converter.convert_d, -2.1, 2.1))[0]
+           for name, converter in (("measured", measured), ("counted", counted))}
+    assert dnl["measured"][575] == pytest.approx(-0.924, abs=0.05)      # dnl[575] is code 576
+    assert np.max(np.abs(dnl["measured"] - dnl["counted"])) < 1e-6
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -124,42 +154,118 @@ def test_the_loop_on_measured_steps_finds_the_study_s_c2a_short():
 def test_a_missing_or_garbled_reading_fails(edit, message):
     own, cross = made_up()
     text = log_of(plates_from(own, cross))
-    assert lb.readings(text)["p"].size == 57
-    with pytest.raises(lb.BenchError, match=message):
-        lb.readings(edit(text))
+    assert loop_bench.readings(text)["p"].size == 57
+    with pytest.raises(loop_bench.BenchError, match=message):
+        loop_bench.readings(edit(text))
 
 
 def test_weights_the_loop_cannot_take_fail():
     own, _ = made_up()
-    with pytest.raises(lb.BenchError, match="not positive"):
-        lb.loop_inputs({"p": dict(own["p"], C9=-1e-3), "n": own["n"]})
-    with pytest.raises(lb.BenchError, match="more than the whole side"):
-        lb.loop_inputs({"p": {g: v * 1.05 for g, v in own["p"].items()}, "n": own["n"]})
+    with pytest.raises(loop_bench.BenchError, match="not positive"):
+        loop_bench.loop_inputs({"p": dict(own["p"], C9=-1e-3), "n": own["n"]})
+    with pytest.raises(loop_bench.BenchError, match="more than the whole side"):
+        loop_bench.loop_inputs({"p": {g: v * 1.05 for g, v in own["p"].items()}, "n": own["n"]})
 
 
-def test_a_garbled_log_or_a_nan_figure_exits_non_zero(monkeypatch, tmp_path):
-    told = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VREF": "2.0",
-            "SIGNOFF_VDD": "3.3", "SIGNOFF_FS": "1e6", "SIGNOFF_SEED": "3"}
-    for name, value in told.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(lb, "simulate", lambda *a: "vp_00 = 1.0\n")
-    assert lb.main() == 1
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_first_reading_past_the_start_limit_fails(side, sign):
     own, cross = made_up()
-    monkeypatch.setattr(lb, "simulate", lambda *a: log_of(plates_from(own, cross)))
-    monkeypatch.setattr(lb, "converter_figures", lambda *a: {"dnl_lsb": math.nan})
-    assert lb.main() == 1
+    limit = START_LIMIT_V
+    loop_bench.check_start(plates_from(own, cross, start={side: VREF / 2 + sign * 0.99 * limit}), VREF)
+    message = f"{loop_bench.TOPS[side]} read .* within 1 mV: the .ic did not hold"
+    with pytest.raises(loop_bench.BenchError, match=message):
+        loop_bench.check_start(plates_from(own, cross, start={side: VREF / 2 + sign * 1.01 * limit}), VREF)
+
+
+def returned(side, group, fraction):
+    """Weights of a made-up table whose group's return edge differs from its toggle by fraction of
+    RETURN_LIMIT_LSB (negative: the return is the smaller)."""
+    own, cross = made_up()
+    shift = fraction * RETURN_LIMIT_LSB / 512
+    plates = plates_from(own, cross, back={(group, side): own[side][group] + shift})
+    return loop_bench.weights(loop_bench.edges(), plates, VREF)
+
+
+@pytest.mark.parametrize("side, group", [("p", "C9"), ("n", "C1a")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_toggle_and_its_return_past_the_return_limit_fail(side, group, sign):
+    inside = returned(side, group, sign * 0.99)
+    assert inside.return_diff * 512 == pytest.approx(0.99 * RETURN_LIMIT_LSB, rel=1e-6)
+    loop_bench.check_return(inside)
+    with pytest.raises(loop_bench.BenchError, match="differ by 0.0505 LSB"):
+        loop_bench.check_return(returned(side, group, sign * 1.01))
+
+
+@pytest.mark.parametrize("fraction, code", [(0.99, 0), (1.01, 1)])
+@pytest.mark.parametrize("limit", ["start", "return"])
+def test_main_exits_non_zero_only_past_each_limit(limit, fraction, code, bench_environment, monkeypatch, capsys):
+    own, cross = made_up()
+    if limit == "start":
+        plates = plates_from(own, cross, start={"n": VREF / 2 - fraction * START_LIMIT_V})
+        message = "the .ic did not hold"
+    else:
+        shift = fraction * RETURN_LIMIT_LSB / 512
+        plates = plates_from(own, cross, back={("C4b", "p"): own["p"]["C4b"] + shift})
+        message = "the drivers have not settled"
+    monkeypatch.setattr(loop_bench, "simulate", lambda *a: log_of(plates))
+    assert loop_bench.main() == code
+    told = capsys.readouterr()
+    if code:
+        assert told.out == "" and message in told.err
+    else:
+        assert told.err == "" and "dnl_lsb" in printed(told.out)
+
+
+@pytest.mark.parametrize("smaller", ["p", "n"])
+def test_the_smaller_side_sets_alpha_and_the_sine_amplitude(smaller, bench_environment, monkeypatch, capsys):
+    own, cross = unequal_sides(smaller)
+    monkeypatch.setattr(loop_bench, "simulate", lambda *a: log_of(plates_from(own, cross)))
+    sines = []
+    make = loop_bench._converter
+
+    def recording(*args, **kwargs):
+        converter = make(*args, **kwargs)
+        if converter.noise_rms > 0:
+            convert = converter.convert_d
+
+            def convert_d(d, vcm=None, rng=None):
+                sines.append(np.array(d))
+                return convert(d, vcm, rng)
+
+            converter.convert_d = convert_d
+        return converter
+
+    monkeypatch.setattr(loop_bench, "_converter", recording)
+    assert loop_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    alpha = {s: sum(own[s][g] - cross[s][g] for g in loop_bench.SWITCHED) + 1 / 512 for s in "pn"}
+    assert alpha[smaller] < alpha[loop_bench.OTHER[smaller]] - 3e-3
+    assert figures["alpha"] == pytest.approx(alpha[smaller], abs=1e-6)
+    assert figures[f"alpha_{smaller}"] == figures["alpha"]
+    plan = metrics.coherent_input(loop_bench.SINE_SAMPLES, schedule.N_BITS, loop_bench.SINE_FRACTION, 1e6)
+    amplitude = alpha[smaller] * VREF * 10 ** (loop_bench.SINE_DBFS / 20)
+    assert len(sines) == 1
+    assert np.allclose(sines[0], amplitude * np.sin(plan.phase_rad), rtol=1e-9, atol=1e-9)
+
+
+def test_a_garbled_log_or_a_nan_figure_exits_non_zero(bench_environment, monkeypatch):
+    monkeypatch.setattr(loop_bench, "simulate", lambda *a: "vp_00 = 1.0\n")
+    assert loop_bench.main() == 1
+    own, cross = made_up()
+    monkeypatch.setattr(loop_bench, "simulate", lambda *a: log_of(plates_from(own, cross)))
+    monkeypatch.setattr(loop_bench, "converter_figures", lambda *a: {"dnl_lsb": math.nan})
+    assert loop_bench.main() == 1
 
 
 def test_the_seed_draws_the_offsets():
-    zero, _ = lb.comparators(None)
+    zero, _ = loop_bench.comparators(None)
     assert np.all(zero == 0)
-    a, _ = lb.comparators(11)
-    b, _ = lb.comparators(11)
-    c, _ = lb.comparators(12)
-    assert np.all(a == b) and np.any(a != c) and 1e-3 < np.std(np.r_[a, c]) < 1e-2
+    first, _ = loop_bench.comparators(11)
+    again, _ = loop_bench.comparators(11)
+    other, _ = loop_bench.comparators(12)
+    assert np.all(first == again) and np.any(first != other) and 1e-3 < np.std(np.r_[first, other]) < 1e-2
 
-
-# ---- one run of the bench on a stand-in dac of kit devices (about 2 s) ----
 
 C_TOP_GND_FF = 40.0     # each top plate to vss
 C_TOP_PN_FF = 20.0      # dacp to dacn
@@ -169,8 +275,8 @@ def standin_dac():
     """A .subckt dac with the cell's ports: for each group a cap_cmim of m = units, a driver of
     the kit's sg13_hv_pmos (vref to the bottom plate) and sg13_hv_nmos (bottom plate to vss) at
     dac_driver's sizes, Cd on vss, and top-plate capacitors to vss and between the plates."""
-    lines = [".subckt dac " + " ".join(lb.PORTS)]
-    for s, top in lb.TOPS.items():
+    lines = [".subckt dac " + " ".join(loop_bench.PORTS)]
+    for s, top in loop_bench.TOPS.items():
         for g in schedule.GROUPS:
             bottom = "vss" if g == "Cd" else f"bot_{g.lower()}_{s}"
             lines.append(f"XC_{g}_{s} {top} {bottom} cap_cmim w=2.5e-6 l=2.5e-6 m={schedule.UNITS[g]}")
@@ -202,11 +308,11 @@ def test_standin_weights_at_tt_against_the_hand_figure(tmp_path):
     out = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
     total_ff = 512 * UNIT_FF + C_TOP_GND_FF + C_TOP_PN_FF
     for s in "pn":
-        for g in lb.SWITCHED:
+        for g in loop_bench.SWITCHED:
             hand = schedule.UNITS[g] * UNIT_FF / total_ff * 512
             assert out[f"w_{g.lower()}_{s}_lsb"] == pytest.approx(hand, rel=5e-3), (g, s)
             assert out[f"x_{g.lower()}_{s}_lsb"] == pytest.approx(hand * C_TOP_PN_FF / total_ff, rel=5e-3), (g, s)
-    # alpha on d: the folded weights w - x add up to 512 U / T x (1 - C_pn / T).
+    # the folded weights w - x add up to 512 U / T x (1 - C_pn / T), T the side's total
     assert out["alpha"] == pytest.approx(512 * UNIT_FF / total_ff * (1 - C_TOP_PN_FF / total_ff), rel=1e-3)
     assert out["dnl_lsb"] < 0.01 and out["inl_lsb"] < 0.01 and out["enob_bits"] > 9.0
     assert {"sfdr_db", "sndr_db", "dnl_own_lsb", "inl_own_lsb", "w_return_diff_lsb"} <= set(out)

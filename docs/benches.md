@@ -1,0 +1,251 @@
+# Benches
+
+The benches in benches/ simulate the extracted cells of the analog core at the corners and
+Monte Carlo samples that signoff sets. This manual gives the method of each bench that is more
+than a plain ngspice deck, the figures it prints and the cases in which it fails.
+
+## Loop bench
+
+The loop bench, benches/loop.py, measures the weight of every switched capacitor group of the
+extracted dac cell in one ngspice transient and converts with those weights through the
+behavioural loop of walledcap.sar.loop. Its figures feed the specification's rows dnl, inl and
+enob and the stretch row sfdr. It runs as a command bench of signoff on the cell dac, once for
+each corner and sample, from the project's root.
+
+    .venv/bin/python benches/loop.py
+
+### Inputs
+
+The run's settings come from signoff in the environment.
+
+| variable | meaning |
+|---|---|
+| SIGNOFF_DIR | folder of the run, where the bench writes its deck loop.sp and the log loop.log |
+| SIGNOFF_HEADER | models, temperature and seed of the corner |
+| SIGNOFF_NETLIST | extracted netlist that holds the cell dac |
+| SIGNOFF_VDD | supply, which is also the high level of the controls (V) |
+| SIGNOFF_VREF | reference (V) |
+| SIGNOFF_FS | sample rate, which sets the frequency of the test sine (Hz) |
+| SIGNOFF_SEED | the sample's seed, empty in a corner run without mismatch |
+
+### Weights from one transient
+
+The deck drives vref and vss from sources and each of the 28 controls from a source at 0 or
+vdd. A control at vdd puts its group's bottom plate on vss, and a control at 0 puts it on vref.
+Every bottom plate starts in the sampling state of walledcap.sar.schedule, with the a halves
+and C6 to C9 at vref and the b halves at vss. Cd sits on vss inside the cell. The top plates
+dacp and dacn float from the start of the run.
+
+The deck toggles one group at a time away from its sampling state and, one step later, back to
+it. It takes the groups of the p side first and then those of the n side, which makes 56 edges.
+Returning each group keeps the start of every step at the sampling state, in which the loop
+takes its first steps, and gives each weight twice. The timing is set by these constants of the
+bench.
+
+| constant | value | use |
+|---|---|---|
+| STEP_NS | 80 ns | time from one edge to the next. Edge k starts at (k + 1) x STEP_NS. |
+| EDGE_NS | 1 ns | rise and fall time of a control |
+| READ_LEAD_NS | 1 ns | time between a reading and the next edge |
+| TSTEP_NS | 1 ns | grid on which the transient is linearized and read |
+| TMAX_NS | 10 ns | largest internal time step |
+
+The bench reads v(dacp) and v(dacn) before every edge and once more after the last step. Every
+driver thus has 78 ns from the end of its edge to the next reading. The dac_settle bench
+measures the bottom-plate settling of every group in the extracted dac at every corner (section
+Driver settling in the DAC), and the slowest group's settling to 1 mV must lie inside this time.
+The readings are taken with let and print on the linearized grid, which keep 12 digits, since
+meas keeps only 7.
+
+From each edge the bench takes the group's weight on its own top plate as the step of that
+plate divided by the step of the bottom plate, which is +vref for a bottom plate rising to vref
+and -vref for one falling to vss. The cross-coupling of the group is the same ratio on the other
+side's top plate. Each of the two figures is the mean of the toggle and the return.
+
+### From weights to the loop
+
+The loop moves a top plate by c dV / (sum of c + c_top) when a group of capacitance c moves
+its bottom plate by dV. The bench hands the loop the measured weights of the 14 switched groups
+of a side as their capacitances, Cd at its nominal share 1/512, and c_top = 1 - sum of the
+weights - 1/512. The denominator is then 1, and every step of the loop equals the measured one.
+Cd never switches, so its share enters only alpha. Its nominal share in place of the true
+alpha/512 moves alpha by (1 - alpha)/512, which is 6e-5 at alpha = 0.97, and changes no step.
+
+A group that moves its own top plate by w dV and the other one by x dV moves the differential
+input d by (w - x) dV. The bench therefore folds the cross-coupling in and gives the loop
+w - x for every group, so that every step on d is the measured one. The coarse comparisons see
+the common mode move by x dV / 2, far inside their tolerance, and the loop holds no other
+coupling between the sides. The figures dnl_own_lsb and inl_own_lsb repeat DNL and INL from the
+own weights w alone.
+
+### Comparators
+
+Until the core's comparators exist, the bench stands them in. It draws the seven comparator
+offsets from a normal distribution with the 5 mV offset sigma budgeted for a comparator, using
+numpy's default_rng seeded with SIGNOFF_SEED. Every comparison adds noise of 1 mV rms, the bound
+of the specification's noise row, drawn from the same generator. A run without a seed has zero
+offsets and takes its noise from default_rng(0). The rows dnl, inl and enob are therefore met
+on stood-in comparators.
+
+### Figures
+
+DNL and INL come from the transition levels that walledcap.sar.metrics.transitions_vec finds
+with the noise off and the offsets on, with an endpoint fit. The largest magnitudes over all
+codes are printed. ENOB, SNDR and SFDR come from a coherent sine of 4096 samples with a prime
+number of cycles near fs/10 and no window, on d about vref/2, with the noise on. The sine
+stands 0.1 dB below the converter's full scale alpha x vref, where alpha is that of the smaller
+side. That keeps its peaks 5.9 LSB inside full scale, more than four times the offset sigma of
+the fine comparator. One LSB of a weight is 1/512 of the side's total.
+
+| figure | unit | meaning |
+|---|---|---|
+| dnl_lsb | LSB | largest \|DNL\| over all codes, read by the row dnl |
+| dnl_code | code | code of the largest \|DNL\| |
+| inl_lsb | LSB | largest \|INL\| over all codes, read by the row inl |
+| inl_code | code | code into which the transition of the largest \|INL\| leads |
+| dnl_own_lsb | LSB | largest \|DNL\| from the own weights, without the cross-coupling |
+| inl_own_lsb | LSB | largest \|INL\| from the own weights, without the cross-coupling |
+| enob_bits | bit | ENOB of the sine, read by the row enob |
+| sndr_db | dB | SNDR of the sine |
+| sfdr_db | dB | SFDR of the sine, read by the stretch row sfdr |
+| alpha | | the smaller of alpha_p and alpha_n |
+| alpha_p, alpha_n | | the side's folded weights on d added up, plus 1/512 |
+| w_GROUP_SIDE_lsb | LSB | a group's weight on its own top plate, 512 w (for example w_c1a_p_lsb) |
+| x_GROUP_SIDE_lsb | LSB | how far the group moves the other side's top plate, 512 x (for example x_c1a_p_lsb) |
+| x_max_lsb | LSB | the largest \|x_GROUP_SIDE_lsb\| |
+| w_return_diff_lsb | LSB | the largest difference between a toggle's weight and its return's |
+
+### Initial condition and integration
+
+The transient runs without uic. An .ic line holds both top plates at vref/2 while ngspice
+solves the operating point, so every driver and bottom plate starts at its settled sampling
+level and nothing is added to the top plates. There is no leak resistor, and hence no time
+constant to compare with the run. With uic, ngspice would solve no operating point, and the
+sources and drivers would rise from 0 V at the start and move the floating plates before the
+first reading. With "rc" parasitics, .ic also reaches a net's other pieces only without uic.
+
+The deck integrates with gear. The trapezoidal rule leaves the stiff nodes ringing from step to
+step once the time step grows past their time constants, such as each cap_cmim's 55 mOhm series
+resistor against its unit's 9.775 fF.
+
+### Failures
+
+The bench prints no figure and exits 1 in each of these cases.
+
+| case | limit | what it shows |
+|---|---|---|
+| ngspice exits non-zero, logs an error or runs longer than the time-out | 300 s | the simulation failed |
+| a reading is missing, garbled or not finite, or the last one is off its time | | the log is not the one the deck asks for |
+| a top plate's first reading differs from vref/2 | 1 mV | the .ic did not hold |
+| a toggle's weight differs from its return's | 0.05 LSB | a plate leaks or a driver has not settled |
+| a weight is not positive and finite, or the weights of a side add up to more than 1 | | the loop cannot take the weights |
+| a figure is not finite | | the loop gave no usable figure |
+| a setting in the environment is missing or not a number | | the run was not set up |
+
+## Driver settling in the DAC
+
+The dac_settle bench, benches/dac_settle.py, measures how long each of the 28 bottom-plate
+drivers of the extracted dac cell takes to bring its group's bottom plate to within 1 mV of its
+rail, on the rising and on the falling edge. No row of the specification reads it. It runs as a
+command bench of signoff on the cell dac, and `make benches` runs it through `signoff sim` at
+every corner.
+
+    .venv/bin/python benches/dac_settle.py
+
+It takes SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VREF from the
+environment, as the loop bench does, and writes its deck dac_settle.sp and the log
+dac_settle.log into SIGNOFF_DIR.
+
+### Edges
+
+The deck sets up the dac as the loop bench does. The bottom plates start in the sampling state,
+the top plates float, an .ic line holds them at vref/2 for the operating point, the transient
+runs without uic, and the deck integrates with gear. It switches one group at a time away from
+its sampling level and, one step later, back to it, so that every bottom plate makes one rising
+and one falling edge. The p side comes first and the n side second, which makes 56 edges.
+
+| constant | value | use |
+|---|---|---|
+| STEP_NS | 150 ns | time from one edge to the next. Edge k starts at (k + 1) x STEP_NS. |
+| EDGE_NS | 1 ns | rise and fall time of a control |
+| READ_LEAD_NS | 1 ns | time between the end of an edge's window and the next edge |
+| TMAX_NS | 0.2 ns | largest internal time step |
+| BAND_V | 1 mV | settling band about the rail |
+
+The settling time of an edge runs from the start of its control edge to the last time the
+bottom plate is more than BAND_V away from the rail it is driven to, which is vref for a rising
+edge and vss for a falling one. For each edge, ngspice's meas finds the last crossing of the
+band inside the edge's window, which ends READ_LEAD_NS before the next edge, and reads the
+plate's distance from its rail at the end of the window. The band is taken about the rail and
+not about the level that the plate reaches, so a plate that stops short of its rail or leaves
+the band again fails the run instead of giving a short time. meas interpolates the crossing
+between time points, and TMAX_NS keeps the points close enough for that. STEP_NS is more than
+twice the slowest edge of the table below.
+
+### Figures
+
+| figure | unit | meaning |
+|---|---|---|
+| settle_PLATE_rise_ns | ns | settling time of the plate's rising edge (for example settle_c5b_p_rise_ns) |
+| settle_PLATE_fall_ns | ns | settling time of the plate's falling edge |
+| settle_max_ns | ns | the largest of the 56 settling times |
+| settle_max_plate | | plate of the largest, numbered in the order of the dac's controls from 1 (ctl_c1a_p) to 28 (ctl_c9_n) |
+| settle_max_rising | | 1 when the largest is a rising edge, 0 when it is a falling one |
+
+### Results
+
+The table gives the figures of `signoff sim -j 2 signoff/sar_core.toml dac_settle` on the dac
+with its "c" extraction. The run of all five corners took 3 min 32 s with two runs at a time.
+
+| corner | slowest edge | settle_max_ns | C1a_p rising (ns) | C4b_p rising (ns) | C5b_p rising (ns) |
+|---|---|---|---|---|---|
+| tt_3v3_27 | C5b_p rising | 36.52 | 15.36 | 33.45 | 36.52 |
+| ss_2v7_125 | C5b_p rising | 54.84 | 22.79 | 48.91 | 54.84 |
+| ss_2v7_m40 | C5b_p rising | 38.93 | 17.33 | 36.34 | 38.93 |
+| ff_3v6_m40 | C5b_p rising | 25.29 | 10.76 | 23.63 | 25.29 |
+| ff_3v6_125 | C5b_p rising | 37.17 | 14.49 | 33.04 | 37.17 |
+
+The small groups settle last, because their bottom-plate wiring is large against their units.
+C5b_p has 78 fF of units and 155 fF of wiring (Design review of the plan, finding 14), and in
+the extracted netlist most of that wiring couples to the buses of the neighbouring groups.
+Rising edges are slower than falling ones, since the pMOS pulls the plate up with vref on its
+source while the nMOS has the full supply on its gate. The drivers are not yet sized for their
+wiring. That is later work on the DAC floorplan.
+
+### Hand estimate
+
+tests/test_dac_settle.py runs the bench at tt on a stand-in dac of kit devices, with the dac's
+driver sizes and 155 fF of wiring on every bottom plate, and compares both edges of C5b_p with
+a hand estimate. The estimate is the driver device's on-resistance with 1 mV across it, read
+from an operating point as benches/ron.sp reads the switch, times the group's units plus its
+wiring, times ln(2 V / 1 mV) = 7.6. A device carries less than Vds / Ron early in the edge, so
+the estimate is a lower bound, and the test requires the bench's figure to lie between 1.0 and
+1.5 times it. The estimate of the rising edge is about three times that of the falling edge, so
+a swapped edge or a figure off by a factor of 2 fails the test.
+
+### The driver's own bench
+
+benches/driver_settle.sp drives dac_driver, the 128-unit size, into an ideal 1.25 pF to vss,
+with no wiring and no array. Its settle_ns is the cell's own figure and not the settling of a
+group in the DAC. It times each edge from the start of the control edge, as dac_settle does, but
+takes the band about the level read just before the next edge.
+
+### What the bench does not measure
+
+The bench measures the switched plate only. An edge also kicks the neighbouring bottom plates
+through the coupling between their buses, and their drivers pull them back. Those plates and
+the top plates are not measured here. The settling of the top plates belongs to the settling
+bench on sar_core.
+
+### Failures
+
+The bench prints no figure and exits 1 in each of these cases.
+
+| case | limit | what it shows |
+|---|---|---|
+| ngspice exits non-zero, logs an error or runs longer than the time-out | 480 s | the simulation failed |
+| a meas finds no crossing of the band in its window | | the plate never reached its rail, or never left it |
+| a reading is missing, garbled or not finite | | the log is not the one the deck asks for |
+| a plate lies outside the band at the end of its window | 1 mV | the plate did not settle in its step |
+| a last crossing lies outside its edge's window | | the log is not the one the deck asks for |
+| a setting in the environment is missing or not a number | | the run was not set up |
