@@ -1,38 +1,37 @@
-"""The 2.5-bit/cycle study: thresholds from the schedule, truth and correction tables, the
-behavioural loop and its tolerance (architecture, sections 6.2, 8.1 to 8.4)."""
+"""The 2.5-bit/cycle study: thresholds, correction table, behavioural loop and tolerance."""
 
-from fractions import Fraction as F
+from fractions import Fraction
 
 import numpy as np
 import pytest
 
-from walledcap.sar import correction, loop, metrics, schedule, thresholds, tolerance
+from walledcap.sar import correction, loop, schedule, study, thresholds, tolerance
 
 VREF = 2.0
 LSB = VREF / 512          # V on d
 
 
-# Thresholds ---------------------------------------------------------------------------------
+# thresholds
 
 def test_lifted_levels_come_out_of_the_weights():
     """Lifted levels 1/2, 3/4, 7/8 vref (cycle 1) and 7/16, 1/2, 9/16 vref (cycle 2): the
     2.5-bit/cycle paper, section "Input Level Lifting Technique"."""
-    assert thresholds.levels(1) == [F(1, 2), F(3, 4), F(7, 8)]
-    assert thresholds.levels(2) == [F(7, 16), F(1, 2), F(9, 16)]
+    assert thresholds.levels(1) == [Fraction(1, 2), Fraction(3, 4), Fraction(7, 8)]
+    assert thresholds.levels(2) == [Fraction(7, 16), Fraction(1, 2), Fraction(9, 16)]
 
 
 def test_unlifted_levels_and_d_thresholds():
     """Unlifted 7/16, 11/16, 13/16 and 27/64, 31/64, 35/64 vref; d thresholds +-1/8, 3/8, 5/8
-    and +-1/32, 3/32, 5/32 vref (architecture, section 8.1)."""
-    assert thresholds.unlifted_levels(1) == [F(7, 16), F(11, 16), F(13, 16)]
-    assert thresholds.unlifted_levels(2) == [F(27, 64), F(31, 64), F(35, 64)]
-    assert thresholds.d_thresholds(1) == [F(s * k, 8) for s, k in ((-1, 5), (-1, 3), (-1, 1), (1, 1), (1, 3), (1, 5))]
-    assert thresholds.d_thresholds(2) == [F(s * k, 32) for s, k in ((-1, 5), (-1, 3), (-1, 1), (1, 1), (1, 3), (1, 5))]
+    and +-1/32, 3/32, 5/32 vref."""
+    assert thresholds.unlifted_levels(1) == [Fraction(7, 16), Fraction(11, 16), Fraction(13, 16)]
+    assert thresholds.unlifted_levels(2) == [Fraction(27, 64), Fraction(31, 64), Fraction(35, 64)]
+    assert thresholds.d_thresholds(1) == [Fraction(sign * count, 8) for sign, count in ((-1, 5), (-1, 3), (-1, 1), (1, 1), (1, 3), (1, 5))]
+    assert thresholds.d_thresholds(2) == [Fraction(sign * count, 32) for sign, count in ((-1, 5), (-1, 3), (-1, 1), (1, 1), (1, 3), (1, 5))]
 
 
 def test_levels_follow_the_weights_not_a_list():
     """Scaling every group by 3 leaves the fractions; a lift group of the wrong size is refused."""
-    tripled = {g: 3 * u for g, u in schedule.UNITS.items()}
+    tripled = {group: 3 * units for group, units in schedule.UNITS.items()}
     assert thresholds.levels(1, tripled) == thresholds.levels(1)
     wrong_lift = dict(schedule.UNITS, C3b=8)
     with pytest.raises(ValueError, match="not half the smallest threshold"):
@@ -44,7 +43,7 @@ def test_a_cycle_that_is_not_coarse_is_refused():
         thresholds.levels(3)
 
 
-# Truth and correction tables ------------------------------------------------------------------
+# truth and correction tables
 
 @pytest.mark.parametrize("cycle", [1, 2])
 def test_truth_table_has_seven_cells(cycle):
@@ -75,63 +74,65 @@ def test_exact_table_tolerance():
     """Common-error tolerance of the table, exact: vref/16 in cycle 1; in cycle 2 vref/64 over
     its whole input range (+-vref/4) and 5 vref/64 with the input inside +-vref/8 (the
     2.5-bit/cycle paper's figure, section "Digital Code Error Correction")."""
-    assert correction.table_tolerance(1) == F(1, 16)
-    assert correction.table_tolerance(2) == F(1, 64)
+    assert correction.table_tolerance(1) == Fraction(1, 16)
+    assert correction.table_tolerance(2) == Fraction(1, 64)
     saved = correction.input_range
     try:
-        correction.input_range = lambda n: F(1, 8) if n == 2 else saved(n)
-        assert correction.table_tolerance(2) == F(5, 64)
+        correction.input_range = lambda number: Fraction(1, 8) if number == 2 else saved(number)
+        assert correction.table_tolerance(2) == Fraction(5, 64)
     finally:
         correction.input_range = saved
 
 
-# The loop -----------------------------------------------------------------------------------
+# the loop
 
 def test_ideal_loop_gives_every_code():
-    """Nominal weights, no parasitic, no offset or noise: every code of a ramp of 8 points a code
-    and every code edge equals the ideal code."""
-    d = np.concatenate([((np.arange(8192) + 0.5) / 8 - 512) * LSB, np.arange(-512, 513) * LSB])
-    assert np.array_equal(loop.Converter().convert_d(d), loop.ideal_code(d))
+    """Nominal weights, no parasitic, no offset or noise: every input of a ramp of 8 points a
+    code and every code edge gets the ideal code."""
+    assert study.ideal_loop_misses() == (0, 8192 + 1025)
 
 
-def test_c2_missing_unit_dnl_by_hand():
-    """C2a one unit short on the p side: C2's step on d is 512 x 63/511 + 64 = 127.12 LSB,
-    0.877 LSB (1 - 63/511, by hand) short of 128, so code 576 (the first code above the
-    cycle-1 threshold at +vref/8, where C2 starts to switch) is 0.88 LSB narrow; within 0.05."""
-    units = dict(schedule.UNITS, C2a=63)
-    conv = loop.Converter(units_p=units)
-    t = metrics.transitions_vec(lambda x: conv.convert_d(x), -1.02 * VREF, 1.02 * VREF)
-    dnl, _, _ = metrics.dnl_inl(t)
-    assert abs(-dnl[575] - (1 - 63 / 511)) < 0.05, dnl[575]
+def test_c2_missing_unit_dnl():
+    """C2a one unit short on the p side. By hand C2's step on d is 512 x 63/511 + 64 = 127.12 LSB,
+    1 - 63/511 = 0.877 LSB short, so code 576 (where C2 starts to switch) is narrow by about that.
+    The endpoint fit also stretches the other groups by 512/511, and the largest DNL is +1.018 LSB
+    at code 704, the figure of Design review of the plan, finding 16, from unit counts."""
+    at_576, worst, code = study.c2_fault_dnl()
+    assert abs(-at_576 - (1 - 63 / 511)) < 0.05, at_576
+    assert worst == pytest.approx(1.018, abs=0.002)
+    assert code == 704
 
 
 def test_ideal_loop_enob_is_the_quantiser_figure():
     """Noise off, a full-scale coherent sine: SNDR within 0.1 dB of 6.02 x 10 + 1.76 dB."""
-    n = 4096
-    sig = metrics.coherent_input(n, 10, fraction=0.1)
-    d = 0.999 * VREF * np.sin(2 * np.pi * sig.cycles * np.arange(n) / n)
-    fig = metrics.sine_figures(loop.Converter().convert_d(d), sig.cycles, 10)
-    assert abs(fig.sndr_db - (6.02 * 10 + 1.76)) < 0.1
+    assert study.loop_sndr_db() == pytest.approx(6.02 * 10 + 1.76, abs=0.1)
+
+
+def test_hand_checks_of_the_metrics():
+    """The ideal quantiser's SNDR and a -70 dBc 3rd harmonic's SFDR, as the study prints them."""
+    assert study.quantiser_sndr_db() == pytest.approx(6.02 * 10 + 1.76, abs=0.1)
+    for quantise in (False, True):
+        assert study.harmonic_sfdr_db(quantise) == pytest.approx(70.0, abs=0.1)
 
 
 def test_noise_is_seeded():
     """The same seed gives the same codes; another seed others."""
-    conv = loop.Converter(noise_rms=1e-3)
+    converter = loop.Converter(noise_rms=1e-3)
     d = np.linspace(-1.9, 1.9, 2000)
-    a = conv.convert_d(d, rng=np.random.default_rng(7))
-    b = conv.convert_d(d, rng=np.random.default_rng(7))
-    c = conv.convert_d(d, rng=np.random.default_rng(8))
-    assert np.array_equal(a, b) and not np.array_equal(a, c)
+    first = converter.convert_d(d, rng=np.random.default_rng(7))
+    again = converter.convert_d(d, rng=np.random.default_rng(7))
+    other = converter.convert_d(d, rng=np.random.default_rng(8))
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
 
 
 def test_top_plate_parasitic_scales_the_steps():
     """alpha = 512 / (512 + c_top): c_top = 512 x (1/0.97 - 1) gives 0.97, and the full scale
     shrinks to 0.97 vref: an input of 0.975 vref is already the top code."""
-    ct = tolerance.c_top_for(0.97)
-    conv = loop.Converter(c_top_p=ct, c_top_n=ct)
-    assert conv.alpha("p") == pytest.approx(0.97)
-    assert conv.convert_d(np.array([0.975 * VREF]))[0] == 1023
-    assert conv.convert_d(np.array([0.95 * VREF]))[0] < 1023
+    c_top = tolerance.c_top_for(0.97)
+    converter = loop.Converter(c_top_p=c_top, c_top_n=c_top)
+    assert converter.alpha("p") == pytest.approx(0.97)
+    assert converter.convert_d(np.array([0.975 * VREF]))[0] == 1023
+    assert converter.convert_d(np.array([0.95 * VREF]))[0] < 1023
 
 
 @pytest.mark.parametrize("kwargs, message", [
@@ -149,20 +150,21 @@ def test_garbled_converter_is_refused(kwargs, message):
 
 
 def test_garbled_inputs_are_refused():
-    conv = loop.Converter()
+    converter = loop.Converter()
     with pytest.raises(ValueError, match="finite"):
-        conv.convert_d(np.array([0.1, np.nan]))
+        converter.convert_d(np.array([0.1, np.nan]))
     with pytest.raises(ValueError, match="not empty"):
-        conv.convert_d(np.array([]))
+        converter.convert_d(np.array([]))
     with pytest.raises(ValueError, match="seeded"):
         loop.Converter(noise_rms=1e-3).convert_d(np.array([0.1]))
 
 
-# Tolerance ----------------------------------------------------------------------------------
+# tolerance
 
 def test_cycle2_tolerance_matches_the_exact_figure():
     """The bench figure (common error on the six cycle-2 comparisons, cycle 1 ideal, whole ramp)
-    equals the exact table tolerance, vref/64 = 31.25 mV, within the ramp's spacing (0.1 mV)."""
+    equals the exact table tolerance, vref/64 = 31.25 mV, within the ramp's spacing (0.1 mV).
+    The positive sign is the weaker one here, 31.31 mV against 93.81 mV negative."""
     assert tolerance.cycle2_mv() == pytest.approx(float(correction.table_tolerance(2)) * VREF * 1e3, abs=0.1)
 
 
@@ -177,9 +179,23 @@ def test_widened_tolerance_inside_the_ideal_residue():
 def test_tolerance_just_past_the_limit_fails():
     """1 mV past vref/64 in cycle 2 changes a code of the whole ramp; 1 mV below does not."""
     d = tolerance.ramp()
-    ref = loop.Converter().convert_d(d)
-    assert tolerance.tolerated("common", (2,), 0.03025, d, ref)
-    assert not tolerance.tolerated("common", (2,), 0.03225, d, ref)
+    reference = loop.Converter().convert_d(d)
+    assert tolerance.tolerated("common", (2,), 0.03025, d, reference)
+    assert not tolerance.tolerated("common", (2,), 0.03225, d, reference)
+
+
+def test_weaker_sign_is_taken_in_either_order(monkeypatch):
+    """The figure is the smaller of the two signs' tolerances, whichever sign it is."""
+    for pair in ((5.0, 3.0), (3.0, 5.0)):
+        monkeypatch.setattr(tolerance, "both_signs", lambda *args, pair=pair, **options: pair)
+        assert tolerance.smaller_sign_mv("common", (2,)) == 3.0
+        assert tolerance.cycle2_mv() == 3.0
+
+
+def test_negative_sign_weaker_at_alpha_097():
+    """Cycle 1 at alpha = 0.97 tolerates 121.31 mV positive and 98.81 mV negative (the study's
+    table; Design review of the plan, finding 1, gives 99 mV), so the negative figure is taken."""
+    assert tolerance.smaller_sign_mv("common", (1,), 0.97) == pytest.approx(98.81, abs=0.1)
 
 
 def test_tolerance_refuses_garbled_requests():

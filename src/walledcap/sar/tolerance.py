@@ -1,18 +1,5 @@
-"""Coarse-threshold error tolerance of the 2.5-bit/cycle core, by exhaustive ramps through
-the behavioural loop (architecture, section 8.3; design review, findings 6 and 7).
-
-An error is injected on coarse comparisons of the cycles named (cycle 1 ideal unless named):
-"common" adds the same voltage to all six comparisons of a cycle (the 2.5-bit/cycle paper's
-V_error), "p0".."n2" adds it to one comparator alone. A ramp is exhaustive: `per_code` inputs
-inside every code bin of the converter's own full scale (alpha x vref on d), none on a code
-edge. An error is tolerated when every input of the ramp gives the same code as the error-free
-converter; the tolerance is the largest error, scanned up from zero in `step` volts (a count of
-steps, never a time) and then bisected between the last pass and the first failure.
-
-    python -m walledcap.sar.tolerance          prints cycle2_mv: the common error on the six
-                                               cycle-2 comparisons only, cycle 1 ideal, over
-                                               the whole ramp (the smaller of its two signs)
-"""
+"""Coarse-threshold error tolerance of the 2.5-bit/cycle core, by exhaustive ramps through the
+behavioural loop. docs/study.md, section 4, gives the method."""
 
 import argparse
 
@@ -37,70 +24,80 @@ def ramp(alpha=1.0, per_code=16, span=1.0, vref=2.0):
     if per_code < 1 or not 0 < span <= 1:
         raise ValueError("per_code >= 1 and 0 < span <= 1")
     lsb = alpha * vref / 2 ** (schedule.N_BITS - 1)
-    k = np.arange(2 ** schedule.N_BITS * per_code)
-    d = ((k + 0.5) / per_code - 2 ** (schedule.N_BITS - 1)) * lsb
+    index = np.arange(2 ** schedule.N_BITS * per_code)
+    d = ((index + 0.5) / per_code - 2 ** (schedule.N_BITS - 1)) * lsb
     return d[np.abs(d) <= span * alpha * vref]
 
 
 def _errors(kind, cycles, value):
     if kind == "common":
-        vec = np.full(6, value)
+        errors = np.full(6, value)
     elif kind in COMPARATORS:
-        vec = np.zeros(6)
-        vec[COMPARATORS.index(kind)] = value
+        errors = np.zeros(6)
+        errors[COMPARATORS.index(kind)] = value
     else:
         raise ValueError(f"error kind {kind!r}: 'common' or one of {COMPARATORS}")
-    return {c: vec for c in cycles}
+    return {cycle: errors for cycle in cycles}
 
 
 def tolerated(kind, cycles, value, d, reference, alpha=1.0, table=None, track=False):
     """True when an error `value` (V) on the named cycles leaves every code of ramp d unchanged
-    (track: the study's levels that scale with alpha)."""
-    ct = c_top_for(alpha)
-    conv = loop.Converter(c_top_p=ct, c_top_n=ct, errors=_errors(kind, cycles, value), table=table,
-                          levels_track_alpha=track)
-    return bool(np.all(conv.convert_d(d) == reference))
+    (track: levels that scale with alpha)."""
+    c_top = c_top_for(alpha)
+    converter = loop.Converter(c_top_p=c_top, c_top_n=c_top, errors=_errors(kind, cycles, value),
+                               table=table, levels_track_alpha=track)
+    return bool(np.all(converter.convert_d(d) == reference))
 
 
 def largest(kind, cycles, sign, alpha=1.0, span=1.0, step=1e-3, limit=0.4, refine=20, table=None, track=False):
     """Largest error of the given sign (V, returned positive) that every code of the ramp
     tolerates; `limit` if none up to it fails."""
     d = ramp(alpha, span=span)
-    ct = c_top_for(alpha)
-    reference = loop.Converter(c_top_p=ct, c_top_n=ct, levels_track_alpha=track).convert_d(d)
+    c_top = c_top_for(alpha)
+    reference = loop.Converter(c_top_p=c_top, c_top_n=c_top, levels_track_alpha=track).convert_d(d)
+
+    # scan up in small steps, since the tolerated errors need not form one interval. A 10 mV
+    # scan of cycle 2 at alpha = 0.97, d within 7/8 vref, steps past the first failure at 30.4 mV.
     good = 0.0
-    for i in range(1, int(round(limit / step)) + 1):
-        if not tolerated(kind, cycles, sign * i * step, d, reference, alpha, table, track):
-            bad = i * step
+    for count in range(1, int(round(limit / step)) + 1):
+        if not tolerated(kind, cycles, sign * count * step, d, reference, alpha, table, track):
+            bad = count * step
             break
-        good = i * step
+        good = count * step
     else:
         return limit
+
+    # bisect the last step
     for _ in range(refine):
-        mid = (good + bad) / 2
-        if tolerated(kind, cycles, sign * mid, d, reference, alpha, table, track):
-            good = mid
+        middle = (good + bad) / 2
+        if tolerated(kind, cycles, sign * middle, d, reference, alpha, table, track):
+            good = middle
         else:
-            bad = mid
+            bad = middle
     return good
 
 
-def both_signs(kind, cycles, alpha=1.0, span=1.0, **kw):
+def both_signs(kind, cycles, alpha=1.0, span=1.0, **options):
     """(largest positive, largest negative) error in mV."""
-    return tuple(round(largest(kind, cycles, s, alpha, span, **kw) * 1e3, 3) for s in (1, -1))
+    return tuple(round(largest(kind, cycles, sign, alpha, span, **options) * 1e3, 3) for sign in (1, -1))
+
+
+def smaller_sign_mv(kind, cycles, alpha=1.0, span=1.0, **options):
+    """The tolerance of the weaker sign, in mV."""
+    return min(both_signs(kind, cycles, alpha, span, **options))
 
 
 def cycle2_mv(alpha=1.0):
     """The bench figure: common error on the six cycle-2 comparisons only, cycle 1 ideal, whole
-    ramp; the smaller magnitude of the two signs, in mV."""
-    return min(both_signs("common", (2,), alpha))
+    ramp, the weaker sign, in mV."""
+    return smaller_sign_mv("common", (2,), alpha)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Prints cycle2_mv, the tolerance bench's figure.")
     parser.add_argument("--alpha", type=float, default=1.0, help="array / (array + top-plate parasitic)")
-    args = parser.parse_args(argv)
-    print(f"cycle2_mv = {cycle2_mv(args.alpha):.3f}")
+    arguments = parser.parse_args(argv)
+    print(f"cycle2_mv = {cycle2_mv(arguments.alpha):.3f}")
 
 
 if __name__ == "__main__":
