@@ -1,6 +1,5 @@
 * ron: on-resistance of sample_switch over the input range
-* Tracking (clk = vdd, clkb = vss); vtop is held 1 mV above vin and the DC sweep of vin
-* from 0 to 2.0 V (vref) reads the switch current. Ron = 1 mV / I; 10 mV steps.
+* switch on, vtop held 1 mV above vin
 Vdd vdd 0 {vdd}
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0
@@ -8,6 +7,7 @@ Vin vin 0 0
 Vdv vtop vin 1m
 Xdut vin vtop clk clkb vdd 0 sample_switch
 
+* vin from 0 to vref in 10 mV steps
 .control
 set num_threads=1
 dc Vin 0 2.0 0.01

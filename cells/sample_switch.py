@@ -1,11 +1,5 @@
-"""sample_switch: the top-plate sampling transmission gate (architecture, section 6.4).
-
-Ports vin vtop clk clkb vdd vss. nMOS vin-vtop with gate clk in a p+ substrate ring (vss);
-pMOS vin-vtop with gate clkb in an n+ NWell ring (vdd). clk and clkb swing from vss to vdd
-(2.7 to 3.6 V); 1.2 V logic needs level shifters (README, pin levels). Sizes: benches/sizing/README.md
-gives the Ron runs that chose them (Ron <= 1.5 kOhm over vin 0 to 2.0 V at ss, 2.7 V).
-Builds build/gds/sample_switch.gds.
-"""
+"""sample_switch, the top-plate sampling transmission gate. Its sizes come from the Ron runs
+of benches/sizing/README.md."""
 
 from _build import write
 from walledcap.draw import new_layout

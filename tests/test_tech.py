@@ -13,7 +13,7 @@ def on_grid(x):
 
 
 def test_other_kit_refused():
-    """require_kit refuses a kit that is not this one (the made-up name 'nokit')."""
+    """require_kit refuses a kit that is not this one, the made-up name 'nokit'."""
     with pytest.raises(ValueError, match="nokit"):
         tech.require_kit("nokit")
 
@@ -24,7 +24,7 @@ def test_this_kit_accepted():
 
 
 @pytest.mark.parametrize("cx, w", [
-    (0.5725, 1.64),   # the issue's case: TM1.a wide, centre 2.5 nm off grid
+    (0.5725, 1.64),   # TM1.a wide, centre 2.5 nm off grid
     (0.5775, 1.64),
     (-0.5725, 1.64),
     (0.0025, 0.42),   # TV1.a wide

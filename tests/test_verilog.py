@@ -1,9 +1,4 @@
-"""The Verilog SAR logic against the behavioural loop (walledcap.sar.loop).
-
-Icarus Verilog compiles verilog/correction.v, verilog/sar_logic.v and the benches in
-verilog/tb/ into tmp_path. A missing iverilog, a compile error or a bench run that does not
-print the expected lines fails the test.
-"""
+"""The Verilog SAR logic against the behavioural loop (walledcap.sar.loop), through Icarus Verilog."""
 
 import pathlib
 import shutil
@@ -19,7 +14,8 @@ LSB_D = VREF / 2 ** (schedule.N_BITS - 1)   # LSB on d, V
 
 
 def run_bench(tmp_path, top, sources, args=()):
-    """Compile the bench with iverilog -g2012 and run it; return its stdout."""
+    """Compile the bench with iverilog -g2012 into tmp_path and run it. Returns its stdout, and
+    a missing tool, a compile error or an ERROR line fails the test."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH: the Verilog tests cannot run"
     binary = tmp_path / f"{top}.vvp"
@@ -36,12 +32,13 @@ def run_bench(tmp_path, top, sources, args=()):
 
 def convert_verilog(tmp_path, pairs):
     """Codes of sar_logic for the (vinp, vinn) pairs, through tb/sar_tb.v and its ideal DAC."""
-    conv = loop.Converter(vref=VREF)
-    cfg = [repr(VREF)]
-    cfg += [" ".join(repr(float(v)) for v in conv.levels[c, "p"]) for c in (1, 2)]   # V, ascending (both sides alike)
-    cfg += [" ".join(str(schedule.UNITS[g]) for g in schedule.GROUPS)]
-    cfg += [" ".join(str(schedule.SAMPLE_STATE[g]) for g in schedule.GROUPS)]
-    (tmp_path / "sar.cfg").write_text("\n".join(cfg) + "\n")
+    converter = loop.Converter(vref=VREF)
+    config = [repr(VREF)]
+    # coarse levels in V, ascending, the same on both sides
+    config += [" ".join(repr(float(v)) for v in converter.levels[c, "p"]) for c in (1, 2)]
+    config += [" ".join(str(schedule.UNITS[g]) for g in schedule.GROUPS)]
+    config += [" ".join(str(schedule.SAMPLE_STATE[g]) for g in schedule.GROUPS)]
+    (tmp_path / "sar.cfg").write_text("\n".join(config) + "\n")
     (tmp_path / "inputs.txt").write_text("".join(f"{float(p)!r} {float(n)!r}\n" for p, n in pairs))
     out = tmp_path / "codes.txt"
     stdout = run_bench(tmp_path, "sar_tb", ["tb/sar_tb.v", "sar_logic.v", "correction.v"],
@@ -75,20 +72,20 @@ def test_correction_table_matches_python(tmp_path):
 
 def test_ramp_all_codes_match_loop(tmp_path):
     """The centre of each of the 1024 code bins gives the loop's code, which is the ideal one."""
-    ks = range(2 ** schedule.N_BITS)
-    pairs = [pair((k - 512 + 0.5) * LSB_D) for k in ks]
+    bins = range(2 ** schedule.N_BITS)
+    pairs = [pair((k - 512 + 0.5) * LSB_D) for k in bins]
     got = convert_verilog(tmp_path, pairs)
-    conv = loop.Converter(vref=VREF)
-    for k, (vinp, vinn), code in zip(ks, pairs, got):
-        ref = int(conv.convert(vinp, vinn))
-        assert code == ref, f"first difference at k = {k}, vinp = {vinp!r} V, vinn = {vinn!r} V: " \
-                            f"Verilog {code}, loop {ref}"
-        assert ref == k, f"loop code {ref} for the centre of bin {k} (vinp = {vinp!r} V)"
+    converter = loop.Converter(vref=VREF)
+    for k, (vinp, vinn), code in zip(bins, pairs, got):
+        expected = int(converter.convert(vinp, vinn))
+        assert code == expected, f"first difference at k = {k}, vinp = {vinp!r} V, vinn = {vinn!r} V: " \
+                                 f"Verilog {code}, loop {expected}"
+        assert expected == k, f"loop code {expected} for the centre of bin {k} (vinp = {vinp!r} V)"
 
 
 def test_beyond_full_scale_clips(tmp_path):
     """|d| = 1.02 vref gives 0 and 1023, as the loop does."""
     pairs = [pair(-1.02 * VREF), pair(1.02 * VREF)]
     assert convert_verilog(tmp_path, pairs) == [0, 1023]
-    conv = loop.Converter(vref=VREF)
-    assert [int(conv.convert(p, n)) for p, n in pairs] == [0, 1023]
+    converter = loop.Converter(vref=VREF)
+    assert [int(converter.convert(p, n)) for p, n in pairs] == [0, 1023]

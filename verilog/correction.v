@@ -1,17 +1,10 @@
 `timescale 1ns/1ps
-// Correction table of the two coarse cycles (walledcap.sar.correction.TABLE).
-//
-// A coarse cycle reads a cell (p, n): p = how many of the p side's three coarse comparators
-// find V_DAC,p above their level, n the same for the n side. p, n = 0..3 are the regions A..D
-// of the 2.5-bit/cycle paper ("Digital Code Error Correction": Fig. 6 is the truth table,
-// whose seven reachable cells take q = p - n; Fig. 7 fills every cell, also those only a
-// comparator error reaches). The step q > 0 lowers d = V_DAC,p - V_DAC,n by |q| steps of the
-// cycle, q < 0 raises it. Both cycles hold the same table.
+// correction table of the coarse cycles, the same as walledcap.sar.correction.TABLE
 module correction (
-    input  wire              cycle2,  // 0 = cycle 1, 1 = cycle 2
-    input  wire [1:0]        p,
-    input  wire [1:0]        n,
-    output reg  signed [2:0] q
+    input  wire              cycle2,  // 0 in cycle 1, 1 in cycle 2
+    input  wire [1:0]        p,       // p-side comparators that find V_DAC,p above their level
+    input  wire [1:0]        n,       // n-side comparators that find V_DAC,n above their level
+    output reg  signed [2:0] q        // step, q > 0 lowers d and q < 0 raises it
 );
     always @* begin
         case ({cycle2, p, n})
@@ -25,7 +18,7 @@ module correction (
             /* p = 1 */  5'b1_01_00: q =  1;  5'b1_01_01: q =  0;  5'b1_01_10: q = -1;  5'b1_01_11: q = -2;
             /* p = 2 */  5'b1_10_00: q =  2;  5'b1_10_01: q =  1;  5'b1_10_10: q =  0;  5'b1_10_11: q = -1;
             /* p = 3 */  5'b1_11_00: q =  3;  5'b1_11_01: q =  2;  5'b1_11_10: q =  1;  5'b1_11_11: q =  0;
-            default: q = 0;  // unreachable: all 32 cells are listed
+            default: q = 0;  // unreachable, all 32 cells are listed
         endcase
     end
 endmodule

@@ -61,10 +61,10 @@ N 320 -30 320 -60 {lab=dummy}
 C {lab_pin.sym} 320 -60 2 0 {name=l9 lab=dummy}
 N 320 30 320 60 {lab=dummy}
 C {lab_pin.sym} 320 60 2 0 {name=l10 lab=dummy}
-T {Common-centroid array of unit cap_cmim with a ring of dummy units (architecture, section 5): the library view, for simulation.} -420 -460 0 0 0.3 0.3 {}
-T {Two-group differential example: units of w x l; groups a (ma units) and b (mb units) on each side; md dummy units, both plates on dummy.} -420 -430 0 0 0.3 0.3 {}
-T {Top plate (PLUS, the cap_cmim's first pin) on top_p / top_n; bottom plate (MINUS) on the group's pin.} -420 -400 0 0 0.3 0.3 {}
-T {Sizes: the symbol's parameters w l ma mb md, passed as SPICE parameters. This view is not for LVS.} -420 -370 0 0 0.3 0.3 {}
-T {md = (rows + 2) x (cols + 2) - rows x cols for the grid of 2 (ma + mb) units; ma = mb = 4: 4 x 4 grid, md = 36 - 16 = 20.} -420 -340 0 0 0.3 0.3 {}
-T {Layout: walledcap.primitives.caparray.draw, which takes a unit size and a group table of any length.} -420 -310 0 0 0.3 0.3 {}
+T {Common-centroid array of unit cap_cmim with a ring of dummy units, the library view for simulation.} -420 -460 0 0 0.3 0.3 {}
+T {A two-group differential example with units of w x l, groups a (ma units) and b (mb units) on each side and md dummy units with both plates on dummy.} -420 -430 0 0 0.3 0.3 {}
+T {The top plate (PLUS, the first pin of cap_cmim) is on top_p or top_n and the bottom plate (MINUS) on the group's pin.} -420 -400 0 0 0.3 0.3 {}
+T {The sizes are the symbol's parameters w, l, ma, mb and md, passed as SPICE parameters. This view is not for LVS.} -420 -370 0 0 0.3 0.3 {}
+T {md = (rows + 2) x (cols + 2) - rows x cols for a grid of 2 (ma + mb) units, so ma = mb = 4 makes a 4 x 4 grid with md = 20.} -420 -340 0 0 0.3 0.3 {}
+T {The layout comes from walledcap.primitives.caparray.draw, which takes a unit size and a group table of any length.} -420 -310 0 0 0.3 0.3 {}
 T {Cells netlisted for LVS (dac_array) draw their groups in place, one cap_cmim a group with numeric w, l and m.} -420 -280 0 0 0.3 0.3 {}

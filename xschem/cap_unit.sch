@@ -16,6 +16,6 @@ N 0 -30 0 -60 {lab=top}
 C {lab_pin.sym} 0 -60 2 0 {name=l1 lab=top}
 N 0 30 0 60 {lab=bot}
 C {lab_pin.sym} 0 60 2 0 {name=l2 lab=bot}
-T {Unit capacitor of the array: one cap_cmim, 2.5 um x 2.5 um.} -340 -170 0 0 0.3 0.3 {}
-T {Top plate (PLUS, TopMetal1) = top; bottom plate (MINUS, Metal5) = bot.} -340 -140 0 0 0.3 0.3 {}
-T {Size is set on the device instance (numbers: LVS reads w, l from the device line).} -340 -110 0 0 0.3 0.3 {}
+T {Unit capacitor of the array, one cap_cmim of 2.5 um x 2.5 um.} -340 -170 0 0 0.3 0.3 {}
+T {The top plate (PLUS, TopMetal1) is top and the bottom plate (MINUS, Metal5) is bot.} -340 -140 0 0 0.3 0.3 {}
+T {The size is set on the device instance in numbers, since LVS reads w and l from the device line.} -340 -110 0 0 0.3 0.3 {}

@@ -347,9 +347,8 @@ N 0 190 0 160 {lab=vss}
 C {lab_pin.sym} 0 160 2 0 {name=l61 lab=vss}
 N 0 250 0 280 {lab=vss}
 C {lab_pin.sym} 0 280 2 0 {name=l62 lab=vss}
-T {Split main DAC array, both sides (architecture, section 6.1): the cell LVS compares with the layout dac_array.} -420 -900 0 0 0.3 0.3 {}
-T {Each group is one kit cap_cmim of 2.5 um x 2.5 um units drawn in place, m = the group's units (numbers: LVS reads w, l, m from each device line).} -420 -870 0 0 0.3 0.3 {}
-T {Top plate (PLUS, the cap_cmim's first pin) on dacp for the p groups, dacn for the n groups; bottom plate (MINUS) on the group's pin.} -420 -840 0 0 0.3 0.3 {}
-T {Per side: C1a 128, C1b 128, C2a 64, C2b 64, C3a 32, C3b 32, C4a 16, C4b 16, C5a 8, C5b 8, C6 8, C7 4, C8 2, C9 1, Cd 1 = 512 units.} -420 -810 0 0 0.3 0.3 {}
-T {Dummy ring: the 132 units round the 32 x 32 grid (34 x 34 - 32 x 32 = 1156 - 1024 = 132), both plates on vss.} -420 -780 0 0 0.3 0.3 {}
-T {Layout: walledcap.primitives.caparray.draw with the group table of walledcap.sar.schedule (cells/dac_array.py).} -420 -750 0 0 0.3 0.3 {}
+T {Split main DAC array of both sides, the cell that LVS compares with the layout dac_array.} -420 -900 0 0 0.3 0.3 {}
+T {Each group is one cap_cmim of the kit drawn in place, 2.5 um x 2.5 um units with m the group's units, in numbers since LVS reads w, l and m from each device line.} -420 -870 0 0 0.3 0.3 {}
+T {The top plate (PLUS, the first pin of cap_cmim) is on dacp for the p groups and on dacn for the n groups, the bottom plate (MINUS) on the group's pin.} -420 -840 0 0 0.3 0.3 {}
+T {Cdummy stands for the ring of units round the 32 x 32 grid, both plates on vss.} -420 -810 0 0 0.3 0.3 {}
+T {The layout comes from walledcap.primitives.caparray.draw with the group table of walledcap.sar.schedule (cells/dac_array.py).} -420 -780 0 0 0.3 0.3 {}

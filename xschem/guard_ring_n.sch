@@ -14,7 +14,7 @@ N 0 -30 0 -60 {lab=tie}
 C {lab_pin.sym} 0 -60 2 0 {name=l1 lab=tie}
 N 0 30 0 60 {lab=nwell}
 C {lab_pin.sym} 0 60 2 0 {name=l2 lab=nwell}
-T {Guard ring: n+ NWell tie (tie Activ in the NWell, no pSD) around a pMOS.} -340 -230 0 0 0.3 0.3 {}
-T {A closed ring of tie Activ with contacts all round, under a closed Metal1 ring; one terminal, tie.} -340 -200 0 0 0.3 0.3 {}
-T {The kit's ntap1 stands for the tie between tie and the NWell, net nwell (the kit's default size,} -340 -170 0 0 0.3 0.3 {}
-T {not the ring's). Library view: the cells do not instantiate it; in LVS the ring is the body tie.} -340 -140 0 0 0.3 0.3 {}
+T {Guard ring of n+ NWell tie (tie Activ in the NWell, no pSD) around a pMOS.} -340 -230 0 0 0.3 0.3 {}
+T {A closed ring of tie Activ with contacts all round lies under a closed Metal1 ring, and tie is its one terminal.} -340 -200 0 0 0.3 0.3 {}
+T {The kit's ntap1 stands for the tie between tie and the NWell, net nwell, at the kit's default size and} -340 -170 0 0 0.3 0.3 {}
+T {not the ring's. The cells do not instantiate this library view, and in LVS the ring is the body tie.} -340 -140 0 0 0.3 0.3 {}

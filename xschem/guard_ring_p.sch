@@ -14,7 +14,7 @@ N 0 -30 0 -60 {lab=tie}
 C {lab_pin.sym} 0 -60 2 0 {name=l1 lab=tie}
 N 0 30 0 60 {lab=sub!}
 C {sg13g2_pr/sub.sym} 0 60 0 0 {name=l9 lab=sub!}
-T {Guard ring: p+ substrate tie (tie Activ in pSD) around an nMOS.} -340 -230 0 0 0.3 0.3 {}
-T {A closed ring of tie Activ with contacts all round, under a closed Metal1 ring; one terminal, tie.} -340 -200 0 0 0.3 0.3 {}
-T {The kit's ptap1 stands for the tie between tie and the substrate, sub! (the kit's default size,} -340 -170 0 0 0.3 0.3 {}
-T {not the ring's). Library view: the cells do not instantiate it; in LVS the ring is the body tie.} -340 -140 0 0 0.3 0.3 {}
+T {Guard ring of p+ substrate tie (tie Activ in pSD) around an nMOS.} -340 -230 0 0 0.3 0.3 {}
+T {A closed ring of tie Activ with contacts all round lies under a closed Metal1 ring, and tie is its one terminal.} -340 -200 0 0 0.3 0.3 {}
+T {The kit's ptap1 stands for the tie between tie and the substrate, sub!, at the kit's default size and} -340 -170 0 0 0.3 0.3 {}
+T {not the ring's. The cells do not instantiate this library view, and in LVS the ring is the body tie.} -340 -140 0 0 0.3 0.3 {}

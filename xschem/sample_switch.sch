@@ -40,6 +40,6 @@ N 20 -50 20 0 {lab=vin}
 N 20 0 20 50 {lab=vin}
 N 20 0 140 0 {lab=vin}
 C {lab_pin.sym} 140 0 2 0 {name=l7 lab=vin}
-T {Sample switch: transmission gate from vin to the array top plate vtop (the switch_tg circuit).} -340 -290 0 0 0.3 0.3 {}
-T {nMOS M1: source vin, drain vtop, gate clk, bulk vss. pMOS M2: source vin, drain vtop, gate clkb, bulk vdd.} -340 -260 0 0 0.3 0.3 {}
-T {Sizes are set on the device instances (numbers: LVS reads w, l, ng from each device line).} -340 -230 0 0 0.3 0.3 {}
+T {Sample switch, the transmission gate of switch_tg from vin to the array's top plate vtop.} -340 -290 0 0 0.3 0.3 {}
+T {Both sources are on vin and both drains on vtop, as the layout's source and drain straps.} -340 -260 0 0 0.3 0.3 {}
+T {Sizes are set on the device instances in numbers, since LVS reads w, l and ng from each device line.} -340 -230 0 0 0.3 0.3 {}

@@ -23,5 +23,5 @@ N 20 -30 20 -60 {lab=b}
 C {lab_pin.sym} 20 -60 2 0 {name=l3 lab=b}
 N 20 30 20 60 {lab=a}
 C {lab_pin.sym} 20 60 2 0 {name=l4 lab=a}
-T {nMOS switch. Source on a, drain on b (layout: source strap = a, drain strap = b); bulk vss.} -340 -180 0 0 0.3 0.3 {}
-T {Sizes are the symbol's parameters w l ng, passed as SPICE parameters.} -340 -150 0 0 0.3 0.3 {}
+T {nMOS switch with its source on a and drain on b, as the layout's source and drain straps, and its bulk on vss.} -340 -180 0 0 0.3 0.3 {}
+T {The sizes are the symbol's parameters w, l and ng, passed as SPICE parameters.} -340 -150 0 0 0.3 0.3 {}

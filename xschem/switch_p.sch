@@ -23,5 +23,5 @@ N 20 -30 20 -60 {lab=a}
 C {lab_pin.sym} 20 -60 2 0 {name=l3 lab=a}
 N 20 30 20 60 {lab=b}
 C {lab_pin.sym} 20 60 2 0 {name=l4 lab=b}
-T {pMOS switch. Source on a, drain on b (layout: source strap = a, drain strap = b); bulk vdd.} -340 -180 0 0 0.3 0.3 {}
-T {Sizes are the symbol's parameters w l ng, passed as SPICE parameters.} -340 -150 0 0 0.3 0.3 {}
+T {pMOS switch with its source on a and drain on b, as the layout's source and drain straps, and its bulk on vdd.} -340 -180 0 0 0.3 0.3 {}
+T {The sizes are the symbol's parameters w, l and ng, passed as SPICE parameters.} -340 -150 0 0 0.3 0.3 {}

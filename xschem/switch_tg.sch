@@ -40,7 +40,7 @@ N 20 -50 20 0 {lab=a}
 N 20 0 20 50 {lab=a}
 N 20 0 140 0 {lab=a}
 C {lab_pin.sym} 140 0 2 0 {name=l7 lab=a}
-T {Transmission gate. Sources on a, drains on b (layout: source strap = a, drain strap = b).} -340 -320 0 0 0.3 0.3 {}
-T {nMOS M1: gate g, bulk vss. pMOS M2: gate gb, bulk vdd.} -340 -290 0 0 0.3 0.3 {}
-T {Sizes: the symbol's parameters w_n l_n ng_n, w_p l_p ng_p, passed as SPICE parameters} -340 -260 0 0 0.3 0.3 {}
-T {(not ln: ngspice reads ln as the natural log function).} -340 -230 0 0 0.3 0.3 {}
+T {Transmission gate with its sources on a and drains on b, as the layout's source and drain straps.} -340 -320 0 0 0.3 0.3 {}
+T {The nMOS M1 has gate g and bulk vss, the pMOS M2 gate gb and bulk vdd.} -340 -290 0 0 0.3 0.3 {}
+T {The sizes are the symbol's parameters w_n, l_n, ng_n, w_p, l_p and ng_p, passed as SPICE parameters.} -340 -260 0 0 0.3 0.3 {}
+T {None is named ln, since ngspice reads ln as the natural log function.} -340 -230 0 0 0.3 0.3 {}

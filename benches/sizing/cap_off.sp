@@ -1,7 +1,7 @@
-* cap_off: capacitance of sample_switch at vtop when off (hold: clk = vss, clkb = vdd)
-* vin and vtop both sit at 1.0 V (mid-range); a 1 V AC source on vtop at 1 MHz gives
-* C = Im(I) / (2 pi f). Every other node is AC ground, so this is the whole load that
-* the switch puts on the top plate (junction to bulk plus overlap to gates and vin).
+* cap_off: capacitance of sample_switch at vtop when off
+* switch off, vin and vtop at mid-range
+* every other node is AC ground, so the figure is the whole load that the switch puts on the
+* top plate, junctions to bulk and overlap to the gates and vin.
 Vdd vdd 0 {vdd}
 Vclk clk 0 0
 Vclkb clkb 0 {vdd}
@@ -9,6 +9,7 @@ Vin vin 0 1.0
 Vt vtop 0 dc 1.0 ac 1
 Xdut vin vtop clk clkb vdd 0 sample_switch
 
+* C = Im(I) / (2 pi f) at 1 MHz
 .control
 set num_threads=1
 op

@@ -1,6 +1,6 @@
-"""Corners of the analog core's specification (signoff/sar_core.limits.toml) and a runner
-that makes a stand-alone ngspice deck of a bench: the kit's corner libraries, the sizing
-subcircuits (cells.sp, sizes.sp), .temp, and {vdd} / {vref} as .params."""
+"""Corners of the analog core's specification (signoff/sar_core.limits.toml), and a runner that
+makes a stand-alone ngspice deck of a bench with the kit's corner libraries, the sizing
+subcircuits (cells.sp, sizes.sp), .temp, and {vdd} and {vref} as .params."""
 
 import os
 import re
@@ -37,21 +37,21 @@ def header(corner, sizes=None):
 
 
 def run(deck_text, corner, sizes=None):
-    """Run a bench deck stand-alone at a corner; returns {figure: value} of 'name = number' lines."""
+    """Run a bench deck stand-alone at a corner. Returns {figure: value} of its 'name = number' lines."""
     title, rest = deck_text.split("\n", 1)
     text = title + "\n" + header(corner, sizes) + rest
-    with tempfile.TemporaryDirectory() as d:
+    with tempfile.TemporaryDirectory() as folder:
         init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        (Path(d) / ".spiceinit").write_text(init.read_text())
-        (Path(d) / "deck.sp").write_text(text)
+        (Path(folder) / ".spiceinit").write_text(init.read_text())
+        (Path(folder) / "deck.sp").write_text(text)
         env = dict(os.environ, PDK="ihp-sg13g2")
-        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
+        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                              capture_output=True, text=True, timeout=600).stdout
     figures = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-        figures[m.group(1)] = float(m.group(2))
-    for m in re.finditer(r"^(\w+)\s*=\s*[-+0-9.eE]+\s+at=\s*([-+0-9.eE]+)", out, re.M):
-        figures[m.group(1) + "_at"] = float(m.group(2))
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
+        figures[match.group(1)] = float(match.group(2))
+    for match in re.finditer(r"^(\w+)\s*=\s*[-+0-9.eE]+\s+at=\s*([-+0-9.eE]+)", out, re.M):
+        figures[match.group(1) + "_at"] = float(match.group(2))
     if not figures:
         raise RuntimeError(out[-3000:])
     return figures

@@ -1,14 +1,14 @@
-* driver_cgate: charge that one ctl cycle draws from the supply that drives ctl (the gate
-* charge of dac_driver, with the output held at vref/2 through the 1.25 pF load's role being
-* taken by an ideal source so that only the gate is counted). A 1 MHz vss-to-vdd square wave
-* on ctl through a 0 V ammeter; charge = integral of the current while ctl rises.
+* driver_cgate: gate charge of dac_driver, drawn from the supply that drives ctl
+* an ideal source holds out at vref/2 in place of the load, so that only the gate is counted.
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vout out 0 {vref/2}
+* ctl, a 1 MHz square wave from vss to vdd through an ammeter
 Vctl ctlsrc 0 pulse(0 {vdd} 100n 1n 1n 499n 1u)
 Vamm ctlsrc ctl 0
 Xdut ctl out vref 0 dac_driver
 
+* charge, the integral of the current while ctl rises
 .control
 set num_threads=1
 tran 10p 1.1u

@@ -1,11 +1,10 @@
 * logic_1v2: sample_switch and dac_driver driven from 1.2 V logic instead of vss-to-vdd levels
-* (second review of the plan, case 2). ctl = 1.2 V should pull the driver's out to vss; clk = 1.2 V,
-* clkb = 0 should turn the switch on (vin = 1.0 V, vtop 1 mV above it).
-* Run: .venv/bin/python benches/sizing/logic_1v2.py
+* driver asked to pull out to vss
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vctl ctl 0 1.2
 Xd ctl out vref 0 dac_driver
+* switch asked to turn on, vtop 1 mV above vin
 Vin vin 0 1.0
 Vdv vtop vin 1m
 Vclk clk 0 1.2

@@ -1,1 +1,1 @@
-"""walledcap: thick-oxide layout primitives for IHP SG13G2, drawn with klayout.db."""
+"""Thick-oxide layout primitives for IHP SG13G2, drawn with klayout.db."""

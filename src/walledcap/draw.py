@@ -1,8 +1,5 @@
-"""Boxes, via rows, labels and pins in um: a thin layer on klayout.db.
-
-Every coordinate is snapped to the kit's 5 nm grid before it becomes a database unit, so a
-drawing can never land off grid (SG13G2 Layout Rules, section 3.1).
-"""
+"""Boxes, vias, labels and pins in um on klayout.db. Every coordinate is snapped to the kit's
+5 nm grid before it becomes a database unit, so no drawing lands off grid."""
 
 import math
 
@@ -12,12 +9,12 @@ from . import tech
 
 
 def snap(value: float) -> float:
-    """value in um, rounded to the 5 nm manufacturing grid."""
+    """A value in um, rounded to the 5 nm manufacturing grid."""
     return round(round(value / tech.GRID) * tech.GRID, 6)
 
 
 def snap_up(value: float) -> float:
-    """value in um, rounded up to the 5 nm grid (for a length that must not shrink)."""
+    """A value in um, rounded up to the 5 nm grid, for a length that must not shrink."""
     return round(math.ceil(round(value / tech.GRID, 6)) * tech.GRID, 6)
 
 
@@ -52,7 +49,7 @@ class Rect:
 
     @classmethod
     def centred(cls, cx, cy, w, h):
-        """A w x h rectangle about (cx, cy); the corner is snapped, the size kept."""
+        """A w x h rectangle about (cx, cy), its corner snapped and its size kept."""
         x0, y0 = snap(cx - w / 2), snap(cy - h / 2)
         return cls(x0, y0, x0 + snap_up(w), y0 + snap_up(h))
 
@@ -89,7 +86,7 @@ def centred_count(span, size, space):
 
 def square_row(cell, name, area: Rect, size, space, enclosure):
     """Fill area, less enclosure on each side, with a centred grid of size x size squares at
-    the given space; returns the squares drawn (none when they do not fit)."""
+    the given space. Returns the squares drawn, none when they do not fit."""
     inner = area.grown(-enclosure)
     nx = centred_count(inner.w, size, space)
     ny = centred_count(inner.h, size, space)
@@ -108,26 +105,27 @@ def square_row(cell, name, area: Rect, size, space, enclosure):
 
 def via(cell, name, cx, cy, below=None, above=None):
     """One via square of the kit's size centred at (cx, cy) on layer `name` (Via1..Via4), with
-    pads on the metals named below and above at the metals' endcap enclosure (V1.c1, Mn.c1,
-    Vn.c1) on every side; returns the via's Rect."""
+    pads on the metals named below and above at the endcap enclosure (V1.c1, Mn.c1, Vn.c1) on
+    every side. Returns the via's Rect."""
     half = (tech.V1_A if name == "Via1" else tech.VN_A) / 2
-    v = Rect(cx - half, cy - half, cx + half, cy + half)
-    rect(cell, name, v)
+    cut = Rect(cx - half, cy - half, cx + half, cy + half)
+    rect(cell, name, cut)
     for metal in (below, above):
         if metal:
-            rect(cell, metal, v.grown(tech.V1_C1 if metal == "Metal1" else tech.MN_C1))
-    return v
+            rect(cell, metal, cut.grown(tech.V1_C1 if metal == "Metal1" else tech.MN_C1))
+    return cut
 
 
 def via_stack(cell, x, y, lower, upper):
-    """Vias from Metal`lower` up to Metal`upper` (1..5) at (x, y), a pad on every metal, each
-    pad grown to the metal's least area (M1.d, Mn.d) where it stands alone."""
-    for m in range(lower, upper):
-        v = via(cell, f"Via{m}", x, y)
-        for metal in (m, m + 1):
-            pad = v.grown(tech.V1_C1 if metal == 1 else tech.VN_C1)
+    """Vias from Metal`lower` up to Metal`upper` (1..5) at (x, y) with a pad on every metal,
+    each pad grown to the metal's least area (M1.d, Mn.d) where it stands alone."""
+    for level in range(lower, upper):
+        cut = via(cell, f"Via{level}", x, y)
+        for metal in (level, level + 1):
+            pad = cut.grown(tech.V1_C1 if metal == 1 else tech.VN_C1)
             least = tech.M1_D if metal == 1 else tech.MN_D
             grow = max(0.0, least / pad.w - pad.h) / 2
+            # half a grid step more, so that snap() never rounds the pad below its least area.
             rect(cell, f"Metal{metal}", pad.grown(0, snap(grow + 0.0025)))
 
 
@@ -137,8 +135,8 @@ def via1_stack(cell, at: Rect):
 
 
 def pin(cell, metal, name, r: Rect):
-    """A port on a metal: the pin shape (datatype 2) with its label, and the net's text label
-    (datatype 25) that the kit's LVS deck reads, both at the centre of r."""
+    """A port on a metal. The pin shape (datatype 2) gets its label, and the net's text label
+    (datatype 25) that the kit's LVS deck reads goes at the same point, the centre of r."""
     layout = cell.layout()
     rect(cell, metal, r, tech.PIN_DATATYPE)
     where = kdb.Trans(dbu(r.cx), dbu(r.cy))
@@ -148,34 +146,34 @@ def pin(cell, metal, name, r: Rect):
 
 
 def pin_rects(cell):
-    """{label: Rect} of the pins drawn by pin() in cell itself: each pin shape (datatype 2) and
-    the label inside it, on every metal of the kit."""
+    """{label: (metal, Rect)} of the pins that pin() drew in cell itself, each pin shape
+    (datatype 2) with the label inside it, on every metal of the kit."""
     layout = cell.layout()
     found = {}
     for name, (number, _) in tech.LAYERS.items():
         index = layout.find_layer(number, tech.PIN_DATATYPE)
         if index is None:
             continue
-        boxes = [sh.dbbox() for sh in cell.shapes(index).each() if sh.is_box()]
-        for sh in cell.shapes(index).each():
-            if not sh.is_text():
+        boxes = [shape.dbbox() for shape in cell.shapes(index).each() if shape.is_box()]
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
                 continue
-            at = sh.dtext.trans.disp
-            for b in boxes:
-                if b.contains(kdb.DPoint(at.x, at.y)):
-                    found[sh.dtext.string] = (name, Rect(b.left, b.bottom, b.right, b.top))
+            at = shape.dtext.trans.disp
+            for box in boxes:
+                if box.contains(kdb.DPoint(at.x, at.y)):
+                    found[shape.dtext.string] = (name, Rect(box.left, box.bottom, box.right, box.top))
     return found
 
 
 def bbox_um(cell, name=None):
     """Bounding box of a cell, or of one of its layers, as a Rect (None if empty)."""
     if name is None:
-        b = cell.dbbox()
+        box = cell.dbbox()
     else:
-        b = cell.dbbox_per_layer(tech.layer(cell.layout(), name))
-    if b.empty():
+        box = cell.dbbox_per_layer(tech.layer(cell.layout(), name))
+    if box.empty():
         return None
-    return Rect(b.left, b.bottom, b.right, b.top)
+    return Rect(box.left, box.bottom, box.right, box.top)
 
 
 def new_layout():

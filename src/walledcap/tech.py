@@ -1,13 +1,10 @@
-"""IHP SG13G2: the GDS layers and the layout-rule values that walledcap draws with.
-
-Every value carries the name of its rule in the SG13G2 Layout Rules (Rev. 0.4), the kit's
-document under $PDK_ROOT/ihp-sg13g2/libs.doc/doc. Lengths are in um, areas in um2.
-Only this kit is known; any other kit name is refused.
-"""
+"""The GDS layers of IHP SG13G2 and the layout-rule values that walledcap draws with, each
+named after its rule in the SG13G2 Layout Rules (Rev. 0.4, in the kit's libs.doc). Lengths
+are in um and areas in um2."""
 
 KIT = "ihp-sg13g2"
 
-# GDS layer, datatype (SG13G2 Layout Rules, section 2, layer table; the kit's sg13g2.map).
+# layer and datatype (section 2 and the kit's sg13g2.map)
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -32,11 +29,11 @@ LAYERS = {
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
-PIN_DATATYPE = 2     # Metal1.pin (8/2) and the like: a shape with a port label
-TEXT_DATATYPE = 25   # Metal1.text (8/25) and the like: the net name for the kit's LVS deck
+PIN_DATATYPE = 2     # Metal1.pin (8/2) and the like, shapes that carry a port label
+TEXT_DATATYPE = 25   # Metal1.text (8/25) and the like, net names for the kit's LVS deck
 
 DBU = 0.001          # um per database unit
-GRID = 0.005         # manufacturing grid (SG13G2 Layout Rules, section 3.1, off-grid rules)
+GRID = 0.005         # manufacturing grid (section 3.1, off-grid rules)
 
 # Activ (section 5.5)
 ACT_A = 0.15         # Act.a  min. Activ width
@@ -101,17 +98,16 @@ VN_B = 0.22          # Vn.b   min. Via(n) space
 VN_C = 0.005         # Vn.c   min. Metal(n) enclosure of Via(n)
 VN_C1 = 0.05         # Vn.c1  min. Metal(n) endcap enclosure of Via(n)
 
-# TopVia1 (section 5.21), TopMetal1 (section 5.22); Vmim stands in for TopVia1 on a MIM
-# (section 6.11), so the library holds Vmim to the TopVia1 rules.
+# TopVia1 (section 5.21) and TopMetal1 (section 5.22)
+# Vmim is held to the TopVia1 rules, since it stands in for TopVia1 on a MIM (section 6.11).
 TV1_A = 0.42         # TV1.a  min. and max. TopVia1 width
 TV1_B = 0.42         # TV1.b  min. TopVia1 space
+TV1_C = 0.10         # TV1.c  min. Metal5 enclosure of TopVia1
 TV1_D = 0.42         # TV1.d  min. TopMetal1 enclosure of TopVia1
 TM1_A = 1.64         # TM1.a  min. TopMetal1 width
 TM1_B = 1.64         # TM1.b  min. TopMetal1 space
 
-TV1_C = 0.10         # TV1.c  min. Metal5 enclosure of TopVia1
-
-# TopVia2 (section 5.24), TopMetal2 (section 5.25)
+# TopVia2 (section 5.24) and TopMetal2 (section 5.25)
 TV2_A = 0.90         # TV2.a  min. and max. TopVia2 width
 TV2_C = 0.50         # TV2.c  min. TopMetal1 enclosure of TopVia2
 TV2_D = 0.50         # TV2.d  min. TopMetal2 enclosure of TopVia2
@@ -129,7 +125,7 @@ MIM_G = 5625.0       # MIM.g  max. MIM area per device
 
 
 def require_kit(name: str) -> str:
-    """Return the kit name if it is this kit; refuse any other."""
+    """The kit name if it is this kit. Any other kit is refused."""
     if name != KIT:
         raise ValueError(f"walledcap draws only for {KIT}; kit {name!r} is refused")
     return name

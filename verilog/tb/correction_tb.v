@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Walks the 32 cells of `correction` and prints one line "cycle p n q" for each.
+// walks the 32 cells of correction, one line "cycle p n q" each
 module correction_tb;
     reg cycle2;
     reg [1:0] p, n;

@@ -1,1 +1,1 @@
-"""The library's own device code: sg13_hv_nmos, sg13_hv_pmos (hvmos) and cap_cmim (mim)."""
+"""The library's own device code for sg13_hv_nmos and sg13_hv_pmos (hvmos) and cap_cmim (mim)."""

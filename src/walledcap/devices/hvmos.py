@@ -1,16 +1,4 @@
-"""The library's own drawing of the kit's thick-oxide MOSFETs, sg13_hv_nmos and sg13_hv_pmos.
-
-A device of total width w, length l and ng fingers is one Activ strip crossed by ng vertical
-GatPoly fingers. Source and drain columns alternate from the left (source first); each has a
-column of contacts under a Metal1 strip. Sources join on a Metal1 strap below the Activ,
-drains on a Metal2 strap across the middle of the Activ (one Via1 on each drain strip), and
-the fingers on a GatPoly strap above the Activ with contacts under a Metal1 strap. The
-ThickGateOx marker covers the whole Activ with its gates (a marker edge across a device would
-fail the kit's DRC; a device outside it would be a thin-oxide one and fail LVS). The pFET has
-pSD over its Activ and gates and sits in its own NWell.
-
-Coordinates: the Activ's lower-left corner is at (0, 0).
-"""
+"""The library's own drawing of the kit's thick-oxide MOSFETs, sg13_hv_nmos and sg13_hv_pmos."""
 
 from dataclasses import dataclass, field
 
@@ -20,17 +8,16 @@ from .params import ParameterError, at_least, count, length_um
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 MIN_L = {"n": (tech.GAT_A3, "Gat.a3"), "p": (tech.GAT_A4, "Gat.a4")}
-# The narrowest finger that holds one contact: Cnt.a + 2 x Cnt.c.
-MIN_FINGER_W = round(tech.CNT_A + 2 * tech.CNT_C, 6)
+MIN_FINGER_W = round(tech.CNT_A + 2 * tech.CNT_C, 6)      # one contact a finger, Cnt.a + 2 x Cnt.c
 SD_END = round(tech.CNT_C + tech.CNT_A + tech.CNT_F, 6)     # outer source/drain column, Activ edge to gate
 SD_INNER = round(2 * tech.CNT_F + tech.CNT_A, 6)            # inner column, gate to gate
-STRIP_W = round(tech.V1_A + 2 * tech.V1_C, 6)               # Metal1 strip over a column: holds a Via1
-STRAP_H = 0.30                                              # source strap height: holds a Via1 with V1.c1
+STRIP_W = round(tech.V1_A + 2 * tech.V1_C, 6)               # Metal1 strip over a column, holds a Via1
+STRAP_H = 0.30                                              # source strap height, holds a Via1 with V1.c1
 
 
 @dataclass
 class Mos:
-    """A drawn device: its cell and the shapes a caller routes to (in the cell's um)."""
+    """A drawn device, its cell and the shapes that a caller routes to (in the cell's um)."""
     cell: object
     kind: str
     model: str
@@ -49,7 +36,8 @@ class Mos:
 
 
 def check(kind, w, l, ng):
-    """Validated (kind, w, l, ng, finger width); raises ParameterError naming the rule."""
+    """Validated (kind, w, l, ng, finger width). A value that breaks a rule raises
+    ParameterError naming the rule."""
     if kind not in MODELS:
         raise ParameterError(f"kind = {kind!r}: 'n' (sg13_hv_nmos) or 'p' (sg13_hv_pmos)")
     w = length_um("w", w)
@@ -57,54 +45,55 @@ def check(kind, w, l, ng):
     ng = count("ng", ng)
     minimum, rule = MIN_L[kind]
     at_least("l", l, minimum, rule)
-    wf = round(w / ng, 6)
-    if abs(wf / tech.GRID - round(wf / tech.GRID)) > 1e-6:
+    finger_width = round(w / ng, 6)
+    if abs(finger_width / tech.GRID - round(finger_width / tech.GRID)) > 1e-6:
         raise ParameterError(f"w/ng = {w}/{ng} um is off the 5 nm grid (SG13G2 Layout Rules, section 3.1)")
-    at_least("w/ng", wf, MIN_FINGER_W, "one contact a finger: Cnt.a + 2 x Cnt.c")
-    return kind, w, l, ng, wf
+    at_least("w/ng", finger_width, MIN_FINGER_W, "one contact a finger: Cnt.a + 2 x Cnt.c")
+    return kind, w, l, ng, finger_width
 
 
 def _contact_column(cell, cx, y0, y1):
-    """A column of contacts centred at cx between y0 and y1 (Cnt.a, Cnt.b); returns (bottom, top)."""
+    """A column of contacts centred at cx between y0 and y1 (Cnt.a, Cnt.b). Returns its (bottom, top)."""
     span = y1 - y0
     n = max(1, int((span - tech.CNT_A) // (tech.CNT_A + tech.CNT_B) + 1))
     height = n * tech.CNT_A + (n - 1) * tech.CNT_B
     start = snap((y0 + y1 - height) / 2)
     half = tech.CNT_A / 2
     for i in range(n):
-        b = start + i * (tech.CNT_A + tech.CNT_B)
-        rect(cell, "Cont", Rect(cx - half, b, cx + half, b + tech.CNT_A))
+        bottom = start + i * (tech.CNT_A + tech.CNT_B)
+        rect(cell, "Cont", Rect(cx - half, bottom, cx + half, bottom + tech.CNT_A))
     return start, round(start + height, 6)
 
 
 def draw(layout, kind, w, l, ng=1, name=None):
-    """Draw one device into a new cell of layout; returns a Mos."""
-    kind, w, l, ng, wf = check(kind, w, l, ng)
+    """Draw one device into a new cell of layout, the Activ's lower-left corner at (0, 0).
+    Returns a Mos."""
+    kind, w, l, ng, finger_width = check(kind, w, l, ng)
     model = MODELS[kind]
     if name is None:
         name = f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     cell = layout.create_cell(name)
     length = round(2 * SD_END + ng * l + (ng - 1) * SD_INNER, 6)
-    activ = rect(cell, "Activ", Rect(0, 0, length, wf))
+    activ = rect(cell, "Activ", Rect(0, 0, length, finger_width))
 
-    # Gate fingers and the x centre of each source/drain column.
+    # gate fingers and column centres
     gates, centres = [], [tech.CNT_C + tech.CNT_A / 2]
     x = SD_END
     for i in range(ng):
-        gates.append(Rect(x, 0, x + l, wf))
+        gates.append(Rect(x, 0, x + l, finger_width))
         x = round(x + l, 6)
         if i < ng - 1:
             centres.append(x + tech.CNT_F + tech.CNT_A / 2)
             x = round(x + SD_INNER, 6)
     centres.append(length - tech.CNT_C - tech.CNT_A / 2)
 
-    # Contact columns and their Metal1 strips; a Via1 at mid-height on each drain strip.
+    # contact columns and Metal1 strips
     via_half = tech.V1_A / 2
-    via_y0, via_y1 = snap(wf / 2 - via_half), snap(wf / 2 - via_half) + tech.V1_A
+    via_y0, via_y1 = snap(finger_width / 2 - via_half), snap(finger_width / 2 - via_half) + tech.V1_A
     strips = []
     for j, cx in enumerate(centres):
-        c0, c1 = _contact_column(cell, cx, tech.CNT_C, wf - tech.CNT_C)
-        y0, y1 = c0 - tech.M1_C1, c1 + tech.M1_C1
+        bottom, top = _contact_column(cell, cx, tech.CNT_C, finger_width - tech.CNT_C)
+        y0, y1 = bottom - tech.M1_C1, top + tech.M1_C1
         is_drain = j % 2 == 1
         if is_drain:
             y0, y1 = min(y0, via_y0 - tech.V1_C1), max(y1, via_y1 + tech.V1_C1)
@@ -114,10 +103,10 @@ def draw(layout, kind, w, l, ng=1, name=None):
             y0, y1 = y0 - snap_up(short / 2), y1 + snap_up(short / 2)
         strips.append((is_drain, Rect(cx - STRIP_W / 2, y0, cx + STRIP_W / 2, y1)))
     top_of_strips = max(r.y1 for _, r in strips)
-    bottom_of_drains = min(r.y0 for d, r in strips if d)
+    bottom_of_drains = min(r.y0 for is_drain, r in strips if is_drain)
 
-    # Source strap below the Activ (M1.b from the drain strips), sources reach down to it.
-    # Its Via1 pad (Metal2) keeps Mn.b from the drain strap.
+    # the source strap sits below the Activ, M1.b from the drain strips and low enough that the
+    # Metal2 pad of a Via1 on it keeps Mn.b from the drain strap.
     drain_m2_y0 = via_y0 - tech.MN_C1
     pad_overhang = (tech.V1_A + 2 * tech.MN_C1 - STRAP_H) / 2
     strap_y1 = round(min(bottom_of_drains - tech.M1_B, drain_m2_y0 - tech.MN_B - pad_overhang), 6)
@@ -125,41 +114,43 @@ def draw(layout, kind, w, l, ng=1, name=None):
     for is_drain, r in strips:
         rect(cell, "Metal1", r if is_drain else Rect(r.x0, strap_y1 - STRAP_H, r.x1, r.y1))
 
-    # Drain strap on Metal2 (Mn.c1 around each Via1, Mn.d area at least).
+    # drain strap on Metal2
     drain_x = [centres[j] for j in range(1, len(centres), 2)]
-    d0, d1 = min(drain_x) - via_half - tech.MN_C1, max(drain_x) + via_half + tech.MN_C1
-    d_h = tech.V1_A + 2 * tech.MN_C1
-    grow = max(0.0, snap_up(tech.MN_D / d_h) - (d1 - d0)) / 2
-    drain = rect(cell, "Metal2", Rect(d0 - snap_up(grow), via_y0 - tech.MN_C1,
-                                      d1 + snap_up(grow), via_y1 + tech.MN_C1))
+    drain_x0, drain_x1 = min(drain_x) - via_half - tech.MN_C1, max(drain_x) + via_half + tech.MN_C1
+    drain_height = tech.V1_A + 2 * tech.MN_C1
+    grow = max(0.0, snap_up(tech.MN_D / drain_height) - (drain_x1 - drain_x0)) / 2
+    drain = rect(cell, "Metal2", Rect(drain_x0 - snap_up(grow), via_y0 - tech.MN_C1,
+                                      drain_x1 + snap_up(grow), via_y1 + tech.MN_C1))
 
-    # Gate strap: GatPoly above the Activ with contacts (Cnt.e, Cnt.d), Metal1 over them
-    # kept M1.b from the column strips.
-    # The strap holds a Via1 pad (V1.a + 2 x V1.c1) whose Metal2 keeps Mn.b from the drain strap.
-    g_m1_y0 = max(top_of_strips + tech.M1_B, wf + tech.CNT_E - tech.M1_C1, drain.y1 + tech.MN_B)
-    g_c0 = round(g_m1_y0 + tech.M1_C1, 6)
-    g_c1 = round(g_c0 + tech.CNT_A, 6)
-    poly_strap = Rect(gates[0].x0, g_c0 - tech.CNT_D, gates[-1].x1, g_c1 + tech.CNT_D)
+    # the gate strap's Metal1 sits M1.b above the column strips and holds a Via1 pad
+    # (V1.a + 2 x V1.c1) whose Metal2 keeps Mn.b from the drain strap.
+    gate_y0 = max(top_of_strips + tech.M1_B, finger_width + tech.CNT_E - tech.M1_C1, drain.y1 + tech.MN_B)
+    contact_y0 = round(gate_y0 + tech.M1_C1, 6)
+    contact_y1 = round(contact_y0 + tech.CNT_A, 6)
+    poly_strap = Rect(gates[0].x0, contact_y0 - tech.CNT_D, gates[-1].x1, contact_y1 + tech.CNT_D)
     rect(cell, "GatPoly", poly_strap)
-    for g in gates:
-        rect(cell, "GatPoly", Rect(g.x0, -tech.GAT_C, g.x1, poly_strap.y0))
+    for finger in gates:
+        rect(cell, "GatPoly", Rect(finger.x0, -tech.GAT_C, finger.x1, poly_strap.y0))
     span0, span1 = poly_strap.x0 + tech.CNT_D, poly_strap.x1 - tech.CNT_D
-    n_gc = max(1, int((span1 - span0 - tech.CNT_A) // (tech.CNT_A + tech.CNT_B) + 1))
-    row = n_gc * tech.CNT_A + (n_gc - 1) * tech.CNT_B
-    gx = snap((span0 + span1 - row) / 2)
-    for i in range(n_gc):
-        x0 = gx + i * (tech.CNT_A + tech.CNT_B)
-        rect(cell, "Cont", Rect(x0, g_c0, x0 + tech.CNT_A, g_c1))
-    g_y1 = max(g_c1 + tech.M1_C1, g_m1_y0 + tech.V1_A + 2 * tech.V1_C1)
-    g_h = round(g_y1 - g_m1_y0, 6)
-    gate_len = max(row + 2 * tech.M1_C1, poly_strap.w, snap_up(tech.M1_D / g_h))
-    g = Rect.centred(poly_strap.cx, 0, gate_len, 1)
-    gate = rect(cell, "Metal1", Rect(g.x0, g_m1_y0, g.x1, g_y1))
+    contacts = max(1, int((span1 - span0 - tech.CNT_A) // (tech.CNT_A + tech.CNT_B) + 1))
+    row = contacts * tech.CNT_A + (contacts - 1) * tech.CNT_B
+    row_x0 = snap((span0 + span1 - row) / 2)
+    for i in range(contacts):
+        x0 = row_x0 + i * (tech.CNT_A + tech.CNT_B)
+        rect(cell, "Cont", Rect(x0, contact_y0, x0 + tech.CNT_A, contact_y1))
+    gate_y1 = max(contact_y1 + tech.M1_C1, gate_y0 + tech.V1_A + 2 * tech.V1_C1)
+    gate_height = round(gate_y1 - gate_y0, 6)
+    gate_length = max(row + 2 * tech.M1_C1, poly_strap.w, snap_up(tech.M1_D / gate_height))
+    centred = Rect.centred(poly_strap.cx, 0, gate_length, 1)
+    gate = rect(cell, "Metal1", Rect(centred.x0, gate_y0, centred.x1, gate_y1))
     poly = Rect(poly_strap.x0, -tech.GAT_C, poly_strap.x1, poly_strap.y1)
 
-    # Thick-oxide marker over the Activ and its gates (TGO.a, TGO.c).
+    # the thick-oxide marker covers the whole Activ with its gates (TGO.a, TGO.c), since a
+    # marker edge across a device fails the kit's DRC and a device outside it is thin-oxide to LVS.
     tgo = rect(cell, "ThickGateOx", activ.grown(max(tech.TGO_A, tech.TGO_C)))
     mos = Mos(cell, kind, model, w, l, ng, source, drain, gate, activ, tgo, poly=poly, gates=gates)
+
+    # pSD and NWell of the pFET
     if kind == "p":
         psd = activ.grown(tech.PSD_I1)
         mos.psd = rect(cell, "pSD", psd.union(Rect(psd.x0, psd.y0, psd.x1, poly.y1)))
@@ -168,6 +159,6 @@ def draw(layout, kind, w, l, ng=1, name=None):
 
 
 def standalone(kind, w, l, ng=1):
-    """A new layout holding just this device; returns (layout, Mos)."""
+    """A new layout that holds just this device, as (layout, Mos)."""
     layout = new_layout()
     return layout, draw(layout, kind, w, l, ng)

@@ -1,13 +1,4 @@
-"""The library's own drawing of the kit's MIM capacitor, cap_cmim.
-
-A w x l MIM plate over a Metal5 bottom plate (MIM.c around it), Vmim squares held to the
-TopVia1 rules (TV1.a, TV1.b) inside the MIM (MIM.d), and a TopMetal1 top plate over the
-Vmim (TV1.d) at least TM1.a wide, centred on the MIM. The top plate is the device's first
-terminal (PLUS), the bottom plate its second (MINUS).
-
-Capacitance, from the kit's model (cmim_core: CJ = 1.5 fF/um2, CJSW = 40 aF/um at the typical
-corner): C = 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l).
-"""
+"""The library's own drawing of the kit's MIM capacitor, cap_cmim."""
 
 from dataclasses import dataclass
 
@@ -26,8 +17,8 @@ class Mim:
     w: float
     l: float
     mim: Rect
-    bottom: Rect     # Metal5
-    top: Rect        # TopMetal1
+    bottom: Rect     # Metal5, the device's second terminal (MINUS)
+    top: Rect        # TopMetal1, the first terminal (PLUS)
 
 
 def check(w, l):
@@ -43,7 +34,8 @@ def check(w, l):
 
 
 def capacitance_ff(w, l):
-    """The kit model's capacitance of one w x l cap_cmim at the typical corner, in fF."""
+    """The kit model's capacitance of one w x l cap_cmim at the typical corner in fF, area
+    and perimeter terms of cmim_core."""
     return CAP_AREA_FF_UM2 * w * l + CAP_PERIM_FF_UM * 2 * (w + l)
 
 
@@ -64,7 +56,7 @@ def _vmim_grid(cell, mim: Rect):
 
 
 def draw(layout, w, l, name=None):
-    """Draw one cap_cmim of w x l um (MIM plate) into a new cell; returns a Mim."""
+    """Draw one cap_cmim with a w x l um MIM plate into a new cell. Returns a Mim."""
     w, l = check(w, l)
     if name is None:
         name = f"cap_cmim_w{w:g}_l{l:g}".replace(".", "p")
@@ -72,8 +64,8 @@ def draw(layout, w, l, name=None):
     mim = rect(cell, "MIM", Rect(0, 0, w, l))
     bottom = rect(cell, "Metal5", mim.grown(tech.MIM_C))
     vias = _vmim_grid(cell, mim)
-    # The top plate starts from the drawn Vmim (TV1.d around them) and grows evenly to TM1.a,
-    # so it can never fall short of the squares by a grid step.
+    # the top plate starts from the drawn Vmim (TV1.d around them) and grows evenly to TM1.a,
+    # so that it never falls short of the squares by a grid step.
     cover = Rect(min(v.x0 for v in vias), min(v.y0 for v in vias),
                  max(v.x1 for v in vias), max(v.y1 for v in vias)).grown(tech.TV1_D)
     grow_x = snap_up(max(0.0, tech.TM1_A - cover.w) / 2)

@@ -1,4 +1,4 @@
-"""Checks of device parameters on entry: a garbled, missing, off-grid or too-small value
+"""Checks of device parameters on entry. A garbled, missing, off-grid or too-small value
 raises ParameterError naming the rule, and nothing is drawn."""
 
 import math

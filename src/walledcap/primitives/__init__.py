@@ -1,1 +1,1 @@
-"""Primitives built from the library's devices: switch cells and guard rings."""
+"""Primitives built from the library's devices, switch cells, guard rings and capacitor arrays."""

@@ -1,2 +1,2 @@
-"""The converter's own algorithm: schedule, thresholds, correction table, behavioural loop,
-metrics and the tolerance study of the 2.5-bit/cycle SAR core."""
+"""The converter's own algorithm, with the schedule, thresholds, correction table, behavioural
+loop, metrics and tolerance study of the 2.5-bit/cycle SAR core."""

@@ -1,26 +1,5 @@
-"""Truth tables and the correction table of the two coarse cycles (architecture, section 8.2;
-the 2.5-bit/cycle paper, section "Digital Code Error Correction", Fig. 6 and Fig. 7).
-
-A coarse cycle reads a cell (p, n): p is how many of the p side's three comparators find
-V_DAC,p above their level, n the same for the n side (0..3 each, 16 cells; the paper's regions
-A..D are p or n = 0..3). The DAC then steps d by step q = -3..3 (walledcap.sar.thresholds.steps,
-index q + 3): q > 0 lowers d by |step|, q < 0 raises it.
-
-Truth table: the cells that an ideal comparison reaches, with the step of their region: seven
-cells, q = p - n (Fig. 6).
-
-Correction table: a step for every cell, also for those that only errors reach (Fig. 7). The
-error it is drawn for is one common to all six comparisons of the cycle (the paper's V_error:
-gain error, kickback, sample-and-hold): each comparator sees its plate moved by e, so the p
-side reads d as u = r + 2e and the n side as v = r - 2e, with r the true residue. A cell holds
-every (r, e) with u and v in the cell's intervals and r within the cycle's input range. For each
-step, the cell tolerates |e| up to the smallest |e| at which some of its inputs leave the
-back-end range (walledcap.sar.schedule.backend_lsb); derive_table() takes the step with the
-largest tolerance, and of equals the truth table's step or else the one nearest p - n.
-
-TABLE below is the correction table as the logic uses it (and as verilog/correction.v holds it);
-the exhaustive test compares every entry with derive_table().
-"""
+"""Truth tables and the correction table of the two coarse cycles (the 2.5-bit/cycle paper,
+section "Digital Code Error Correction", Fig. 6 and Fig. 7)."""
 
 from fractions import Fraction
 import math
@@ -28,7 +7,8 @@ from itertools import combinations
 
 from . import schedule, thresholds
 
-# TABLE[cycle][p][n] = step q. Rows p = 0..3, columns n = 0..3.
+# TABLE[cycle][p][n] is the step q of cell (p, n). verilog/correction.v holds the same table,
+# so an entry changed here is changed there too.
 TABLE = {
     1: ((0, -1, -2, -3),
         (1, 0, -1, -2),
@@ -45,7 +25,8 @@ INF = Fraction(10 ** 6)
 
 def counts(number, u, v):
     """Cell (p, n) of a coarse cycle when the p side reads d as u and the n side as v
-    (fractions of vref); a comparison exactly at its threshold counts as not passed."""
+    (fractions of vref). p counts the p side's comparators that find their plate above the
+    level and n the same on the n side. A comparison exactly at its threshold does not pass."""
     s = thresholds.sides(number)
     return sum(u > t for t in s["p"]), sum(v < t for t in s["n"])
 
@@ -53,15 +34,15 @@ def counts(number, u, v):
 def cell_intervals(number, p, n):
     """The open intervals of u (p side) and v (n side) that make cell (p, n)."""
     s = thresholds.sides(number)
-    pb = [-INF] + s["p"] + [INF]
-    nb = [-INF] + s["n"] + [INF]
-    # p counts thresholds below u; n counts thresholds above v.
-    return (pb[p], pb[p + 1]), (nb[3 - n], nb[4 - n])
+    p_bounds = [-INF] + s["p"] + [INF]
+    n_bounds = [-INF] + s["n"] + [INF]
+    # p counts thresholds below u, n counts thresholds above v
+    return (p_bounds[p], p_bounds[p + 1]), (n_bounds[3 - n], n_bounds[4 - n])
 
 
 def input_range(number):
-    """Largest |residue| that a coarse cycle receives, fraction of vref: the full scale for
-    cycle 1, the back-end range of the cycle before for later ones."""
+    """Largest |residue| that a coarse cycle receives as a fraction of vref, the full scale
+    for cycle 1 and the back-end range of the cycle before for later ones."""
     if number == schedule.COARSE[0].number:
         return Fraction(1)
     return Fraction(schedule.backend_lsb(number - 1), thresholds.TOTAL)
@@ -72,11 +53,11 @@ def backend_range(number):
 
 
 def truth_table(number):
-    """{(p, n): q} of the cells an ideal comparison reaches (e = 0), from the thresholds:
-    every interval between neighbouring thresholds is sampled at its midpoint."""
-    thr = thresholds.d_thresholds(number)
-    pitch = thr[1] - thr[0]
-    edges = [thr[0] - pitch] + thr + [thr[-1] + pitch]
+    """{(p, n): q} of the cells that an ideal comparison reaches (e = 0), each interval between
+    neighbouring thresholds sampled at its midpoint."""
+    levels = thresholds.d_thresholds(number)
+    pitch = levels[1] - levels[0]
+    edges = [levels[0] - pitch] + levels + [levels[-1] + pitch]
     found = {}
     for q, (a, b) in enumerate(zip(edges, edges[1:])):
         d = (a + b) / 2
@@ -85,7 +66,7 @@ def truth_table(number):
 
 
 def _polygon(halfplanes):
-    """Vertices of {x: a.x <= c for every (a, c)} in (r, e), exact; [] when empty."""
+    """Exact vertices of {x: a.x <= c for every (a, c)} in (r, e), [] when empty."""
     points = []
     for (a1, c1), (a2, c2) in combinations(halfplanes, 2):
         det = a1[0] * a2[1] - a1[1] * a2[0]
@@ -99,25 +80,29 @@ def _polygon(halfplanes):
 
 
 def _area(points):
-    """Area of the convex hull of points (shoelace over the points sorted about their centre)."""
-    pts = sorted(set(points))
-    if len(pts) < 3:
+    """Area of the convex hull of points, the shoelace over the points sorted about their centre."""
+    corners = sorted(set(points))
+    if len(corners) < 3:
         return Fraction(0)
-    cr = sum(r for r, _ in pts) / len(pts)
-    ce = sum(e for _, e in pts) / len(pts)
-    pts.sort(key=lambda pt: math.atan2(float(pt[1] - ce), float(pt[0] - cr)))
-    twice = sum(a[0] * b[1] - b[0] * a[1] for a, b in zip(pts, pts[1:] + pts[:1]))
+    centre_r = sum(r for r, _ in corners) / len(corners)
+    centre_e = sum(e for _, e in corners) / len(corners)
+    corners.sort(key=lambda point: math.atan2(float(point[1] - centre_e), float(point[0] - centre_r)))
+    twice = sum(a[0] * b[1] - b[0] * a[1] for a, b in zip(corners, corners[1:] + corners[:1]))
     return abs(twice) / 2
 
 
 def tolerance(number, p, n, q):
     """Largest common error |e| (fraction of vref) for which every input of cell (p, n)
-    leaves a residue inside the back-end range after step q; INF when none ever leaves."""
-    (ul, uh), (vl, vh) = cell_intervals(number, p, n)
+    leaves a residue inside the back-end range after step q, INF when none ever leaves.
+
+    The error is one common to all six comparisons of the cycle (the paper's V_error). Each
+    comparator sees its plate moved by e, so the p side reads d as u = r + 2e and the n side
+    as v = r - 2e, with r the true residue within the cycle's input range."""
+    (u_low, u_high), (v_low, v_high) = cell_intervals(number, p, n)
     big = 4 * INF
     base = [
-        ((-1, -2), -ul), ((1, 2), uh),          # ul <= r + 2e <= uh
-        ((-1, 2), -vl), ((1, -2), vh),          # vl <= r - 2e <= vh
+        ((-1, -2), -u_low), ((1, 2), u_high),   # u_low <= r + 2e <= u_high
+        ((-1, 2), -v_low), ((1, -2), v_high),   # v_low <= r - 2e <= v_high
         ((-1, 0), input_range(number)), ((1, 0), input_range(number)),
         ((0, -1), big), ((0, 1), big),
     ]
@@ -125,24 +110,28 @@ def tolerance(number, p, n, q):
     limit = backend_range(number)
     worst = INF
     for outside in (((-1, 0), -(step + limit)), ((1, 0), step - limit)):   # r >= step + B or r <= step - B
-        pts = _polygon(base + [outside])
-        if _area(pts) == 0:      # empty, or touching the range's edge only: a residue of
-            continue             # exactly the back-end range still converts
-        es = [e for _, e in pts]
-        worst = min(worst, Fraction(0) if min(es) <= 0 <= max(es) else min(abs(e) for e in es))
+        corners = _polygon(base + [outside])
+        # an empty polygon, or one that only touches the range's edge, is passed over, since a
+        # residue of exactly the back-end range still converts.
+        if _area(corners) == 0:
+            continue
+        errors = [e for _, e in corners]
+        worst = min(worst, Fraction(0) if min(errors) <= 0 <= max(errors) else min(abs(e) for e in errors))
     return worst
 
 
 def derive_table(number):
-    """The correction table of a coarse cycle, from its thresholds alone (see the module)."""
+    """The correction table of a coarse cycle from its thresholds alone. Each cell takes the
+    step that tolerates the largest common error, of equals the truth table's step or else the
+    one nearest p - n."""
     ideal = truth_table(number)
     rows = []
     for p in range(4):
         row = []
         for n in range(4):
-            tol = {q: tolerance(number, p, n, q) for q in range(-3, 4)}
-            best = max(tol.values())
-            candidates = [q for q in tol if tol[q] == best]
+            tolerances = {q: tolerance(number, p, n, q) for q in range(-3, 4)}
+            best = max(tolerances.values())
+            candidates = [q for q in tolerances if tolerances[q] == best]
             if (p, n) in ideal and ideal[(p, n)] in candidates:
                 row.append(ideal[(p, n)])
             else:
@@ -152,11 +141,12 @@ def derive_table(number):
 
 
 def step(number, p, n, table=None):
-    """The step q that the logic takes for cell (p, n) of a coarse cycle."""
+    """The step q that the logic takes for cell (p, n) of a coarse cycle, index q + 3 of
+    walledcap.sar.thresholds.steps. A positive q lowers d and a negative one raises it."""
     return (table or TABLE)[number][p][n]
 
 
 def table_tolerance(number, table=None):
-    """The common error |e| (fraction of vref) that the whole table tolerates: the least over
+    """The common error |e| (fraction of vref) that the whole table tolerates, the least over
     its cells."""
     return min(tolerance(number, p, n, step(number, p, n, table)) for p in range(4) for n in range(4))

@@ -1,20 +1,5 @@
-"""Behavioural loop of the SAR core: charge-conserving top plates, the schedule of
-walledcap.sar.schedule, single-ended coarse comparisons against the derived levels, the
-correction table, and the fine comparator (architecture, section 8.4).
-
-Each side's top plate samples its input with every bottom plate at its sampling state, then
-floats: a bottom plate that moves by dV moves the top plate by c dV / (sum of c + c_top), so
-the DAC steps and lifts scale by alpha = sum of c / (sum of c + c_top), while the threshold
-levels (fractions of vref from a reference) do not.
-
-Comparators: six coarse ones, three on each side, each with its own offset (the same instance
-serves cycle 1 and cycle 2 at that cycle's level), and the fine one. Every comparison adds
-Gaussian noise of noise_rms from a generator seeded by the caller. `errors` adds a common error
-to the six coarse comparisons of the cycles it names (the tolerance runs).
-
-The output code is the digital sum that the logic forms with nominal weights:
-511.5 + sum of s_k W_k + (last bit - 1/2), s_k in {-1, 0, +1}, W_k = 256 .. 1 LSB.
-"""
+"""Behavioural loop of the SAR core with charge-conserving top plates, the schedule, the
+derived coarse levels, the correction table and seven comparators."""
 
 from dataclasses import dataclass, field
 
@@ -27,8 +12,8 @@ N_COMPARATORS = 7          # coarse p0 p1 p2 (ascending level), coarse n0 n1 n2,
 
 
 def _nominal_split(number):
-    """{q: (s_hi, s_lo)} of a coarse cycle from the nominal weights: the capacitors whose
-    sum makes step q, switching as few as possible (step W_lo is C_lo alone, not C_hi - C_lo)."""
+    """{q: (s_hi, s_lo)} of a coarse cycle from the nominal weights, the capacitors whose
+    sum makes step q with as few switched as possible (step W_lo is C_lo alone, not C_hi - C_lo)."""
     hi, lo = (schedule.weight_lsb(cap) for cap in schedule.COARSE[number - 1].sets)
     out = {}
     for q in range(-3, 4):
@@ -59,8 +44,10 @@ def _checked_units(name, units):
 
 @dataclass
 class Converter:
-    """One converter: group capacitances a side (any unit, nominal unit counts if None), top-plate
-    parasitics in the same unit, comparator offsets (V, N_COMPARATORS), noise (V rms)."""
+    """One converter with group capacitances a side (any unit, nominal unit counts if None),
+    top-plate parasitics in the same unit, comparator offsets (V, N_COMPARATORS) and noise
+    (V rms). The DAC steps and lifts scale by each side's alpha, and the coarse levels do not
+    unless levels_track_alpha."""
     units_p: dict = None
     units_n: dict = None
     c_top_p: float = 0.0
@@ -70,7 +57,7 @@ class Converter:
     noise_rms: float = 0.0
     errors: dict = field(default_factory=dict)     # {coarse cycle: error in V, one for all six or six}
     table: dict = None                             # correction table (walledcap.sar.correction.TABLE)
-    levels_track_alpha: bool = False               # study only: levels scaled about vref/2 by each side's alpha
+    levels_track_alpha: bool = False               # levels scaled about vref/2 by alpha, for the study
 
     def __post_init__(self):
         self.units_p = _checked_units("units_p", self.units_p)
@@ -91,8 +78,7 @@ class Converter:
             if not np.all(np.isfinite(error)):
                 raise ValueError(f"errors: cycle {number} has a value that is not finite")
             self.errors[number] = error
-        # Coarse levels (V) seen by each side's comparators: fractions of vref from a reference,
-        # or (levels_track_alpha) scaled about vref/2 as the DAC's own steps are.
+        # coarse levels of each side (V)
         self.levels = {}
         for c in schedule.COARSE:
             base = np.array([float(t) for t in thresholds.levels(c.number)]) * self.vref
@@ -108,7 +94,7 @@ class Converter:
 
     def convert(self, vinp, vinn, rng=None):
         """Output codes (int array) for sampled inputs vinp, vinn (V, arrays of one shape).
-        rng: a numpy Generator for the comparator noise (required when noise_rms > 0)."""
+        rng is the seeded numpy Generator of the comparator noise, needed when noise_rms > 0."""
         vinp, vinn = np.broadcast_arrays(np.asarray(vinp, dtype=float), np.asarray(vinn, dtype=float))
         if vinp.size == 0 or not (np.all(np.isfinite(vinp)) and np.all(np.isfinite(vinn))):
             raise ValueError("inputs must be finite and not empty")
@@ -116,18 +102,18 @@ class Converter:
             raise ValueError("noise_rms > 0 needs a seeded numpy Generator")
         shape = vinp.shape
         vin = {"p": vinp.ravel(), "n": vinn.ravel()}
-        n = vin["p"].size
-        state = {s: {g: np.full(n, schedule.SAMPLE_STATE[g], dtype=float) for g in schedule.GROUPS}
+        size = vin["p"].size
+        state = {s: {g: np.full(size, schedule.SAMPLE_STATE[g], dtype=float) for g in schedule.GROUPS}
                  for s in schedule.SIDES}
         caps = {"p": self.units_p, "n": self.units_n}
-        denom = {s: sum(caps[s].values()) + (self.c_top_p if s == "p" else self.c_top_n) for s in schedule.SIDES}
+        total = {s: sum(caps[s].values()) + (self.c_top_p if s == "p" else self.c_top_n) for s in schedule.SIDES}
 
         def plate(side):
             moved = sum(caps[side][g] * (state[side][g] - schedule.SAMPLE_STATE[g]) for g in schedule.GROUPS)
-            return vin[side] + self.vref * moved / denom[side]
+            return vin[side] + self.vref * moved / total[side]
 
         def noise():
-            return rng.normal(0.0, self.noise_rms, n) if self.noise_rms > 0 else 0.0
+            return rng.normal(0.0, self.noise_rms, size) if self.noise_rms > 0 else 0.0
 
         def set_split(cap, s):
             a, b = cap + "a", cap + "b"
@@ -142,34 +128,36 @@ class Converter:
             state["p"][cap] = np.where(s > 0, 0.0, state["p"][cap])
             state["n"][cap] = np.where(s < 0, 0.0, state["n"][cap])
 
-        code = np.full(n, (2 ** schedule.N_BITS - 1) / 2)
+        # the logic's digital sum with nominal weights, 511.5 + sum of s_k W_k + (last bit - 1/2)
+        code = np.full(size, (2 ** schedule.N_BITS - 1) / 2)
         table = np.array(self.table[1]), np.array(self.table[2])
-        for cyc in schedule.CYCLES:
-            for g in cyc.lift_up:
+        for cycle in schedule.CYCLES:
+            for g in cycle.lift_up:
                 for s in schedule.SIDES:
-                    state[s][g] = np.ones(n)
-            for g in cyc.lift_down:
+                    state[s][g] = np.ones(size)
+            for g in cycle.lift_down:
                 for s in schedule.SIDES:
-                    state[s][g] = np.zeros(n)
-            vp, vn = plate("p"), plate("n")
-            if cyc.comparator == "coarse":
-                err = self.errors.get(cyc.number, np.zeros(6))
-                lp, ln = self.levels[cyc.number, "p"], self.levels[cyc.number, "n"]
-                p = sum((vp + self.offsets[i] + err[i] + noise() > lp[i]).astype(int) for i in range(3))
-                m = sum((vn + self.offsets[3 + i] + err[3 + i] + noise() > ln[i]).astype(int) for i in range(3))
-                q = table[cyc.number - 1][p, m]
-                split = SPLITS[cyc.number]
-                for k, cap in enumerate(cyc.sets):
-                    s = np.array([split[qq][k] for qq in range(-3, 4)])[q + 3]
+                    state[s][g] = np.zeros(size)
+            plate_p, plate_n = plate("p"), plate("n")
+            if cycle.comparator == "coarse":
+                error = self.errors.get(cycle.number, np.zeros(6))
+                levels_p, levels_n = self.levels[cycle.number, "p"], self.levels[cycle.number, "n"]
+                p = sum((plate_p + self.offsets[i] + error[i] + noise() > levels_p[i]).astype(int) for i in range(3))
+                n = sum((plate_n + self.offsets[3 + i] + error[3 + i] + noise() > levels_n[i]).astype(int)
+                        for i in range(3))
+                q = table[cycle.number - 1][p, n]
+                split = SPLITS[cycle.number]
+                for k, cap in enumerate(cycle.sets):
+                    s = np.array([split[step][k] for step in range(-3, 4)])[q + 3]
                     set_split(cap, s)
                     code += s * schedule.weight_lsb(cap)
             else:
-                bit = (vp - vn + self.offsets[6] + noise() > 0)
+                bit = (plate_p - plate_n + self.offsets[6] + noise() > 0)
                 s = np.where(bit, 1, -1)
-                for cap in cyc.sets:
+                for cap in cycle.sets:
                     (set_split if cap in schedule.SPLIT else set_monotonic)(cap, s)
                     code += s * schedule.weight_lsb(cap)
-                if not cyc.sets:
+                if not cycle.sets:
                     code += s * 0.5
         return np.rint(code).astype(int).reshape(shape)
 
@@ -181,9 +169,9 @@ class Converter:
 
 
 def ideal_code(d, vref=2.0):
-    """The ideal 10-bit code of a differential input d (V): LSB = vref/512 on d, code k for
-    d in ((k - 512) LSB, (k - 511) LSB], as the loop's comparisons (a comparison exactly at its
-    level does not pass) put an input on a code edge in the lower code."""
+    """The ideal 10-bit code of a differential input d (V), with LSB = vref/512 on d, code k
+    for d in ((k - 512) LSB, (k - 511) LSB]. An input on a code edge takes the lower code, as
+    in the loop, where a comparison exactly at its level does not pass."""
     lsb = vref / 2 ** (schedule.N_BITS - 1)
     k = np.ceil(np.asarray(d, dtype=float) / lsb + 2 ** (schedule.N_BITS - 1)) - 1
     return np.clip(k, 0, 2 ** schedule.N_BITS - 1).astype(int)

@@ -1,10 +1,5 @@
-"""Static and dynamic figures of an N-bit converter, seen only through its output codes.
-
-Static: code transition levels by bisection, then DNL and INL with an endpoint fit. Dynamic:
-SNDR, ENOB and SFDR of a coherently sampled sine, no window, in the terms converter designers use. Inputs are in
-volts on the differential input, outputs in codes 0..2^N-1; DNL and INL in LSB; SNDR and
-SFDR in dB; ENOB in bits.
-"""
+"""Static and dynamic figures of an N-bit converter, seen only through its output codes 0..2^N-1
+for inputs in volts on the differential input."""
 
 from dataclasses import dataclass
 from math import gcd, pi
@@ -13,7 +8,7 @@ import numpy as np
 
 
 def _finite_1d(values, name):
-    """Return values as a non-empty 1-D float array; ValueError if empty or not finite."""
+    """The values as a non-empty 1-D float array. An empty or not finite one raises ValueError."""
     a = np.asarray(values, dtype=float)
     if a.ndim != 1 or a.size == 0:
         raise ValueError(f"{name}: need a non-empty 1-D array, got shape {a.shape}")
@@ -23,7 +18,7 @@ def _finite_1d(values, name):
 
 
 def _check_codes(codes, n_bits, name):
-    """Return codes as a float array; ValueError if empty, not finite or outside 0..2^N-1."""
+    """The codes as a float array. Empty, not finite or outside 0..2^N-1 raises ValueError."""
     c = _finite_1d(codes, name)
     top = 2**n_bits - 1
     if c.min() < 0 or c.max() > top:
@@ -40,8 +35,8 @@ def _check_bits(n_bits):
 def transitions_vec(convert_many, lo, hi, n_bits=10, steps=48):
     """Transition levels T (V), T[k-1] = input at which the output first reaches code k.
 
-    All 2^N-1 bisections of 'code >= k' on [lo, hi] run in lockstep: `steps` calls of
-    convert_many on 2^N-1 inputs, final bracket (hi-lo)/2^steps. Returned is the upper end
+    All 2^N-1 bisections of 'code >= k' on [lo, hi] run in lockstep, in `steps` calls of
+    convert_many on 2^N-1 inputs down to a bracket of (hi-lo)/2^steps. Returned is the upper end
     of each bracket, the lowest input seen with code >= k. A missing code k gets the same
     level as code k+1 (a zero-width bin); a code never reached gives hi, one reached at lo
     gives lo plus the bracket.
@@ -75,7 +70,7 @@ def dnl_inl(T, n_bits=10):
     """DNL and INL (LSB) from transition levels T (V), endpoint fit.
 
     lsb = (T[-1] - T[0]) / (len(T) - 1) in V. dnl[i] = (T[i+1]-T[i])/lsb - 1 is the DNL of
-    code i+1 (the 2^N-2 inner codes); inl[i] = (T[i]-T[0])/lsb - i is the INL at the
+    code i+1 (the 2^N-2 inner codes), and inl[i] = (T[i]-T[0])/lsb - i is the INL at the
     transition into code i+1. Returns (dnl, inl, lsb).
     """
     n_bits = _check_bits(n_bits)
@@ -109,9 +104,9 @@ def _check_length(n_samples):
 
 @dataclass
 class CoherentInput:
-    """A coherent sine record plan: cycles in the record, input frequency (Hz), sample
+    """A coherent sine record plan with the cycles in the record, input frequency (Hz), sample
     times (s), sine phases (rad), and the largest step between neighbouring sampled levels
-    of a full-scale sine, in LSB (below 1 means every code is hit)."""
+    of a full-scale sine in LSB (below 1 every code is hit)."""
     cycles: int
     f_in_hz: float
     t_s: np.ndarray
@@ -120,7 +115,7 @@ class CoherentInput:
 
 
 def coherent_input(n_samples=4096, n_bits=10, fraction=0.1, fs_hz=1.0):
-    """Plan a coherent sine: the prime cycle count nearest fraction * n_samples (lower on a
+    """Plan a coherent sine with the prime cycle count nearest fraction * n_samples (lower on a
     tie, 3 <= cycles < n_samples/2), sample times n/fs (s) and phases 2*pi*cycles*n/n_samples
     (rad). Prime cycles and a power-of-two length put every sample on a distinct phase."""
     n_samples = _check_length(n_samples)
@@ -134,14 +129,14 @@ def coherent_input(n_samples=4096, n_bits=10, fraction=0.1, fs_hz=1.0):
     cycles = min(primes, key=lambda p: (abs(p - target), p))
     n = np.arange(n_samples)
     phase = 2 * pi * ((cycles * n) % n_samples) / n_samples
-    # full-scale sine: amplitude 2^(N-1) LSB, largest level step pi * 2^N / n_samples LSB
+    # largest level step of a full-scale sine, pi 2^N / n_samples LSB
     return CoherentInput(cycles, cycles * fs_hz / n_samples, n / fs_hz, phase,
                          pi * 2**n_bits / n_samples)
 
 
 @dataclass
 class SineFigures:
-    """Figures of a sine record: SNDR (dB), ENOB (bits), SFDR (dB), signal bin."""
+    """Figures of a sine record, SNDR (dB), ENOB (bits), SFDR (dB) and the carrier's bin."""
     sndr_db: float
     enob_bits: float
     sfdr_db: float
@@ -151,8 +146,8 @@ class SineFigures:
 def sine_figures(codes, cycles, n_bits=10):
     """SNDR (dB), ENOB (bits) and SFDR (dB) of a coherent record of output codes, no window.
 
-    One-sided power spectrum of the codes; the carrier is bin `cycles`; noise plus distortion
-    is every other bin from 1 to n/2 (DC left out); ENOB = (SNDR - 1.76)/6.02; SFDR is the
+    The carrier is bin `cycles` of the one-sided power spectrum, and noise plus distortion is
+    every other bin from 1 to n/2, DC left out. ENOB = (SNDR - 1.76)/6.02, and SFDR is the
     carrier over the largest other bin. The record length must be a power of two and
     `cycles` coprime with it. Codes may be real-valued (a reference record) but must lie
     in 0..2^N-1.
@@ -166,7 +161,7 @@ def sine_figures(codes, cycles, n_bits=10):
     if gcd(cycles, n) != 1:
         raise ValueError(f"{cycles} cycles share a factor with {n} samples: not coherent")
     power = np.abs(np.fft.rfft(c)) ** 2
-    power[1:-1] *= 2.0          # one-sided: fold the negative frequencies; Nyquist once
+    power[1:-1] *= 2.0          # one-sided, the Nyquist bin once
     signal = power[cycles]
     other = np.delete(power[1:], cycles - 1)
     with np.errstate(divide="ignore"):

@@ -1,22 +1,5 @@
-"""Coarse threshold levels derived from the schedule and the group weights (architecture,
-section 8.1). Nothing here is typed: every level follows from the unit counts of
-walledcap.sar.schedule.
-
-A coarse cycle that sets C_hi and C_lo steps d by 0, +-W_lo, +-W_hi or +-(W_hi + W_lo); the six
-thresholds on d are the midpoints between neighbouring steps. With both top plates at Vcm =
-vref/2 in common mode, a single-ended comparison of V_DAC,p against level t is the test
-d > 2 (t - 1/2) vref, and one of V_DAC,n against t is d < -2 (t - 1/2) vref. So each of the
-three threshold pairs +-m is split between the sides: the p side takes one sign, the n side
-the other. The lift (a b half pulled up on both sides) raises both top plates by L, so a
-level t seen by the lifted plates is t + L. The lift is half the smallest threshold, so the
-p side's -m1 comparison lifts onto Vcm itself and needs no sub-DAC level (the 2.5-bit/cycle
-paper, "Input Level Lifting Technique").
-
-Which sign each side takes for m2 and m3: the other levels come from a 4-bit sub-DAC, so every
-lifted level must lie on the vref/16 grid; of the assignments that do, the one whose lowest
-level is highest is taken (coarse levels at or above Vcm keep the coarse comparators in one
-input range, architecture section 6.3).
-"""
+"""Coarse threshold levels, derived from the unit counts of walledcap.sar.schedule and typed
+nowhere (the 2.5-bit/cycle paper, "Input Level Lifting Technique")."""
 
 from fractions import Fraction
 from itertools import product
@@ -47,14 +30,14 @@ def steps(number, units=None):
 
 
 def d_thresholds(number, units=None):
-    """The six thresholds on d (fractions of vref): midpoints of neighbouring steps."""
+    """The six thresholds on d as fractions of vref, the midpoints of neighbouring steps."""
     s = steps(number, units)
     return [(a + b) / 2 for a, b in zip(s, s[1:])]
 
 
 def lift(number, units=None):
-    """Rise of both top plates while the cycle compares, as a fraction of vref: the b halves
-    pulled up and not yet recovered."""
+    """Rise of both top plates while the cycle compares, as a fraction of vref, from the b
+    halves pulled up and not yet recovered."""
     up = set()
     for c in schedule.CYCLES:
         if c.number > number:
@@ -67,16 +50,20 @@ def lift(number, units=None):
 
 
 def _level(threshold, side, lifted):
-    """Single-ended level for a d threshold on one side (p: d > thr; n: d < -thr)."""
+    """Single-ended level for a threshold on d, which the p side tests as d > threshold and
+    the n side as d < -threshold. With the plates at vref/2 in common mode, level t on the
+    p side is the test d > 2 (t - 1/2) vref, and the lift raises it as far as the plates."""
     base = Fraction(1, 2) + (threshold if side == "p" else -threshold) / 2
     return base + lifted
 
 
 def sides(number, units=None):
-    """{'p': [thresholds on d tested by the p side], 'n': [...]}, ascending, chosen as the
-    module describes; raises if no assignment puts every level on the sub-DAC grid."""
-    thr = d_thresholds(number, units)
-    m = sorted(t for t in thr if t > 0)            # m1 < m2 < m3
+    """{'p': [thresholds on d tested by the p side], 'n': [...]}, ascending.
+
+    The p side's -m1 lifts onto vref/2. Of the sign assignments for m2 and m3 that put every
+    lifted level on the sub-DAC's vref/16 grid, the one whose lowest level is highest is
+    taken, which keeps the coarse levels in one input range of the comparators."""
+    m = sorted(t for t in d_thresholds(number, units) if t > 0)     # m1 < m2 < m3
     lifted = lift(number, units)
     if lifted != m[0] / 2:
         raise ValueError(f"cycle {number}: lift {lifted} is not half the smallest threshold {m[0]}")
@@ -97,8 +84,8 @@ def sides(number, units=None):
 
 
 def levels(number, units=None):
-    """Lifted single-ended levels of a coarse cycle as fractions of vref, ascending: those the
-    comparators see (the same three on each side)."""
+    """Lifted single-ended levels of a coarse cycle that the comparators see, the same three on
+    each side, as fractions of vref, ascending."""
     lifted = lift(number, units)
     s = sides(number, units)
     p = sorted(_level(t, "p", lifted) for t in s["p"])
@@ -109,6 +96,6 @@ def levels(number, units=None):
 
 
 def unlifted_levels(number, units=None):
-    """The same levels before the lift (what a sub-DAC would need without lifting)."""
+    """The same levels before the lift, which a sub-DAC would need without lifting."""
     lifted = lift(number, units)
     return [t - lifted for t in levels(number, units)]
