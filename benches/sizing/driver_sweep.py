@@ -1,6 +1,6 @@
 """A grid of dac_driver sizes through the driver_settle bench at every corner, printing both
 settling times (ns) at each corner and the gate charge of one ctl edge at tt. Run from the
-project root as .venv/bin/python benches/sizing/driver_sweep.py [wp,ngp,wn,ngn ...]."""
+project root as .venv/bin/python benches/sizing/driver_sweep.py [wp,ngp,wn,ngn[,lp,ln] ...]."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +17,10 @@ if len(sys.argv) > 1:
 
 
 def run_point(point):
-    wp, ngp, wn, ngn = point
+    wp, ngp, wn, ngn = point[:4]
     sizes = dict(wp_dr=f"{wp}u", ngp_dr=int(ngp), wn_dr=f"{wn}u", ngn_dr=int(ngn))
+    if len(point) > 4:
+        sizes.update(lp_dr=f"{point[4]}u", ln_dr=f"{point[5]}u")
     settle = {corner: corners.run(settle_deck, corner, sizes) for corner in corners.CORNERS}
     charge = corners.run(charge_deck, "tt_3v3_27", sizes)
     return point, settle, charge

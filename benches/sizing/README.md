@@ -36,15 +36,15 @@ area that the model assumes when as = ad = 0, and its outer and inner column wid
 
 | corner | ron_max_ohm (at vin) | ron_at_vcm_ohm | C_off at vtop (fF) | settle rise / fall (ns) | settle_ns | out_swing_v |
 |---|---|---|---|---|---|---|
-| tt_3v3_27 | 456 (2.00 V) | 345 | 6.61 | 13.5 / 8.3 | 13.5 | 2.0000 |
-| ss_2v7_125 | 1065 (1.63 V) | 835 | 6.90 | 18.5 / 14.4 | 18.5 | 2.0000 |
-| ss_2v7_m40 | 927 (1.68 V) | 406 | 6.80 | 14.3 / 8.6 | 14.3 | 2.0000 |
-| ff_3v6_m40 | 246 (2.00 V) | 216 | 6.47 | 10.1 / 5.9 | 10.1 | 2.0000 |
-| ff_3v6_125 | 435 (1.26 V) | 403 | 6.52 | 13.5 / 9.5 | 13.5 | 2.0000 |
+| tt_3v3_27 | 456 (2.00 V) | 345 | 6.61 | 14.0 / 8.8 | 14.0 | 2.0000 |
+| ss_2v7_125 | 1065 (1.63 V) | 835 | 6.90 | 19.0 / 14.9 | 19.0 | 2.0000 |
+| ss_2v7_m40 | 927 (1.68 V) | 406 | 6.80 | 14.8 / 9.1 | 14.8 | 2.0000 |
+| ff_3v6_m40 | 246 (2.00 V) | 216 | 6.47 | 10.6 / 6.4 | 10.6 | 2.0000 |
+| ff_3v6_125 | 435 (1.26 V) | 403 | 6.52 | 14.0 / 10.0 | 14.0 | 2.0000 |
 
 The switch must keep Ron at or below 1.5 kOhm over vin 0 to 2.0 V at ss 2.7 V at both
 temperatures. The driver must settle a 1.25 pF load to 1 mV within 25 ns of either ctl edge at
-every corner. Both worst cases fall at ss 2.7 V 125 C and leave 29 % margin on Ron and 26 % on
+every corner. Both worst cases fall at ss 2.7 V 125 C and leave 29 % margin on Ron and 24 % on
 settling. Each bench takes about 0.1 s (ron) and 0.3 s (driver_settle) a corner.
 
 Worst Ron sits where neither device is strong. Near vin = 1.6 to 1.7 V the nMOS (gate 2.7 V,
@@ -75,27 +75,24 @@ pMOS, so the chosen point spends 0.4 fF over the 1.2 kOhm point (5/4, 14/8) to k
 for extraction.
 
 Settling of dac_driver in ns, rising and falling output at ss 2.7 V 125 C, and the gate charge of
-one ctl edge at tt, from driver_sweep.py with driver_cgate.sp.
+one ctl edge at tt, from `driver_sweep.py 2,1,1,1 4,2,2,1 6,4,2,2 8,4,2,2 6,4,2,2,0.45,0.45
+8,4,2,2,0.45,0.45` with driver_cgate.sp. Each time runs from the start of the ctl edge.
 
 | pMOS W/ng | nMOS W/ng | ss 125 C rise / fall | worst other corner | Qg (fC) |
 |---|---|---|---|---|
-| 2/1 | 1/1 | 54.5 / 28.4 | 41.4 (ss -40 C) | - |
-| 4/2 | 2/1 | 27.8 / 13.9 | 21.6 | 31 |
-| **6/4** | **2/2** | **18.5 / 14.4** | **14.3** | **40** |
-| 8/4 | 2/2 | 14.1 / 14.4 | 11.0 | 48 |
-| 6/4, L 0.45 | 2/2 | 21.3 / - | 16.1 | - |
-| 8/4, L 0.45 | 2/2 | 16.3 / - | 12.4 | - |
+| 2/1 | 1/1 | 55.7 / 29.0 | 43.3 (ss -40 C) | 16 |
+| 4/2 | 2/1 | 28.3 / 14.4 | 22.1 | 31 |
+| **6/4** | **2/2** | **19.0 / 14.9** | **14.8** | **40** |
+| 8/4 | 2/2 | 14.6 / 14.9 | 11.5 | 48 |
+| 6/4, L 0.45 | 2/2, L 0.45 | 21.8 / 14.9 | 16.6 | 43 |
+| 8/4, L 0.45 | 2/2, L 0.45 | 16.8 / 14.9 | 12.9 | 52 |
 
 With 40 fC an edge at 3.3 V, a driver that toggles once a conversion at 1 MS/s draws about
 40 nA from the logic supply. Even 40 such drivers toggling every cycle stay well under 10 % of
 the 150 uA core budget (40 x 40 fC x 10 MHz = 16 uA, an upper bound).
 
-## Extraction allowance
+## After extraction
 
-The cells' first layouts were drawn at placeholder sizes, the switch with nMOS 6/0.45 ng 6 and
-pMOS 12/0.45 ng 12, the driver with pMOS 4/0.45 ng 4 and nMOS 2/0.45 ng 2. Run through
-`signoff sim` with "rc" extraction against the same schematic sizes, they moved Ron at
-vin = 1.0 V, ss 125 C, from 855 to 884 Ohm (+3.3 %), the worst Ron from 1412 to 1432 Ohm
-(+1.4 %), settle_ns at ss 125 C from 31.63 to 31.80 ns (+0.5 %) and C_off at vtop, tt, from 6.05
-to 8.60 fF (2.5 fF of wiring). The project README gives the bench figures of the present layouts
-after extraction.
+The README's bench table gives the figures of the present layouts after "rc" extraction, from
+`make benches`. Against the pre-layout figures above, the switch's worst Ron at ss 2.7 V 125 C
+moves from 1065 to 1082 Ohm and the driver's settling into 1.25 pF from 19.0 to 19.1 ns.
