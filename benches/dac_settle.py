@@ -2,18 +2,15 @@
 its rail, described in the Benches manual, section Driver settling in the DAC."""
 
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
+from walledcap.bench import DAC_PORTS as PORTS
+from walledcap.bench import PLATES, SWITCHED, BenchError, dac_deck_head, first_error, ns, setting
+from walledcap.bench import run as run_ngspice
 from walledcap.sar import schedule
-
-SWITCHED = tuple(g for g in schedule.GROUPS if g != "Cd")
-PLATES = tuple(f"{g.lower()}_{s}" for s in schedule.SIDES for g in SWITCHED)
-PORTS = ("dacp", "dacn", "vref", "vss") + tuple(f"ctl_{plate}" for plate in PLATES)
 
 STEP_NS = 150.0         # one edge a step, with margin over the slowest plate
 EDGE_NS = 1.0           # rise and fall time of the control sources
@@ -21,10 +18,6 @@ READ_LEAD_NS = 1.0      # the step's window ends this long before the next edge
 TMAX_NS = 0.2           # largest internal step, which sets the crossings' accuracy
 BAND_V = 1e-3
 NGSPICE_TIMEOUT_S = 480
-
-
-class BenchError(RuntimeError):
-    """A failed simulation, a missing or garbled reading, or a plate not settled in its step."""
 
 
 @dataclass(frozen=True)
@@ -61,47 +54,15 @@ def window_end_ns(k):
     return edge_start_ns(k + 1) - READ_LEAD_NS
 
 
-def ctl_level(at_vref, vdd):
-    """Control level for a bottom plate at vref (True) or at vss: ctl high puts vss."""
-    return 0.0 if at_vref else vdd
-
-
-def _ns(t):
-    return f"{t:g}n"
-
-
 def deck(header, netlist, vref, vdd):
     """The ngspice deck of one corner (text)."""
     plan = edges()
-    lines = [
-        "* dac_settle: each bottom plate switched from its sampling level and back, one at a time",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"Vref vref 0 {vref:g}",
-        "Vss vss 0 0",
-    ]
-
-    # control sources
-    for side in schedule.SIDES:
-        for group in SWITCHED:
-            plate = f"{group.lower()}_{side}"
-            at_vref = schedule.SAMPLE_STATE[group] == 1
-            points = [(0.0, ctl_level(at_vref, vdd))]
-            for k, edge in enumerate(plan):
-                if edge.plate == plate:
-                    start = edge_start_ns(k)
-                    points += [(start, points[-1][1]), (start + EDGE_NS, ctl_level(edge.rising, vdd))]
-            pwl = " ".join(f"{_ns(t)} {v:g}" for t, v in points)
-            lines.append(f"Vctl_{plate} ctl_{plate} 0 pwl({pwl})")
-    lines.append("Xdac " + " ".join(PORTS) + " dac")
-
-    # The top plates float. .ic holds them for the operating point, and without uic every
-    # driver starts settled. gear, since trap leaves each cap_cmim's series resistor ringing.
-    lines.append(f".ic v(dacp)={vref / 2:g} v(dacn)={vref / 2:g}")
-    lines.append(".options method=gear")
+    toggles = [(edge.plate, edge.rising) for edge in plan]
+    lines = dac_deck_head("dac_settle: each bottom plate switched from its sampling level and back, one at a time",
+                          header, netlist, vref, vdd, toggles, STEP_NS, EDGE_NS)
     stop = edge_start_ns(len(plan))
     lines += [".control", "set num_threads=1",
-              f"tran 10p {_ns(stop)} 0 {_ns(TMAX_NS)}"]
+              f"tran 10p {ns(stop)} 0 {ns(TMAX_NS)}"]
 
     # error of each plate against the rail it is driven to
     for plate in PLATES:
@@ -113,22 +74,12 @@ def deck(header, netlist, vref, vdd):
     for k, edge in enumerate(plan):
         error = f"{'to_vref' if edge.rising else 'to_vss'}_{edge.plate}"
         start, end = edge_start_ns(k), window_end_ns(k)
-        lines.append(f"meas tran last_{k:02d} when {error}={BAND_V:g} cross=last from={_ns(start)} to={_ns(end)}")
-        lines.append(f"meas tran left_{k:02d} find {error} at={_ns(end)}")
+        lines.append(f"meas tran last_{k:02d} when {error}={BAND_V:g} cross=last from={ns(start)} to={ns(end)}")
+        lines.append(f"meas tran left_{k:02d} find {error} at={ns(end)}")
         names += [f"last_{k:02d}", f"left_{k:02d}"]
     lines += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such (command|vector)|unable to open|too (few|many) parameters|failed", re.I | re.M)
-
-
-def first_error(log):
-    """The first line of an ngspice log that voids the run (shortened), or None."""
-    line = next((line for line in log.splitlines() if _ERROR.search(line)), None)
-    return None if line is None else line.strip()[:160]
 
 
 _READING = re.compile(r"^\s*((?:last|left)_\d\d)\s*=\s*(\S+)\s*$", re.M)
@@ -177,38 +128,15 @@ def settling(plan, values):
     return out
 
 
-def _env(name, convert=float):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    try:
-        return convert(value)
-    except ValueError:
-        raise BenchError(f"{name} = {value!r} is not a number") from None
-
-
 def simulate(folder, header, netlist, vref, vdd):
     """Write the deck, run ngspice once, return the log text."""
-    path = folder / "dac_settle.sp"
-    path.write_text(deck(header, netlist, vref, vdd))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {NGSPICE_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / "dac_settle.log").write_text(log)
-    if done.returncode != 0:
-        first = first_error(log)
-        said = f": {first}" if first else ""
-        raise BenchError(f"ngspice exited {done.returncode}{said}; see {folder / 'dac_settle.log'}")
-    return log
+    return run_ngspice(folder, "dac_settle", deck(header, netlist, vref, vdd), NGSPICE_TIMEOUT_S)
 
 
 def run():
-    folder = pathlib.Path(_env("SIGNOFF_DIR", str))
-    vref, vdd = _env("SIGNOFF_VREF"), _env("SIGNOFF_VDD")
-    log = simulate(folder, _env("SIGNOFF_HEADER", str), _env("SIGNOFF_NETLIST", str), vref, vdd)
+    folder = pathlib.Path(setting("SIGNOFF_DIR", str))
+    vref, vdd = setting("SIGNOFF_VREF"), setting("SIGNOFF_VDD")
+    log = simulate(folder, setting("SIGNOFF_HEADER", str), setting("SIGNOFF_NETLIST", str), vref, vdd)
     plan = edges()
     return settling(plan, readings(log, len(plan)))
 

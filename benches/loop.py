@@ -5,19 +5,19 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
+from walledcap.bench import DAC_PORTS as PORTS
+from walledcap.bench import SWITCHED, BenchError, dac_deck_head, first_error, ns, setting
+from walledcap.bench import run as run_ngspice
 from walledcap.sar import loop, metrics, schedule
 
 TOTAL_UNITS = sum(schedule.UNITS.values())          # 512 a side
-SWITCHED = tuple(g for g in schedule.GROUPS if g != "Cd")
 TOPS = {"p": "dacp", "n": "dacn"}
 OTHER = {"p": "n", "n": "p"}
-PORTS = ("dacp", "dacn", "vref", "vss") + tuple(f"ctl_{g.lower()}_{s}" for s in schedule.SIDES for g in SWITCHED)
 
 # the slowest bottom plate, C5b_p rising, settles to 1 mV in 54.8 ns at ss_2v7_125 (dac_settle
 # bench), inside the 78 ns from the end of its edge to the next reading
@@ -36,10 +36,6 @@ SINE_SAMPLES = 4096
 SINE_FRACTION = 0.1     # the loop has no frequency dependence
 SINE_DBFS = -0.1        # peaks 5.9 LSB inside full scale
 C_TOP_ROUNDING = 1e-6   # negative c_top still taken as rounding
-
-
-class BenchError(RuntimeError):
-    """A failed simulation, a missing or garbled reading, or a figure that is not finite."""
 
 
 @dataclass(frozen=True)
@@ -79,45 +75,15 @@ def grid_index(t_ns):
     return index
 
 
-def ctl_level(bottom, vdd):
-    """Control level (V) for a bottom-plate state (1 = vref, 0 = vss): ctl high puts vss."""
-    return 0.0 if bottom == 1 else vdd
-
-
-def _ns(t):
-    return f"{t:g}n"
-
-
 def deck(header, netlist, vref, vdd):
     """The ngspice deck of one run (text)."""
     plan = edges()
-    lines = [
-        "* loop bench: the dac cell's group weights, one group toggled and back at a time",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"Vref vref 0 {vref:g}",
-        "Vss vss 0 0",
-    ]
-    for side in schedule.SIDES:
-        for group in SWITCHED:
-            state = schedule.SAMPLE_STATE[group]
-            points = [(0.0, ctl_level(state, vdd))]
-            for k, edge in enumerate(plan):
-                if (edge.group, edge.side) == (group, side):
-                    start = edge_start_ns(k)
-                    state = 1 if edge.direction > 0 else 0
-                    points += [(start, points[-1][1]), (start + EDGE_NS, ctl_level(state, vdd))]
-            pwl = " ".join(f"{_ns(t)} {v:g}" for t, v in points)
-            lines.append(f"Vctl_{group.lower()}_{side} ctl_{group.lower()}_{side} 0 pwl({pwl})")
-    lines.append("Xdac " + " ".join(PORTS) + " dac")
-    # The transient runs without uic, so the operating point starts every driver settled. With
-    # uic the sources and drivers would rise from 0 V and move the floating top plates.
-    lines.append(f".ic v(dacp)={vref / 2:g} v(dacn)={vref / 2:g}")
-    # gear, since trap leaves each cap_cmim's series resistor ringing from step to step
-    lines.append(".options method=gear")
+    toggles = [(f"{edge.group.lower()}_{edge.side}", edge.direction > 0) for edge in plan]
+    lines = dac_deck_head("loop bench: the dac cell's group weights, one group toggled and back at a time",
+                          header, netlist, vref, vdd, toggles, STEP_NS, EDGE_NS)
     stop = edge_start_ns(len(plan))
     lines += [".control", "set num_threads=1", "set numdgt=12",
-              f"tran {_ns(TSTEP_NS)} {_ns(stop)} 0 {_ns(TMAX_NS)}",
+              f"tran {ns(TSTEP_NS)} {ns(stop)} 0 {ns(TMAX_NS)}",
               "linearize v(dacp) v(dacn)"]
     # read each plate at one point of the linearized grid with let and print, which keep 12
     # digits. meas keeps only 7.
@@ -132,16 +98,6 @@ def deck(header, netlist, vref, vdd):
     lines += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such command|unable to open|too (few|many) parameters", re.I | re.M)
-
-
-def first_error(log):
-    """The first line of an ngspice log that voids the run (shortened), or None."""
-    line = next((line for line in log.splitlines() if _ERROR.search(line)), None)
-    return None if line is None else line.strip()[:160]
 
 
 _READING = re.compile(r"^\s*(v[pn]_\d\d|t_last)\s*=\s*(\S+)\s*$", re.M)
@@ -302,41 +258,18 @@ def own_figures(w, vref, seed):
     return {"dnl_own_lsb": dnl, "inl_own_lsb": inl}
 
 
-def _env(name, convert=float):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    try:
-        return convert(value)
-    except ValueError:
-        raise BenchError(f"{name} = {value!r} is not a number") from None
-
-
 def simulate(folder, header, netlist, vref, vdd):
     """Write the deck, run ngspice once, return the log text."""
-    path = folder / "loop.sp"
-    path.write_text(deck(header, netlist, vref, vdd))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {NGSPICE_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / "loop.log").write_text(log)
-    if done.returncode != 0:
-        first = first_error(log)
-        said = f": {first}" if first else ""
-        raise BenchError(f"ngspice exited {done.returncode}{said}; see {folder / 'loop.log'}")
-    return log
+    return run_ngspice(folder, "loop", deck(header, netlist, vref, vdd), NGSPICE_TIMEOUT_S)
 
 
 def run():
-    folder = pathlib.Path(_env("SIGNOFF_DIR", str))
-    vref, vdd = _env("SIGNOFF_VREF"), _env("SIGNOFF_VDD")
-    fs_hz = _env("SIGNOFF_FS")
+    folder = pathlib.Path(setting("SIGNOFF_DIR", str))
+    vref, vdd = setting("SIGNOFF_VREF"), setting("SIGNOFF_VDD")
+    fs_hz = setting("SIGNOFF_FS")
     seed = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed) if seed.strip() else None
-    log = simulate(folder, _env("SIGNOFF_HEADER", str), _env("SIGNOFF_NETLIST", str), vref, vdd)
+    log = simulate(folder, setting("SIGNOFF_HEADER", str), setting("SIGNOFF_NETLIST", str), vref, vdd)
     plates = readings(log)
     check_start(plates, vref)
     w = weights(edges(), plates, vref)

@@ -5,13 +5,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
 import loop
+from walledcap import bench
 from walledcap.sar import metrics, schedule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -51,19 +51,11 @@ def header(folder):
 
 def ngspice(folder, name, text):
     """The log of one ngspice run of the deck text, written to folder/name."""
-    (folder / name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        done = subprocess.run([NGSPICE, "-b", name], cwd=folder, capture_output=True, text=True, env=env,
-                              timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CrossCheckError(f"ngspice ran longer than {NGSPICE_TIMEOUT_S} s on {name}") from None
-    except OSError as error:
-        raise CrossCheckError(f"ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M):
-        raise CrossCheckError(f"ngspice failed on {name}:\n{log[-2000:]}")
-    return log
+        return bench.run(folder, name.removesuffix(".sp"), text, NGSPICE_TIMEOUT_S, program=NGSPICE,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    except bench.BenchError as error:
+        raise CrossCheckError(str(error)) from None
 
 
 def switched():

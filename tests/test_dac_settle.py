@@ -12,6 +12,7 @@ import sys
 
 import pytest
 
+from walledcap import bench
 from walledcap.sar import schedule
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -168,7 +169,7 @@ def test_a_missing_or_garbled_setting_exits_non_zero(monkeypatch, tmp_path, caps
 def test_an_ngspice_run_past_its_time_out_fails(monkeypatch, tmp_path):
     def hang(*args, **kwargs):
         raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
-    monkeypatch.setattr(ds.subprocess, "run", hang)
+    monkeypatch.setattr(bench.subprocess, "run", hang)
     with pytest.raises(ds.BenchError, match=f"longer than {ds.NGSPICE_TIMEOUT_S} s"):
         ds.simulate(tmp_path, "h", "n", 2.0, 3.3)
 
@@ -273,7 +274,7 @@ def test_plates_that_never_leave_vss_fail_the_run(tmp_path):
     env = kit_folder(tmp_path)
     done = run_bench(tmp_path, env, standin_dac(drivers=False))
     assert done.returncode == 1 and done.stdout == ""
-    assert re.search(r"dac_settle: ngspice: .*meas.* last_00 .*failed", done.stderr), done.stderr
+    assert re.search(r"dac_settle: ngspice failed.*: meas.* last_00 .*failed", done.stderr), done.stderr
 
 
 def test_a_failed_simulation_exits_non_zero(tmp_path):
