@@ -37,8 +37,9 @@ writes with a path relative to the tree, so a copy of the tree runs its own sour
 
     src/walledcap/   tech.py (layers, rule values with their rule names), draw.py,
                      devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py,
-                     caparray.py), rules.py (the library's own layout rules),
-                     sar/ (schedule, thresholds, correction, loop, metrics, tolerance, study)
+                     caparray.py), rules.py (the library's own layout rules), bench.py (what
+                     the command benches share), sar/ (schedule, thresholds, correction, loop,
+                     metrics, tolerance, study)
     verilog/         sar_logic.v, correction.v, tb/ (Icarus testbenches)
     cells/           one script a cell of the core, each writes build/gds/CELL.gds; gallery.py;
                      driver_sizes.py (the DAC's driver sizes, which write their xschem views)
