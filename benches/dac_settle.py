@@ -1,14 +1,13 @@
 """Driver settling in the dac: every bottom plate of the extracted cell, both edges, to 1 mV of
 its rail, described in the Benches manual, section Driver settling in the DAC."""
 
-import math
 import pathlib
 import re
 import sys
 from dataclasses import dataclass
 
 from walledcap.bench import DAC_PORTS as PORTS
-from walledcap.bench import PLATES, SWITCHED, BenchError, dac_deck_head, first_error, ns, setting
+from walledcap.bench import PLATES, SWITCHED, BenchError, dac_deck_head, logged_values, ns, reading, setting
 from walledcap.bench import run as run_ngspice
 from walledcap.sar import schedule
 
@@ -88,23 +87,8 @@ _READING = re.compile(r"^\s*((?:last|left)_\d\d)\s*=\s*(\S+)\s*$", re.M)
 def readings(log, count=56):
     """{name: value} of every last_KK (s) and left_KK (V) reading. BenchError on an error
     line or a reading that is missing, garbled or not finite."""
-    if bad := first_error(log):
-        raise BenchError(f"ngspice: {bad}")
-    found = {}
-    for name, text in _READING.findall(log):
-        try:
-            found[name] = float(text)
-        except ValueError:
-            found[name] = math.nan
-    out = {}
-    for k in range(count):
-        for name in (f"last_{k:02d}", f"left_{k:02d}"):
-            if name not in found:
-                raise BenchError(f"reading {name} missing from the ngspice log")
-            if not math.isfinite(found[name]):
-                raise BenchError(f"reading {name} is not a finite number")
-            out[name] = found[name]
-    return out
+    found = logged_values(log, _READING)
+    return {name: reading(found, name) for k in range(count) for name in (f"last_{k:02d}", f"left_{k:02d}")}
 
 
 def settling(plan, values):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from walledcap.bench import DAC_PORTS as PORTS
-from walledcap.bench import SWITCHED, BenchError, dac_deck_head, first_error, ns, setting
+from walledcap.bench import SWITCHED, BenchError, dac_deck_head, logged_values, ns, reading, setting
 from walledcap.bench import run as run_ngspice
 from walledcap.sar import loop, metrics, schedule
 
@@ -107,25 +107,8 @@ def readings(log, n_edges=56):
     """{"p": array, "n": array} of the top-plate voltages (V) read before each edge and after
     the last, from the ngspice log. BenchError on an error line or a reading that is missing,
     garbled or not finite."""
-    if bad := first_error(log):
-        raise BenchError(f"ngspice: {bad}")
-    found = {}
-    for name, text in _READING.findall(log):
-        try:
-            found[name] = float(text)
-        except ValueError:
-            found[name] = math.nan
-    out = {}
-    for side in TOPS:
-        values = []
-        for k in range(n_edges + 1):
-            name = f"v{side}_{k:02d}"
-            if name not in found:
-                raise BenchError(f"reading {name} missing from the ngspice log")
-            if not math.isfinite(found[name]):
-                raise BenchError(f"reading {name} is not a finite number")
-            values.append(found[name])
-        out[side] = np.array(values)
+    found = logged_values(log, _READING)
+    out = {side: np.array([reading(found, f"v{side}_{k:02d}") for k in range(n_edges + 1)]) for side in TOPS}
     t_last = found.get("t_last", math.nan)
     if not math.isclose(t_last, reading_ns(n_edges) * 1e-9, rel_tol=1e-9):
         raise BenchError(f"the last reading sits at t = {t_last} s, not at {reading_ns(n_edges)} ns: "

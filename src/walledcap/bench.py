@@ -1,6 +1,7 @@
 """What the command benches share: their settings from signoff, one ngspice run and the lines
 of its log that void it."""
 
+import math
 import os
 import re
 import subprocess
@@ -31,6 +32,29 @@ def first_error(log):
     """The first line of an ngspice log that voids the run (shortened), or None."""
     line = next((line for line in log.splitlines() if ERROR.search(line)), None)
     return None if line is None else line.strip()[:160]
+
+
+def logged_values(log, pattern):
+    """{name: value} of the lines that pattern (groups name and value) picks from an ngspice log,
+    NaN where the value is garbled. BenchError on a line that voids the run."""
+    if bad := first_error(log):
+        raise BenchError(f"ngspice: {bad}")
+    found = {}
+    for name, text in pattern.findall(log):
+        try:
+            found[name] = float(text)
+        except ValueError:
+            found[name] = math.nan
+    return found
+
+
+def reading(found, name):
+    """The value of one reading; BenchError when it is missing or not finite."""
+    if name not in found:
+        raise BenchError(f"reading {name} missing from the ngspice log")
+    if not math.isfinite(found[name]):
+        raise BenchError(f"reading {name} is not a finite number")
+    return found[name]
 
 
 def run(folder, name, text, timeout_s, program="ngspice", env=None):
