@@ -10,7 +10,7 @@ import klayout.db as kdb
 from _build import ROOT, write
 from walledcap.devices import mim
 from walledcap.draw import Rect, new_layout, pin
-from walledcap.primitives import caparray, switch
+from walledcap.primitives import caparray, diff_pair, mirror, switch
 
 # name: kind and size, a transistor (w total, l, fingers) and a MIM (w, l), in um
 ITEMS = {
@@ -33,6 +33,23 @@ ITEMS = {
     # 8 units a side fill a 4 x 4 grid, and its ring holds (4 + 2)^2 - 16 = 20 dummies
     "gal_array_4x4": ("array", (2.5, 2.5, [("a_p", "p", 4), ("b_p", "p", 4), ("a_n", "n", 4), ("b_n", "n", 4)], 20)),
 }
+
+# mirrors: unit (w, l, ng) and ratio; pairs: unit (w, l, ng), units a half and placement
+MIRROR_UNITS = {"small": (1.0, 1.0, 1), "large": (4.0, 2.0, 2)}
+PAIR_UNITS = {
+    "small": {"n": (1.0, 0.45, 1), "p": (1.0, 0.40, 1)},    # Gat.a3, Gat.a4
+    "large": {"n": (4.0, 1.0, 2), "p": (4.0, 1.0, 2)},
+}
+for kind in ("n", "p"):
+    for size, unit in MIRROR_UNITS.items():
+        for ratio in (1, 4, 8):
+            ITEMS[f"gal_mirror_{kind}_1to{ratio}_{size}"] = ("mirror", (kind, unit, ratio))
+for kind in ("n", "p"):
+    for size, units in PAIR_UNITS.items():
+        for placement in ("row", "quad"):
+            halves = 4 if (size, placement) == ("large", "row") else 2
+            ITEMS[f"gal_pair_{kind}_{placement}_{size}"] = ("pair", (kind, units[kind], halves, placement))
+
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 
@@ -47,6 +64,12 @@ def layout_of(name, kind, size):
         top, _, _ = switch.transmission_gate(layout, name, *size)
     elif kind == "driver":
         top, _, _ = switch.driver(layout, name, *size)
+    elif kind == "mirror":
+        device, (w, l, ng), ratio = size
+        top = mirror.draw(layout, name, device, w, l, ratio, ng=ng).cell
+    elif kind == "pair":
+        device, (w, l, ng), units, placement = size
+        top = diff_pair.draw(layout, name, device, w, l, ng=ng, units=units, placement=placement).cell
     elif kind == "mim":
         top = layout.create_cell(name)
         cap = mim.draw(layout, *size)
@@ -64,12 +87,26 @@ def microns(value):
     return f"{value:g}u"
 
 
-def netlist_of(name, kind, size):
+def reference_units(ratio):
+    """Units of a mirror's reference: two where the ratio is odd, so that both groups have an
+    even count and can share the row's centre."""
+    return 1 if ratio % 2 == 0 else 2
+
+
+def netlist_of(name, kind, size, lvs=False):
     """SPICE of one gallery cell from its sizes alone. The layout code is not used, so LVS
-    compares the drawn devices with the sizes asked for."""
-    def mos(tag, model, drain, gate, source, bulk, device):
+    compares the drawn devices with the sizes asked for. With lvs, devices take the kit's
+    LVS prefixes (M, C) in place of the subcircuit calls of simulation."""
+    def mos(tag, model, drain, gate, source, bulk, device, m=1):
         w, l, ng = device
-        return f"X{tag} {drain} {gate} {source} {bulk} {model} w={microns(w)} l={microns(l)} ng={ng} m=1"
+        prefix = "M" if lvs else "X"
+        return f"{prefix}{tag} {drain} {gate} {source} {bulk} {model} w={microns(w)} l={microns(l)} ng={ng} m={m}"
+
+    def dummy(model, rail, device, m):
+        w, l, ng = device
+        return mos("Mdummy", model, rail, rail, rail, rail, (round(w / ng, 6), l, 1), m)
+
+    mim_prefix = "C" if lvs else "X"
     if kind in MODELS:
         tie = "vss" if kind == "n" else "vdd"
         ports, body = f"a b g {tie}", [mos("M1", MODELS[kind], "b", "g", "a", tie, size)]
@@ -80,14 +117,30 @@ def netlist_of(name, kind, size):
         ports = "ctl out vref vss"
         body = [mos("M1", MODELS["n"], "out", "ctl", "vss", "vss", size[0]),
                 mos("M2", MODELS["p"], "out", "ctl", "vref", "vref", size[1])]
+    elif kind == "mirror":
+        device, unit, ratio = size
+        rail = "vss" if device == "n" else "vdd"
+        model, reference = MODELS[device], reference_units(ratio)
+        ports = f"ref out {rail}"
+        body = [mos("Mref", model, "ref", "ref", rail, rail, unit, reference),
+                mos("Mout", model, "out", "ref", rail, rail, unit, reference * ratio),
+                dummy(model, rail, unit, 2)]
+    elif kind == "pair":
+        device, unit, units, placement = size
+        rail = "vss" if device == "n" else "vdd"
+        model, rows = MODELS[device], (1 if placement == "row" else 2)
+        ports = f"inp inn outp outn tail {rail}"
+        body = [mos("Mp", model, "outp", "inp", "tail", rail, unit, units),
+                mos("Mn", model, "outn", "inn", "tail", rail, unit, units),
+                dummy(model, rail, unit, 2 * rows)]
     elif kind == "mim":
-        ports, body = "top bot", [f"XC1 top bot cap_cmim w={microns(size[0])} l={microns(size[1])} m=1"]
+        ports, body = "top bot", [f"{mim_prefix}C1 top bot cap_cmim w={microns(size[0])} l={microns(size[1])} m=1"]
     else:
         w, l, groups, dummies = size
         tops = {"p": "top_p", "n": "top_n"}
         ports = " ".join([tops["p"], tops["n"]] + [g for g, _, _ in groups] + ["vss"])
-        body = [f"XC_{g} {tops[side]} {g} cap_cmim w={microns(w)} l={microns(l)} m={units}" for g, side, units in groups]
-        body.append(f"XC_dummy vss vss cap_cmim w={microns(w)} l={microns(l)} m={dummies}")
+        body = [f"{mim_prefix}C_{g} {tops[side]} {g} cap_cmim w={microns(w)} l={microns(l)} m={units}" for g, side, units in groups]
+        body.append(f"{mim_prefix}C_dummy vss vss cap_cmim w={microns(w)} l={microns(l)} m={dummies}")
     return "\n".join([f"* {name}: written by cells/gallery.py from its table of sizes", f".subckt {name} {ports}"]
                      + body + [".ends", ""])
 
@@ -97,13 +150,14 @@ def main(what):
         for name, (kind, size) in ITEMS.items():
             layout, top = layout_of(name, kind, size)
             write(layout, top, name)
-    elif what == "netlists":
-        out = ROOT / "build" / "netlist"
+    elif what in ("netlists", "lvs-netlists"):
+        lvs = what == "lvs-netlists"
+        out = ROOT / "build" / ("klvs/netlist" if lvs else "netlist")
         out.mkdir(parents=True, exist_ok=True)
         for name, (kind, size) in ITEMS.items():
-            (out / f"{name}.spice").write_text(netlist_of(name, kind, size))
+            (out / f"{name}.spice").write_text(netlist_of(name, kind, size, lvs))
     else:
-        raise SystemExit("usage: gallery.py layouts|netlists")
+        raise SystemExit("usage: gallery.py layouts|netlists|lvs-netlists")
 
 
 if __name__ == "__main__":
