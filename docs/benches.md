@@ -249,3 +249,142 @@ The bench prints no figure and exits 1 in each of these cases.
 | a plate lies outside the band at the end of its window | 1 mV | the plate did not settle in its step |
 | a last crossing lies outside its edge's window | | the log is not the one the deck asks for |
 | a setting in the environment is missing or not a number | | the run was not set up |
+
+## Gallery mirror and pair benches
+
+Two plain ngspice decks hold the primitive gallery's mirrors and differential pairs to the
+rows mirror_ratio and pair_offset of the library's own specification. signoff runs them on the
+cells extracted with "rc" parasitics, so that the wiring resistance of each cell enters its
+figures, at the three corners of the gallery's configuration.
+
+    signoff sim signoff/primitives.toml mirror
+    signoff sim signoff/primitives.toml pair
+
+Each deck holds every mirror or every pair of the gallery once, in one circuit. Each prints its
+figure once for each cell under the one name that the row reads, and signoff judges every value
+printed under that name, so the row holds the worst cell.
+
+### Mirror bench
+
+benches/mirror.sp feeds each mirror's reference from an ideal current source and holds its
+output at the reference's voltage with a voltage-controlled voltage source of gain 1. A 0 V
+source between the two reads the output current. The nMOS mirrors sit on ground, and their
+references are fed from vdd. The pMOS mirrors sit on vdd, and their references are drawn to
+ground.
+
+A reference takes 10 uA a unit for the small unit (w/l 1 um / 1 um) and 20 uA a unit for the
+large unit (4 um / 2 um, two fingers). Both units thus carry the same current a square and stand
+at nearly the same gate-source voltage. A mirror of odd ratio has two reference units and one of
+even ratio one, so the 1:1 mirrors take 20 uA and 40 uA.
+
+| figure | unit | meaning |
+|---|---|---|
+| ratio_err_pct | % | \|Iout / (N x Iref) - 1\| x 100, printed once a mirror and read by the row mirror_ratio |
+| ratio_err_signed_pct_CELL | % | the same error with its sign, positive when the output carries more than N times the reference (for example ratio_err_signed_pct_n_1to4_small) |
+| vgs_v_CELL | V | magnitude of the reference's gate-source voltage |
+
+### Pair bench
+
+benches/pair.sp drives the gates of every pair from one differential source about vdd/2, with
+v(inp) = vdd/2 + vid/2 and v(inn) = vdd/2 - vid/2. Each pair has an ideal tail current and two
+equal load resistors, which drop 0.5 V at balance. The nMOS pairs take their loads from vdd,
+and the pMOS pairs take their tail from vdd and their loads to ground.
+
+| size | units a half | tail current | load resistors |
+|---|---|---|---|
+| small, row or quad | 2 | 20 uA | 50 kOhm |
+| large, quad | 2 | 40 uA | 25 kOhm |
+| large, row | 4 | 80 uA | 12.5 kOhm |
+
+A small unit then carries 5 uA and a large one 10 uA, between 2.0 and 2.5 uA a square.
+
+The offset is the vid at which v(outp) equals v(outn). A DC sweep steps vid from -20 mV to
++20 mV in 0.1 mV, and meas finds the crossing by linear interpolation between two points. Raising
+vid lowers v(outp) - v(outn) in both types, so each pair crosses once. An offset outside the
+sweep leaves meas without a crossing, which voids the run and fails the row.
+
+| figure | unit | meaning |
+|---|---|---|
+| vos_mv | mV | magnitude of the offset, printed once a pair and read by the row pair_offset |
+| vos_signed_mv_CELL | mV | the offset with its sign, the vid = v(inp) - v(inn) at which the outputs are equal (for example vos_signed_mv_n_row_small) |
+| vos_v_CELL | V | the same offset in V, as meas prints it |
+
+### Results
+
+The tables give the signed figures of each cell on the cells extracted with "rc", from the logs
+of `signoff run signoff/primitives.toml` (build/signoff/primitives/spec/BENCH/CORNER/run.log).
+That run passed both rows at every corner. The whole run, with drc,
+lvs and pex of the 37 gallery cells, both benches and the fault, took 16 s.
+
+| mirror | tt_3v3_27 (%) | ss_2v7_125 (%) | ff_3v6_m40 (%) |
+|---|---|---|---|
+| gal_mirror_n_1to1_small | +0.0209 | +0.0156 | +0.0268 |
+| gal_mirror_n_1to4_small | +0.0198 | +0.0148 | +0.0254 |
+| gal_mirror_n_1to8_small | +0.0138 | +0.0101 | +0.0178 |
+| gal_mirror_n_1to1_large | +0.0368 | +0.0288 | +0.0436 |
+| gal_mirror_n_1to4_large | +0.0353 | +0.0275 | +0.0419 |
+| gal_mirror_n_1to8_large | +0.0210 | +0.0161 | +0.0253 |
+| gal_mirror_p_1to1_small | +0.0109 | +0.0087 | +0.0129 |
+| gal_mirror_p_1to4_small | +0.0102 | +0.0082 | +0.0122 |
+| gal_mirror_p_1to8_small | +0.0067 | +0.0053 | +0.0080 |
+| gal_mirror_p_1to1_large | +0.0191 | +0.0154 | +0.0226 |
+| gal_mirror_p_1to4_large | +0.0182 | +0.0147 | +0.0215 |
+| gal_mirror_p_1to8_large | +0.0096 | +0.0075 | +0.0115 |
+
+The worst mirror is gal_mirror_n_1to1_large at ff_3v6_m40, 0.044 % against the row's 1 %.
+Every output carries a little more than N times its reference. The references' gate-source
+voltages are 1.00 V (small) and 1.05 V (large) for the nMOS mirrors at tt_3v3_27, and 1.43 V
+and 1.48 V for the pMOS mirrors.
+
+| pair | tt_3v3_27 (uV) | ss_2v7_125 (uV) | ff_3v6_m40 (uV) |
+|---|---|---|---|
+| gal_pair_n_row_small | -0.022 | -0.022 | -0.023 |
+| gal_pair_n_quad_small | -0.105 | -0.101 | -0.108 |
+| gal_pair_n_row_large | -0.153 | -0.156 | -0.152 |
+| gal_pair_n_quad_large | -0.066 | -0.066 | -0.067 |
+| gal_pair_p_row_small | +0.010 | +0.008 | +0.011 |
+| gal_pair_p_quad_small | +0.048 | +0.043 | +0.053 |
+| gal_pair_p_row_large | +0.111 | +0.117 | +0.108 |
+| gal_pair_p_quad_large | +0.012 | +0.013 | +0.012 |
+
+The largest offset is 0.16 uV, in gal_pair_n_row_large at ss_2v7_125, against the row's
+0.5 mV. signoff takes a figure that small for one printed without its unit's prefix, so the
+pair bench lists vos_mv in as_printed.
+
+### Hand check
+
+benches/primitive_check.py runs both decks as signoff does, with the kit's typical models at
+27 C and vdd = 3.3 V, on the gallery's schematic netlists, with one cell replaced by a planted
+case from tests/cases. It compares the bench's signed figure with a hand figure and fails when
+the two differ by more than 20 % of the hand figure, which rejects a figure off by a factor of
+2 and one of the wrong sign. tests/test_primitive_benches.py runs it.
+
+    .venv/bin/python benches/primitive_check.py
+
+| case | hand figure | bench |
+|---|---|---|
+| gal_mirror_n_1to4_small with one of its four output units 1.1 um wide | +0.10 / 4 = +2.500 % | +2.715 % |
+| gal_pair_n_row_small with its inp half 2 % wider | -0.02 / (gm/Id) = -1.854 mV, gm/Id = 10.79 /V | -1.886 mV |
+| gal_pair_p_row_small with its inp half 2 % wider | +0.02 / (gm/Id) = +3.491 mV, gm/Id = 5.73 /V | +3.097 mV |
+
+A wider output unit carries its extra width as extra current, which raises the output by that
+fraction over N. A half that is wider by dW/W carries dW/W more current at the same gate
+voltage, and a gate voltage of (dW/W) / (gm/Id) takes it back. gm/Id is read from an operating
+point of the intact pair at vid = 0 in the bench's own circuit. An nMOS half with more width
+needs less gate voltage, so the offset of the nMOS case is negative. A pMOS half needs its gate
+higher to pass less current, so the offset of the pMOS case is positive. The hand figures take
+the current as proportional to the drawn width.
+
+The same run holds every other mirror within 0.01 % and every intact pair within 0.001 mV on
+the schematic, which a wrong reference current, a wrong ratio in the deck or unequal loads
+would exceed. On the schematic the offsets are zero by symmetry: the largest of the 24 values at the
+three corners is 4.5e-9 mV, and the largest ratio error 1.4e-8 %
+(`signoff sim signoff/primitives.toml pair --schematic`, and `... mirror --schematic`).
+
+### Fault
+
+The fault mirror_1to8_at_1to7 draws and netlists gal_mirror_n_1to8_small at ratio 7, so its
+LVS passes. The bench still expects eight times the reference, and by hand the cell's
+ratio_err_pct is |7/8 - 1| x 100 = 12.5 % at every corner, against the row's 1 %. In the fault
+run of `signoff run signoff/primitives.toml` the row failed with 12.486 % at ss_2v7_125, the
+three values of that cell outside the limit and the other 33 inside.
