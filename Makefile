@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -17,13 +18,15 @@ CELLS  := sample_switch dac_driver cap_unit dac_array dac
 CONFIGS := signoff/sar_core.toml signoff/primitives.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+KLVS_NETLIST := $(CELLS:%=build/klvs/netlist/%.spice)
+KLVS_JOBS ?= $(shell nproc)
 LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle dac_settle
 
-.PHONY: all venv gds netlists views pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
+.PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
 
-all: gds netlists gallery
+all: gds netlists gallery klvs-netlists
 
 # primitive gallery
 gallery: build/gallery.done
@@ -57,8 +60,31 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch xsch
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
 	@sed -i '/^\*\* s[cy][hm]_path:/d' $@
+	@! grep -q 'IS MISSING' $@ || { echo "a symbol is missing in $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@! grep -q '[{}]' $@ || { echo "parameter expression in $@: LVS needs numbers"; exit 1; }
+
+# The kit's KLayout LVS deck reads xschem's LVS form, whose devices take the kit symbols'
+# lvs_format (M and C lines). The gallery writes its own from its table of sizes.
+klvs-netlists: $(KLVS_NETLIST) build/klvs/gallery.done
+build/klvs/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/klvs/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' \
+	    -o build/klvs/netlist -N $*.spice $< > build/klvs/netlist/$*.xschem.log 2>&1 || { cat build/klvs/netlist/$*.xschem.log; exit 1; }
+	@sed -i '/^\*\* s[cy][hm]_path:/d' $@
+	@! grep -q 'IS MISSING' $@ || { echo "a symbol is missing in $<"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+	@! grep -q '[{}]' $@ || { echo "parameter expression in $@: LVS needs numbers"; exit 1; }
+	@! grep -q '^X[^ ]* .* sg13_\|^X[^ ]* .* cap_cmim' $@ || { echo "kit device called as a subcircuit in $@"; exit 1; }
+
+build/klvs/gallery.done: cells/gallery.py $(TREE)
+	$(PY) cells/gallery.py lvs-netlists
+	@touch $@
+
+# The kit's KLayout LVS deck on every cell and every gallery cell, one run a core. The gallery's
+# cells are those whose LVS netlists it wrote.
+klvs: all
+	$(PY) -m walledcap.klvs --jobs $(KLVS_JOBS) $(CELLS) $(sort $(notdir $(basename $(wildcard build/klvs/netlist/gal_*.spice))))
 
 # The DAC's driver views are written from the table in cells/driver_sizes.py and committed.
 views: $(TREE)
@@ -108,6 +134,7 @@ test:
 	$(call timed,all)
 	$(call timed,pytest)
 	$(call timed,rules)
+	$(call timed,klvs)
 	$(call timed,signoff)
 	$(call timed,weights)
 	$(call timed,crosscheck)
@@ -116,3 +143,27 @@ test:
 
 clean:
 	rm -rf build
+
+# xschem views of the parameterised primitives, netlisted with their parameters, and the
+# gallery picture (not part of make test). xschem writes a top-level .subckt without parameters,
+# so the symbol's template defaults are appended to it, as xschem writes the line below a parent.
+PRIMITIVE_VIEWS := switch_n switch_p switch_tg driver cap_array mirror_n mirror_p diff_pair_n diff_pair_p
+PRIMITIVE_NETLISTS := $(PRIMITIVE_VIEWS:%=build/netlist/%.spice)
+.PHONY: picture
+all: $(PRIMITIVE_NETLISTS)
+
+$(PRIMITIVE_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/netlist -N $*.part $< > build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
+	@sed -i '/^\*\* s[cy][hm]_path:/d' build/netlist/$*.part
+	@! grep -q 'IS MISSING' build/netlist/$*.part || { echo "a symbol is missing in $<"; exit 1; }
+	@defaults=$$(sed -n 's/^template="name=[^ ]* \(.*\)"}$$/\1/p' xschem/$*.sym); \
+	    test -n "$$defaults" || { echo "no parameter defaults in xschem/$*.sym"; exit 1; }; \
+	    sed -i "s/^\.subckt $* .*/& $$defaults/" build/netlist/$*.part
+	@grep -q '^\.subckt $* .* [a-z_]*=[^ ]*' build/netlist/$*.part || { echo "no .subckt $* with its parameters"; exit 1; }
+	@mv build/netlist/$*.part $@
+
+picture: gallery
+	$(PY) cells/picture.py docs/gallery.png

@@ -7,6 +7,9 @@ simulation and an ideal quantiser. Both read the netlists that `signoff run sign
 extracts into build/signoff/sar_core/netlists, so they run after it. Each prints its figures and
 exits 1 when a figure misses its limit or when the check cannot run.
 
+A third check holds every layout that the project builds to the kit's own KLayout LVS deck, in
+addition to the LVS of `signoff run`. It is described in the last section.
+
 ## Array weights
 
 `make weights` runs benches/array_weights.py on the extracted dac_array. For the groups C1a and
@@ -103,3 +106,66 @@ sine's 0.1 dB below full scale, is printed beside them as a third ENOB.
 The check also fails when a netlist is missing or PDK_ROOT is not set, when ngspice does not
 start, exits with an error or prints an error line, and when a reading is missing or is not a
 number or a weight is not a positive finite number.
+
+## The kit's LVS deck
+
+`make klvs` holds every layout that the project builds to the kit's own KLayout LVS deck, beside
+the LVS of `signoff run`. It runs `python -m walledcap.klvs` on the five cells of the core and on
+every cell of the gallery, and compares each layout, build/gds/CELL.gds, with the netlist
+build/klvs/netlist/CELL.spice. For the cells, xschem writes that netlist in its LVS form
+(`set lvs_netlist 1`), in which the kit's devices are M and C lines by their symbols'
+lvs_format. The simulation netlists in build/netlist keep their subcircuit calls, which the deck
+does not read as devices. The gallery writes its LVS netlists from its table of sizes
+(`python cells/gallery.py lvs-netlists`) without the layout code.
+
+Each cell runs in its own folder, build/klvs/run/CELL, which is emptied first, and one run goes
+on each core at a time (`make klvs KLVS_JOBS=N` sets the count). The folder keeps the deck's
+logs, its extracted netlist CELL_extracted.cir, its database CELL.lvsdb and deck.out, which holds
+what the deck printed.
+
+### Run mode
+
+The deck runs in its deep (hierarchical) mode, `--run_mode=deep`, because its default flat mode
+cannot compare two forms of the project that are right. In flat mode the deck removes every
+device whose terminals all share one net from the layout's netlist, in its RF MOS mapping step,
+and keeps such devices in the schematic's. The dummy units of a cap array, whose plates are both
+on vss, and the dummy fingers of the mirror and the differential pair, whose terminals are all on
+the rail, then go missing from the layout. Flat mode also gives the top cell's pins the labels of
+its subcells as well as its own, such as `cd_n,cd_p,vss` and `ctl,ctl_c1a_p` in dac, and its
+strict port check fails them.
+
+Deep mode keeps the dummies of the project's layouts, which place a transistor's guard ring and
+an array's unit in subcells, and compares them. A netlist with one dummy short fails
+(tests/test_klvs.py). The same layouts flattened into one cell lose their dummies in deep mode
+as well and fail, as a flattened gal_pair_n_row_small and gal_array_4x4 did in a run that is not
+committed. Since the flaw removes devices from the layout's side only, it fails such a layout
+against its right netlist, and it would pass a netlist that leaves those dummies out.
+
+### Verdict
+
+The deck exits 0 also when the netlists differ, so the verdict comes from the Outcome line of
+its run log, lvs_run_*.log. A cell passes only when the deck exits 0 and its one run log holds
+one Outcome line, `Comparison mode: PASS (netlists match).` Every other case fails the cell.
+
+| the cell fails when | printed reason |
+|---|---|
+| the layout or the netlist is missing | `no layout ...`, `no netlist ...` |
+| the deck does not start or exits with a code other than 0 | `deck did not start`, `deck exit code N` |
+| the deck runs longer than the time-out guard of 600 s | `time-out after 600 s` |
+| the folder holds no run log or more than one | `N deck run logs` |
+| the run log holds no Outcome line or more than one | `N Outcome lines` |
+| the Outcome is any other, such as a mismatch | the Outcome's text |
+
+The check prints a line a cell with its verdict (PASS, OPEN or FAIL) and its run time, then the
+totals, and ends with KLVS PASS, KLVS OPEN or KLVS FAIL. A failed cell fails `make klvs` and
+`make test`.
+
+### Tool faults
+
+A cell that the deck itself cannot compare, with a netlist and a layout that are right, is listed
+in signoff/pending as a row `klvs:CELL`, whose reason starts with `tool:` and says what was seen.
+A `*` in CELL stands for any characters. A listed cell is still run and printed, as OPEN when the
+deck finds a mismatch, and the check then ends KLVS OPEN with exit code 0. A listed cell that
+cannot be compared (a missing input, a crash, a time-out) still fails. The check also fails on a
+klvs row whose reason does not start with `tool:`, and on a row whose cells were run and none of
+them is open, which must be removed. No cell is listed.
