@@ -2,9 +2,9 @@
 
 A Python library, `walledcap`, that draws thick-oxide layout primitives for IHP SG13G2 with
 klayout.db and its own device code for `sg13_hv_nmos`, `sg13_hv_pmos` and `cap_cmim` (no kit
-PCell, no kit macro). It draws the switch, the guard ring and a common-centroid unit-capacitor
-array with a dummy ring. The current mirror and the differential pair with dummies come with
-the comparator. Each primitive has an xschem symbol and schematic. The library is proved on one
+PCell, no kit macro). It draws the switch, the guard ring, a common-centroid unit-capacitor
+array with a dummy ring, the current mirror and the differential pair with dummies. Each
+primitive has an xschem symbol and schematic. The library is proved on one
 block, `sar_core`, the analog core of a 10-bit 2.5-bit/cycle differential SAR converter with
 input level lifting, at 1 MS/s, Vref 2.0 V, a supply of 2.7 to 3.6 V and -40 to 125 C. The
 specification is signoff/sar_core.limits.toml, and what is still open is signoff/pending.
@@ -12,7 +12,8 @@ specification is signoff/sar_core.limits.toml, and what is still open is signoff
 ## Set-up and build, on a fresh machine
 
     make          # creates .venv, draws every layout (build/gds), netlists every schematic (build/netlist)
-    make test     # builds, runs pytest, runs `signoff run` on each configuration, prints signoff/pending
+    make test     # builds, runs pytest, the own layout rules, the kit's KLayout LVS deck and
+                  # `signoff run` on each configuration, prints signoff/pending
 
 `make` needs `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which
 installs what is missing (Debian's make and python3-venv, Python packages from PyPI into .venv)
@@ -24,7 +25,7 @@ writes with a path relative to the tree, so a copy of the tree runs its own sour
 | tool | version used | use |
 |---|---|---|
 | `signoff` | 1.6c | the project's sign-off: DRC (the kit's KLayout deck), LVS (Magic, netgen), extraction, benches at corners, faults, lock. Only a last line of `SIGNOFF PASS` is signed off. |
-| KLayout (Python module `klayout`) | 0.30.12 (module), 0.30.8 (program) | all layout |
+| KLayout (Python module `klayout`) | 0.30.12 (module), 0.30.8 (program) | all layout, and the kit's KLayout LVS deck (`make klvs`) |
 | xschem | 3.4.7 | symbols, schematics, netlists |
 | ngspice | 45 | benches, one thread a run |
 | Magic | 8.3.629 | extraction, through `signoff` only |
@@ -37,21 +38,24 @@ writes with a path relative to the tree, so a copy of the tree runs its own sour
 
     src/walledcap/   tech.py (layers, rule values with their rule names), draw.py,
                      devices/ (hvmos.py, mim.py, params.py), primitives/ (switch.py, guardring.py,
-                     caparray.py), rules.py (the library's own layout rules), bench.py (what
-                     the command benches share), sar/ (schedule, thresholds, correction, loop,
-                     metrics, tolerance, study)
+                     caparray.py, mirror.py, diff_pair.py, row.py), rules.py (the library's own
+                     layout rules), klvs.py (the kit's KLayout LVS deck on the built layouts),
+                     bench.py (what the command benches share), sar/ (schedule, thresholds,
+                     correction, loop, metrics, tolerance, study)
     verilog/         sar_logic.v, correction.v, tb/ (Icarus testbenches)
     cells/           one script a cell of the core, each writes build/gds/CELL.gds; gallery.py;
-                     driver_sizes.py (the DAC's driver sizes, which write their xschem views)
+                     driver_sizes.py (the DAC's driver sizes, which write their xschem views);
+                     picture.py (docs/gallery.png)
     xschem/          symbols and schematics of every primitive and cell, xschemrc
     benches/         benches that signoff runs, the own checks, sizing/ (the sizing runs)
     signoff/         sar_core.toml, primitives.toml (the gallery), the locked *.limits.toml, pending
-    docs/            benches.md, checks.md, rules.md, study.md, review.md
+    docs/            primitives.md, benches.md, checks.md, rules.md, study.md, review.md
     tests/           pytest; cases/ (inputs the project writes), faults/ (deliberate test bugs)
 
-The documents in docs/ are reference manuals. benches.md gives the method and figures of the
-loop bench and of the driver settling bench. checks.md covers the array weight check and the
-loop cross-check, rules.md the library's own layout rules, study.md the 2.5-bit/cycle study,
+The documents in docs/ are reference manuals. primitives.md describes the current mirror and
+the differential pair. benches.md gives the method and figures of the loop bench, the driver
+settling benches and the gallery's mirror and pair benches. checks.md covers the array weight
+check, the loop cross-check and the kit's KLayout LVS deck, rules.md the library's own layout rules, study.md the 2.5-bit/cycle study,
 and review.md the review table, which names what covers each finding of the design review.
 
 ## Cells built so far
@@ -173,6 +177,132 @@ the weights with an .ac run on the extracted array (largest difference 0.006 %) 
 ENOB with the noise off, 9.911 bits, with an ideal quantiser's 9.978 bits on the same sine
 (docs/checks.md).
 
+## Using the library
+
+A user's layout script imports the primitives, draws each one as a cell in its own layout
+and places the cells where it needs them. Each call checks its parameters before it draws,
+and a value it cannot draw legally raises an error that names the rule or the reason.
+The script below draws one of each primitive and writes my_block.gds. It runs with
+`.venv/bin/python` of the repository, which finds the library through the .pth that make
+writes.
+
+```python
+import klayout.db as kdb
+
+from walledcap.devices import hvmos
+from walledcap.draw import new_layout
+from walledcap.primitives import caparray, diff_pair, guardring, mirror, switch
+
+layout = new_layout()
+block = layout.create_cell("my_block")
+
+# switch: a transmission gate, nMOS and pMOS as (w, l, ng), w and l in um
+gate, _, _ = switch.transmission_gate(layout, "my_gate", (2.0, 0.45, 2), (4.0, 0.40, 4))
+
+# guard ring: a p+ substrate tie around an nMOS of one's own
+device = hvmos.draw(layout, "n", 2.0, 0.45, 2)
+guarded = layout.create_cell(guardring.group_name("my_nmos", "p"))
+guarded.insert(kdb.CellInstArray(device.cell.cell_index(), kdb.Trans()))
+ring = guardring.around(guarded, "p")
+
+# cap array: groups of 2.5 um x 2.5 um units, both sides equal
+groups = [("a_p", "p", 4), ("b_p", "p", 4), ("a_n", "n", 4), ("b_n", "n", 4)]
+array = caparray.draw(layout, "my_array", 2.5, 2.5, groups)
+
+# current mirror 1:4 and differential pair in a cross-quad
+bias = mirror.draw(layout, "my_mirror", "n", 1.0, 1.0, 4)
+pair = diff_pair.draw(layout, "my_pair", "n", 1.0, 0.45, units=2, placement="quad")
+
+# side by side, 10 um apart
+x = 0.0
+for cell in (gate, guarded, array.cell, bias.cell, pair.cell):
+    box = cell.dbbox()
+    block.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + 10.0
+layout.write("my_block.gds")
+```
+
+Each function that draws a new cell takes the layout and the cell's name first.
+`guardring.around` draws into a cell that already holds what the ring surrounds, and
+`guardring.group_name` gives such a cell the name that marks it. The other parameters are
+these.
+
+| function | parameter | meaning |
+|---|---|---|
+| `switch.single` | `kind` | `"n"` for sg13_hv_nmos, `"p"` for sg13_hv_pmos |
+| | `dev` | (w, l, ng), the total width and the length in um and the number of fingers |
+| | `pins` | labels of source, drain, gate and ring, default a, b, g, tie |
+| `switch.group` | `kind`, `w`, `l`, `ng` | one transistor in its guard ring, w the total width |
+| `switch.transmission_gate` | `n`, `p` | (w, l, ng) of the nMOS and of the pMOS |
+| | `pins` | labels, default a, b, g (nMOS gate), gb (pMOS gate), vdd, vss |
+| `switch.driver` | `n`, `p` | (w, l, ng) of the nMOS to vss and of the pMOS to vref |
+| | `pins` | labels, default ctl, out, vref, vss |
+| `guardring.around` | `cell` | the cell whose drawn shapes the ring surrounds |
+| | `kind` | `"p"` for a p+ substrate tie around nMOS, `"n"` for an n+ NWell tie around pMOS |
+| `guardring.group_name` | `base`, `ring_kind` | the name of a transistor group's cell, which marks it for the ring.guard rule |
+| `caparray.draw` | `w`, `l` | the unit cap_cmim in um |
+| | `groups` | list of (name, side, units), side `"p"` or `"n"`, the same total of units on both sides |
+| | `top_names` | nets of the two top plates, default `{"p": "top_p", "n": "top_n"}` |
+| | `ring_net` | net of the dummy ring, default vss |
+| `mirror.draw` | `kind` | `"n"` or `"p"` |
+| | `w`, `l`, `ng` | one unit |
+| | `ratio` | N of 1:N, a whole number |
+| | `reference` | units of the reference, default 1 for an even ratio and 2 for an odd one |
+| | `pins` | labels of reference, output and rail, default ref, out, vss (nMOS) or vdd (pMOS) |
+| `diff_pair.draw` | `kind` | `"n"` or `"p"` |
+| | `w`, `l`, `ng` | one unit |
+| | `units` | units of each half, an even number |
+| | `placement` | `"row"` for ABBA along one row, `"quad"` for a cross-quad of two rows |
+| | `pins` | labels, default inp, inn, outp, outn, tail and the rail, vss or vdd |
+
+`switch.single` returns the top cell and its transistor group, and `transmission_gate` and
+`driver` return the top cell and both groups. `guardring.around` returns the ring, with its
+inner and outer Activ edges and its four Metal1 sides. `caparray.draw`, `mirror.draw` and
+`diff_pair.draw` return an object whose `cell` is the top cell. Each pin is a shape on its
+metal's pin datatype with its label, and the same label on the metal's text datatype, which
+the kit's LVS deck reads.
+
+### Schematics
+
+The symbols and schematics are in xschem/. A user's xschemrc reaches them by adding that
+folder to the symbol search path after the kit's own xschemrc, with the path of the
+repository's xschem folder in place of the one shown.
+
+```tcl
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :/home/user/walledcap-primitives/xschem
+```
+
+A schematic that places these symbols netlists hierarchically, each primitive a `.subckt`
+that takes the symbol's parameters. `make` also netlists each parameterised primitive alone into
+build/netlist, each `.subckt` with the symbol's defaults.
+xschem/primitives_example.sch places the mirror and the pair at sizes of the primitive
+gallery, and tests/test_views.py holds its netlist to the gallery's netlists of those cells.
+
+| symbol | ports, in order | parameters |
+|---|---|---|
+| switch_n, switch_p | a b g vss, a b g vdd | w l ng |
+| switch_tg | a b g gb vdd vss | w_n l_n ng_n w_p l_p ng_p |
+| driver | ctl out vref vss | w_n l_n ng_n w_p l_p ng_p |
+| guard_ring_n, guard_ring_p | tie | none |
+| cap_array | top_p top_n a_p b_p a_n b_n dummy | w l ma mb md |
+| mirror_n, mirror_p | ref out vss, ref out vdd | w l ng reference output |
+| diff_pair_n, diff_pair_p | inp inn outp outn tail vss, inp inn outp outn tail vdd | w l ng units dummies |
+
+The cap_array symbol is a two-group example of each side, groups a and b of ma and mb units
+and md dummy units, while the layout takes a group table of any length. In the mirror,
+reference and output are the unit counts of the diode-connected reference and of the output.
+In the pair, units counts the units of each half, and dummies is 2 for a row
+and 4 for a cross-quad, as the layout draws them. Their dummy fingers are one finger of w/ng
+with every terminal on the rail.
+
+![The five primitives](docs/gallery.png)
+
+The picture is generated by `make picture` (cells/picture.py) from the gallery's GDS in
+build/gds. From the left it shows gal_tg_big, gal_hvn_big, gal_array_4x4,
+gal_mirror_n_1to4_small and gal_pair_n_quad_small, each at its own scale.
+
 ## The primitive gallery
 
 `signoff run signoff/primitives.toml` holds every device and primitive at several sizes to the
@@ -182,7 +312,18 @@ draws transmission gates and drivers small and large, and cap_cmim at 1.14 x 1.1
 MIM.f), 4 x 4 and 20 x 10 um. Three more MIMs sit at the edges of the Vmim count and off the
 grid, 1.98 x 1.98, 1.975 x 2.82 and 2.5 x 1.985 um, because the kit's deck does not check Vmim
 against the plates and tests/test_devices.py holds those cases. A 4 x 4 cap_array with its ring
-completes the gallery. cells/gallery.py draws them and writes their netlists from the same table
-of sizes without the layout code. drc, lvs and pex pass for all 17 in the run of `make test` on
-2026-12-23. The gallery's two rows, mirror ratio and pair offset, wait for the mirror and the
-differential pair.
+completes the gallery. Twelve current mirrors, nMOS and pMOS at ratios 1:1, 1:4 and 1:8 with
+units of 1/1/1 and 4/2/2, and eight differential pairs, nMOS and pMOS in a row and in a
+cross-quad with units of 1/0.45/1 (1/0.40/1 for pMOS) and 4/1/2, follow. cells/gallery.py draws
+them and writes their netlists from the same table of sizes without the layout code.
+
+The mirrors and pairs are extracted with wiring resistance, and the gallery's two rows run on
+them at the three corners. The mirror bench holds each output at its reference's voltage and
+prints the ratio error. The pair bench finds the input offset with an ideal tail and equal
+ideal loads. A fault draws one 1:8 mirror at 1:7 and must fail the mirror row.
+
+`signoff run signoff/primitives.toml` ends SIGNOFF PASS for its 37 cells in the run of
+`make test` on 2026-12-23 (drc, lvs, pex, both rows and the fault). Both rows hold at every
+corner, and docs/benches.md gives each cell's figure at each corner and the hand checks of
+both benches. `make klvs` holds the same 37 layouts and the five cells of the core to the
+kit's KLayout LVS deck, and all 42 match.

@@ -16,7 +16,7 @@ built yet, the row says what will cover it.
 | 6. The tolerance bench measured a different case than its row | Inject the error on the six cycle-2 coarse comparisons only, with cycle 1 ideal, over an exhaustive ramp | walledcap.sar.tolerance injects the error on the six cycle-2 comparisons only, with cycle 1 ideal. `python -m walledcap.sar.tolerance` prints cycle2_mv, the largest error of the weaker sign for which every code of an exhaustive ramp of 16 inputs a code is right. tests/test_sar.py::test_cycle2_tolerance_matches_the_exact_figure holds it to the exact table tolerance, vref/64, and two tests hold the choice of the weaker sign with either sign weaker. Not built yet is the tolerance bench on sar_core. | pytest (`make test`, 2026-12-23), and `python -m walledcap.sar.tolerance` |
 | 7. C3b at the C5b size fails INL through C3's weight | The fault expects INL through the weight, the lift shortfall is run apart at the extracted alpha, and it is a listed miss if no decision leaves tolerance | docs/study.md, section 5, runs the two apart (`python -m walledcap.sar.study`). The lift shortfall alone changes no code of the ramp, and C3's weight alone fails INL. The fault c3b_at_c5b_size (layout and schematic, 8 units of C3b a side) fails inl in all 40 samples of signoff's fault run, at 27.8 to 28.3 LSB. No decision leaves tolerance, so the fault is caught through the weight only and is listed as miss:c3b_lift_shortfall_tolerated. | `signoff run signoff/sar_core.toml`, faults check (`make test`, 2026-12-23), and `python -m walledcap.sar.study` |
 | 8. The half-width input device raises noise only 6 to 20 % | A noise band of fs/4096 to 1 GHz, a trip search of +-150 mV, and the fault's ratio judged against the intact margin at the worst corner, else a listed miss | Not built yet. The comparator, its noise bench and the fault half_width_input will cover it. | none yet |
-| 9. An analog configuration without a row cannot run its spec check | The gallery holds two rows, mirror ratio error and pair offset | signoff/primitives.toml includes the locked gallery limits with their two rows, so its spec check runs and names each row's missing bench (primitives:spec:* in signoff/pending). drc, lvs and pex pass for the gallery's 17 cells. Not built yet are the mirror, the differential pair and the benches of the two rows. | `signoff run signoff/primitives.toml` (`make test`, 2026-12-23) |
+| 9. An analog configuration without a row cannot run its spec check | The gallery holds two rows, mirror ratio error and pair offset | signoff/primitives.toml includes the locked gallery limits with their two rows. The gallery's twelve mirrors and eight differential pairs, extracted with wiring resistance, hold both rows at its three corners (docs/benches.md), and the fault mirror_1to8_at_1to7 fails the mirror row. The run ends SIGNOFF PASS with drc, lvs and pex passing for all 37 gallery cells. | `signoff run signoff/primitives.toml` (`make test`, 2026-12-23) |
 | 10. The array's own top-plate parasitic leaves little room for the comparators | A floorplan with both sides equally exposed to the dummy ring and the ring on its own pin, and the comparator printing its input capacitance | In part. `make weights` prints the top-plate capacitances of row 1, and the loop bench prints alpha of each side. Not built yet are the floorplan with equal exposure and the ring's own pin, which come with the next layout of the dac, and the input capacitance, which comes with the comparator. | `make test` (make weights, and the loop bench in signoff run), 2026-12-23 |
 | 11. The top plates end on opposite sides of the array | Both top-plate spines end at one edge near the centre line, with the drivers on the far side | Not built yet. The next layout of the dac will cover it, and sar_core's floorplan will place the switches and comparators at that edge. | none yet |
 | 12. Solid group stripes leave a symmetric gradient uncancelled | Interleaved columns for the large groups, and a test with linear and quadratic gradients | Not built yet. Interleaved columns in walledcap.primitives.caparray, with a placement test under linear and quadratic gradients, will cover it. | none yet |
