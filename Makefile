@@ -139,6 +139,7 @@ test:
 	$(call timed,weights)
 	$(call timed,crosscheck)
 	$(call timed,benches)
+	$(call timed,mismatch)
 	@$(MAKE) --no-print-directory pending
 
 clean:
@@ -167,3 +168,9 @@ $(PRIMITIVE_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/x
 
 picture: gallery
 	$(PY) cells/picture.py docs/gallery.png
+
+# spread of each gallery mirror's ratio error and pair's offset over mismatch samples at the
+# typical corner
+.PHONY: mismatch
+mismatch: all
+	$(PY) benches/mismatch.py

@@ -52,9 +52,10 @@ Xp_quad_large inp inn outp_p_quad_large outn_p_quad_large tail_p_quad_large vdd 
 .control
 set num_threads=1
 
-* Both types lower v(outp) - v(outn) as vid rises, so each pair crosses zero once. Outside
-* +-20 mV meas finds no crossing and the run fails.
-dc Vid -20m 20m 0.1m
+* Both types lower v(outp) - v(outn) as vid rises, so each pair crosses zero once. The sweep
+* holds the offsets of mismatch samples, more than eight standard deviations of the small
+* nMOS pairs. Outside it meas finds no crossing and the run fails.
+dc Vid -100m 100m 0.1m
 foreach name n_row_small n_quad_small n_row_large n_quad_large p_row_small p_quad_small p_row_large p_quad_large
   meas dc vos_v_{$name} when v(outp_{$name})=v(outn_{$name})
   let vos_signed_mv_{$name} = vos_v_{$name} * 1000

@@ -298,8 +298,8 @@ and the pMOS pairs take their tail from vdd and their loads to ground.
 
 A small unit then carries 5 uA and a large one 10 uA, between 2.0 and 2.5 uA a square.
 
-The offset is the vid at which v(outp) equals v(outn). A DC sweep steps vid from -20 mV to
-+20 mV in 0.1 mV, and meas finds the crossing by linear interpolation between two points. Raising
+The offset is the vid at which v(outp) equals v(outn). A DC sweep steps vid from -100 mV to
++100 mV in 0.1 mV, and meas finds the crossing by linear interpolation between two points. Raising
 vid lowers v(outp) - v(outn) in both types, so each pair crosses once. An offset outside the
 sweep leaves meas without a crossing, which voids the run and fails the row.
 
@@ -388,3 +388,112 @@ LVS passes. The bench still expects eight times the reference, and by hand the c
 ratio_err_pct is |7/8 - 1| x 100 = 12.5 % at every corner, against the row's 1 %. In the fault
 run of `signoff run signoff/primitives.toml` the row failed with 12.486 % at ss_2v7_125, the
 three values of that cell outside the limit and the other 33 inside.
+
+### Mismatch
+
+The rows judge the systematic figures only. Choosing a size also needs the random figures, the
+standard deviation of each mirror's ratio error and of each pair's input offset under the kit's
+mismatch models. benches/mismatch.py runs both benches at tt_3v3_27 with mismatch samples and
+prints the mean and the standard deviation of each cell's signed figure over the samples.
+
+    make mismatch                                        # 30 samples at tt_3v3_27
+    .venv/bin/python benches/mismatch.py --samples N --corner CORNER
+    .venv/bin/python benches/mismatch.py --no-run        # reads the runs already in build/signoff
+
+The script calls `signoff sim signoff/primitives.toml mirror --corner tt_3v3_27 --samples 30`,
+and the same for pair. signoff runs the deck once a sample on the rc-extracted cells, with the
+kit's mismatch libraries (mos_tt_mismatch of cornerMOShv.lib) and the sample's number as
+ngspice's seed, so each sample repeats exactly from run to run. The script reads
+ratio_err_signed_pct_CELL and vos_signed_mv_CELL from each sample's log,
+build/signoff/primitives.sim.BENCH/spec/BENCH/tt_3v3_27_sample_K/run.log. signoff's
+spec/values.csv holds only the figure that a row reads, and only from the run without mismatch,
+so it cannot give these figures.
+
+The standard deviation divides by N - 1, as the sigma of signoff's own summary line does, and
+the two agree to that line's three digits in the run below. With 30 samples a standard
+deviation is known to about 13 % of itself (one standard error, 1/sqrt(2 (N - 1))), and a mean
+to about 18 % of the standard deviation (1/sqrt(N)).
+
+The pair bench's sweep must hold the offset of every sample. Over +-20 mV, the offsets of
+gal_pair_n_quad_small in sample 10 and of gal_pair_n_row_small in sample 24 fell outside it,
+meas found no crossing and signoff sim failed. The sweep therefore spans +-100 mV, more than
+eight standard deviations of the small nMOS pairs, in the same 0.1 mV steps. The offsets of the
+run without mismatch agree with those of the narrower sweep to five digits.
+
+#### Results
+
+The tables are the output of `make mismatch`, 30 samples at tt_3v3_27 for each cell. It took
+63 s on 2 cores, about 17 s for the mirror bench and 45 s for the pair bench, with the
+extraction of the cells included in each.
+
+| mirror | mean ratio error (%) | standard deviation (%) |
+|---|---|---|
+| gal_mirror_n_1to1_small | -0.819 | 3.517 |
+| gal_mirror_n_1to4_small | +1.155 | 3.323 |
+| gal_mirror_n_1to8_small | -0.843 | 2.539 |
+| gal_mirror_n_1to1_large | -0.149 | 1.242 |
+| gal_mirror_n_1to4_large | +0.311 | 1.024 |
+| gal_mirror_n_1to8_large | +0.237 | 1.388 |
+| gal_mirror_p_1to1_small | -0.029 | 1.213 |
+| gal_mirror_p_1to4_small | +0.247 | 1.516 |
+| gal_mirror_p_1to8_small | +0.125 | 0.988 |
+| gal_mirror_p_1to1_large | -0.121 | 0.391 |
+| gal_mirror_p_1to4_large | +0.002 | 0.510 |
+| gal_mirror_p_1to8_large | +0.064 | 0.476 |
+
+| pair | mean input offset (mV) | standard deviation (mV) |
+|---|---|---|
+| gal_pair_n_row_small | -0.408 | 11.744 |
+| gal_pair_n_quad_small | -2.486 | 10.446 |
+| gal_pair_n_row_large | +0.009 | 2.607 |
+| gal_pair_n_quad_large | -0.818 | 3.067 |
+| gal_pair_p_row_small | -1.261 | 6.876 |
+| gal_pair_p_quad_small | -2.257 | 7.443 |
+| gal_pair_p_row_large | -0.230 | 1.765 |
+| gal_pair_p_quad_large | -0.034 | 2.848 |
+
+Every mean lies within two of its standard errors of zero, as a random error about a
+systematic figure below 0.05 % or 0.001 mV should.
+
+#### Hand check
+
+The kit's hv MOS mismatch parameters (sg13g2_moshv_mismatch.lib, used by
+sg13g2_moshv_mod_mismatch.lib) give each sg13_hv_nmos and sg13_hv_pmos instance its own
+threshold shift, delvto, with a standard deviation of delvto_mm / sqrt(m W L), with W L in
+um^2 and W the instance's width over all its fingers. delvto_mm is 7 mV um for the nMOS and
+4.5 mV um for the pMOS. Each instance also draws a mobility factor of standard deviation
+factuo_mm / sqrt(m W L), 0.5 % um for the nMOS and 0.4 % um for the pMOS, and its W and L each
+with 3 nm, which does not scale with area.
+
+The extraction gives each finger its own instance, so a half of k fingers averages k
+independent shifts of delvto_mm / sqrt(w l) each. That is delvto_mm / sqrt(W L) with W L the
+half's whole gate area, the same as one instance of m units in the schematic. The offset of
+the pair is then sqrt(2) x delvto_mm / sqrt(W L of a half).
+
+| pair | W L of a half (um^2) | hand figure (mV) | samples (mV) | samples / hand |
+|---|---|---|---|---|
+| gal_pair_n_row_small, gal_pair_n_quad_small | 2 x 1 x 0.45 = 0.9 | 10.43 | 11.74, 10.45 | 1.13, 1.00 |
+| gal_pair_n_row_large | 4 x 4 x 1 = 16 | 2.47 | 2.61 | 1.05 |
+| gal_pair_n_quad_large | 2 x 4 x 1 = 8 | 3.50 | 3.07 | 0.88 |
+| gal_pair_p_row_small, gal_pair_p_quad_small | 2 x 1 x 0.40 = 0.8 | 7.12 | 6.88, 7.44 | 0.97, 1.05 |
+| gal_pair_p_row_large | 4 x 4 x 1 = 16 | 1.59 | 1.77 | 1.11 |
+| gal_pair_p_quad_large | 2 x 4 x 1 = 8 | 2.25 | 2.85 | 1.27 |
+
+The mobility factor and the drawn W and L change the current and reach the input through
+gm/Id. With the small pairs' gm/Id of 10.79 /V (nMOS) and 5.73 /V (pMOS) from the hand check
+above, and each finger's 3 nm taken on the current as W/L only, they raise the hand figure by
+0.4 % for the small nMOS pairs and by 3 % for the small pMOS pairs, and by less for the large
+ones. The samples lie between 0.88 and 1.27 times the hand figures, within about two standard
+errors of 30 samples, and a figure off by a factor of 2 either way would lie far outside. The mirrors'
+spread comes from the same threshold term through the gm/Id of each reference, which no run
+here reads, so the mirror figures have no hand check.
+
+#### Failures
+
+The script fails, and names the reason, when signoff sim does not start or exits non-zero,
+for instance on a sample whose offset leaves the sweep. It fails when a sample from 1 to N is
+missing or one past N is present, which would come from another run, and when a sample's deck
+loads no MOS mismatch library or two samples share a seed. It fails on a log with an ngspice
+error line, a log that lacks a cell of the configuration, prints one twice or names one that
+the configuration does not hold, and on a value that is not a finite number. No row of the
+specification reads these figures, and the script judges none of them.
