@@ -32,13 +32,8 @@ def check(kind, w, l, ng=1, units=2, placement="row", pins=None):
         raise ParameterError(f"units = {units}: a half needs an even count of units for a common centroid")
     if placement not in PLACEMENTS:
         raise ParameterError(f"placement = {placement!r}: 'row' (ABBA) or 'quad' (two rows, cross-coupled)")
-    if pins is None:
-        pins = ("inp", "inn", "outp", "outn", "tail", RAILS[kind])
-    pins = tuple(pins) if isinstance(pins, (list, tuple)) else pins
-    if not isinstance(pins, tuple) or len(pins) != 6:
-        raise ParameterError(f"pins = {pins!r}: six names, inp inn outp outn tail and the rail")
-    if not all(isinstance(p, str) and p.strip() for p in pins) or len(set(pins)) != 6:
-        raise ParameterError(f"pins = {pins!r}: six different non-empty names")
+    pins = row.pin_names(pins, ("inp", "inn", "outp", "outn", "tail", RAILS[kind]),
+                         "six names, inp inn outp outn tail and the rail")
     return kind, w, l, ng, units, placement, pins
 
 

@@ -37,13 +37,7 @@ def check(kind, w, l, ratio, ng=1, reference=None, pins=None):
     if reference % 2 and (reference * ratio) % 2:
         raise ParameterError(f"reference = {reference} and output = {reference * ratio} units are both odd: "
                              "at most one group may be odd, so that its odd unit takes the row's centre")
-    if pins is None:
-        pins = ("ref", "out", RAILS[kind])
-    pins = tuple(pins) if isinstance(pins, (list, tuple)) else pins
-    if not isinstance(pins, tuple) or len(pins) != 3:
-        raise ParameterError(f"pins = {pins!r}: three names, reference, output and rail")
-    if not all(isinstance(p, str) and p.strip() for p in pins) or len(set(pins)) != 3:
-        raise ParameterError(f"pins = {pins!r}: three different non-empty names")
+    pins = row.pin_names(pins, ("ref", "out", RAILS[kind]), "three names, reference, output and rail")
     return kind, w, l, ng, ratio, reference, pins
 
 

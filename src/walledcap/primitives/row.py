@@ -7,6 +7,7 @@ import klayout.db as kdb
 
 from .. import tech
 from ..devices import hvmos
+from ..devices.params import ParameterError
 from ..draw import Rect, dbu, pin, rect, snap, via, via1_stack, via_stack
 from . import guardring
 
@@ -20,6 +21,17 @@ TRACK_SPACE = 0.40     # between tracks, above Mn.e for tracks wider than 0.39 u
 CLEAR = 0.40           # from a row's outermost shape or a ring to the first track
 VIA_STEP = round(tech.VN_A + tech.VN_B, 6)    # two vias along a riser, Vn.a + Vn.b apart
 TAIL_DROP = 1.00       # tail bar below the source straps, room for two via stacks along a column
+
+
+def pin_names(pins, default, roles):
+    """The cell's pin names, default if pins is None, checked against the roles they name."""
+    pins = default if pins is None else pins
+    pins = tuple(pins) if isinstance(pins, (list, tuple)) else pins
+    if not isinstance(pins, tuple) or len(pins) != len(default):
+        raise ParameterError(f"pins = {pins!r}: {roles}")
+    if not all(isinstance(p, str) and p.strip() for p in pins) or len(set(pins)) != len(pins):
+        raise ParameterError(f"pins = {pins!r}: {len(default)} different non-empty names")
+    return pins
 
 
 def columns(mos):
