@@ -105,5 +105,21 @@ foreach name n_1to1_small n_1to4_small n_1to8_small n_1to1_large n_1to4_large n_
   print ratio_err_signed_pct_{$name}
   print vgs_v_{$name}
 end
+
+* gm/Id of each reference, d ln(Iref) / d Vgs between this operating point and one with every
+* reference 1 % higher. It holds on the extracted cells, whose devices signoff renumbers.
+set nominal = $curplot
+foreach name n_1to1_small n_1to4_small n_1to8_small n_1to1_large n_1to4_large n_1to8_large p_1to1_small p_1to4_small p_1to8_small p_1to1_large p_1to4_large p_1to8_large
+  alter @iref_{$name}[dc] = 1.01 * @iref_{$name}[dc]
+end
+op
+foreach name n_1to1_small n_1to4_small n_1to8_small n_1to1_large n_1to4_large n_1to8_large
+  let gm_id_{$name} = ln(1.01) / (v(ref_{$name}) - {$nominal}.vgs_v_{$name})
+  print gm_id_{$name}
+end
+foreach name p_1to1_small p_1to4_small p_1to8_small p_1to1_large p_1to4_large p_1to8_large
+  let gm_id_{$name} = ln(1.01) / (v(vdd) - v(ref_{$name}) - {$nominal}.vgs_v_{$name})
+  print gm_id_{$name}
+end
 .endc
 .end

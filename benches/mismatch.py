@@ -1,8 +1,10 @@
 """Random figures of the gallery's mirrors and pairs: the mean and standard deviation of each
-cell's signed ratio error and input offset over signoff's mismatch samples at one corner."""
+cell's signed ratio error and input offset over signoff's mismatch samples at one corner, and
+each mirror's deviation against a hand figure from the kit's mismatch parameters."""
 
 import argparse
 import math
+import os
 import pathlib
 import re
 import statistics
@@ -23,6 +25,14 @@ BENCHES = {
     "mirror": ("gal_mirror_", "ratio_err_signed_pct_", "ratio error", "%"),
     "pair": ("gal_pair_", "vos_signed_mv_", "input offset", "mV"),
 }
+
+KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+KIT_MODELS = {"n": "nmos", "p": "pmos"}
+KIT_TERMS = ("delvto", "factuo", "dw", "dl")
+
+# A deviation over 30 samples is known to about 13 %, so a mirror's lies within this factor
+# of its hand figure, and one off by a factor of 2 lies outside.
+HAND_FACTOR = 1.5
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
 SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\S+)\s*$")
@@ -135,6 +145,90 @@ def statistics_of(build, config_path, bench_name, corner, samples):
     return rows
 
 
+def kit_mismatch(pdk_root=None):
+    """{"n" or "p": {term: value}} of the kit's hv MOS mismatch parameters: delvto_mm in V um,
+    factuo_mm in um, dw_mm and dl_mm in m."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MismatchError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk_root) / KIT_MISMATCH
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MismatchError(f"kit mismatch parameters {path} cannot be read: {error}") from None
+    parameters = {}
+    for kind, model in KIT_MODELS.items():
+        parameters[kind] = {}
+        for term in KIT_TERMS:
+            name = f"sg13g2_hv_{model}_{term}_mm"
+            found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
+            if len(found) != 1:
+                raise MismatchError(f"{path} sets {name} {len(found)} times, not once")
+            try:
+                value = float(found[0])
+            except ValueError:
+                value = math.nan
+            if not (math.isfinite(value) and value > 0):
+                raise MismatchError(f"{path}: {name} = {found[0]!r} is not a positive number")
+            parameters[kind][term] = value
+    return parameters
+
+
+def mirror_sizes():
+    """{cell: (kind, (w, l, fingers) of a unit in um, reference units, output units)} of every
+    mirror in the gallery's table of sizes."""
+    sys.path.insert(0, str(ROOT / "cells"))
+    try:
+        import gallery
+    finally:
+        sys.path.pop(0)
+    sizes = {}
+    for name, (kind, size) in gallery.ITEMS.items():
+        if kind == "mirror":
+            device, unit, ratio = size
+            reference = gallery.reference_units(ratio)
+            sizes[name] = (device, unit, reference, reference * ratio)
+    return sizes
+
+
+def hand_deviation(kind, unit, reference, output, gm_id, kit):
+    """(threshold term, all terms) of the standard deviation of a mirror's ratio error in %.
+    Each group's threshold and mobility vary as 1 / sqrt(its gate area). The extraction gives
+    each finger its own instance, whose W and L vary by dw_mm and dl_mm whatever its size."""
+    w, l, fingers = unit
+    terms = kit[kind]
+    areas = math.sqrt(1 / (reference * w * l) + 1 / (output * w * l))
+    threshold = 100 * gm_id * terms["delvto"] * areas
+    mobility = 100 * terms["factuo"] * areas
+    finger = math.hypot(terms["dw"] / (w / fingers * 1e-6), terms["dl"] / (l * 1e-6))
+    size = 100 * finger * math.sqrt(1 / (reference * fingers) + 1 / (output * fingers))
+    return threshold, math.sqrt(threshold ** 2 + mobility ** 2 + size ** 2)
+
+
+def hand_check(build, config_path, corner, rows, kit, sizes):
+    """[(cell, reference area, output area, gm/Id, threshold term, all terms, deviation)] of
+    each mirror, with gm/Id from the run without mismatch, and a message for each deviation
+    further than HAND_FACTOR from all terms."""
+    prefix, _, _, _ = BENCHES["mirror"]
+    shorts = [cell.removeprefix(prefix) for cell, _, _, _ in rows]
+    nominal = runs_folder(build, config_path, "mirror") / corner
+    gm_ids = signed_figures(nominal, "gm_id_", shorts)
+    table_rows, messages = [], []
+    for (cell, _, _, deviation), short in zip(rows, shorts):
+        if cell not in sizes:
+            raise MismatchError(f"{cell} is no mirror of the gallery's table of sizes")
+        if gm_ids[short] <= 0:
+            raise MismatchError(f"{nominal}/run.log: gm_id_{short} = {gm_ids[short]} is not positive")
+        kind, unit, reference, output = sizes[cell]
+        threshold, total = hand_deviation(kind, unit, reference, output, gm_ids[short], kit)
+        area = unit[0] * unit[1]
+        table_rows.append((cell, reference * area, output * area, gm_ids[short], threshold, total, deviation))
+        if not total / HAND_FACTOR <= deviation <= total * HAND_FACTOR:
+            messages.append(f"{cell}: standard deviation {deviation:.3f} % against {total:.3f} % by hand, "
+                            f"further than a factor of {HAND_FACTOR:g}")
+    return table_rows, messages
+
+
 def simulate(bench_name, config_path, corner, samples, program="signoff"):
     """`signoff sim` of one bench with mismatch samples, from the project's root."""
     command = [program, "sim", str(config_path), bench_name, "--corner", corner, "--samples", str(samples)]
@@ -156,6 +250,15 @@ def table(bench_name, rows):
     return "\n".join(lines)
 
 
+def hand_table(rows):
+    lines = ["| mirror | gate area, reference and output (um^2) | gm/Id (1/V) | threshold term (%) | "
+             "all terms (%) | samples (%) | samples / all terms |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {cell} | {reference:g}, {output:g} | {gm_id:.2f} | {threshold:.3f} | {total:.3f} | "
+              f"{deviation:.3f} | {deviation / total:.2f} |"
+              for cell, reference, output, gm_id, threshold, total, deviation in rows]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default=CONFIG)
@@ -169,12 +272,16 @@ def main(argv=None):
         parser.error("--samples must be at least 2 for a standard deviation")
 
     try:
-        tables = []
+        tables, messages = [], []
         for bench_name in args.benches:
             if not args.no_run:
                 simulate(bench_name, args.config, args.corner, args.samples)
             rows = statistics_of(args.build, args.config, bench_name, args.corner, args.samples)
             tables.append(table(bench_name, rows))
+            if bench_name == "mirror":
+                hand_rows, messages = hand_check(args.build, args.config, args.corner, rows,
+                                                 kit_mismatch(), mirror_sizes())
+                tables.append(hand_table(hand_rows))
     except MismatchError as error:
         print(f"mismatch: {error}")
         return 1
@@ -182,7 +289,9 @@ def main(argv=None):
     print(f"mismatch at {args.corner}, {args.samples} samples, signoff sim {args.config} BENCH "
           f"--corner {args.corner} --samples {args.samples}\n")
     print("\n\n".join(tables))
-    return 0
+    for message in messages:
+        print(f"mismatch: {message}")
+    return 1 if messages else 0
 
 
 if __name__ == "__main__":

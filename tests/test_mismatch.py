@@ -1,5 +1,6 @@
 """benches/mismatch.py: the mean and standard deviation of each gallery mirror's and pair's
-signed figure over signoff's mismatch samples, read from the runs' logs."""
+signed figure over signoff's mismatch samples, read from the runs' logs, and the mirrors' hand
+check."""
 
 import importlib.util
 import math
@@ -17,16 +18,20 @@ mismatch = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(mismatch)
 
 HEAD = (CASES / "mismatch_sample_head.sp").read_text()
+NOMINAL = (CASES / "mismatch_mirror_nominal.txt").read_text()
 LOGS = {"mirror": (CASES / "mismatch_mirror_sample.txt").read_text(),
         "pair": (CASES / "mismatch_pair_sample.txt").read_text()}
 FIGURES = {"mirror": "ratio_err_signed_pct_", "pair": "vos_signed_mv_"}
 
 
 def runs(build, bench, samples, planted=None, head=HEAD, log=None, seeds=None):
-    """Sample folders as signoff leaves them, each with the case's deck head and log. planted,
-    {short cell name: [value of sample 1, ...]}, replaces those cells' values in the logs."""
+    """Sample folders as signoff leaves them, each with the case's deck head and log, and the
+    mirror's run without mismatch. planted, {short cell name: [value of sample 1, ...]},
+    replaces those cells' values in the logs."""
     folder = mismatch.runs_folder(build, mismatch.CONFIG, bench)
     (folder / CORNER).mkdir(parents=True, exist_ok=True)
+    if bench == "mirror":
+        (folder / CORNER / "run.log").write_text(NOMINAL)
     for k in range(1, samples + 1):
         sample = folder / f"{CORNER}_sample_{k}"
         sample.mkdir(exist_ok=True)
@@ -48,6 +53,16 @@ def read(build, bench, samples):
 def deviation(values):
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+# the hand figure of each mirror's deviation, in %, from the gm/Id of the case's run without
+# mismatch and the kit's parameters
+ALL_TERMS = {"n_1to1_small": 3.438, "n_1to4_small": 3.844, "n_1to8_small": 3.647,
+             "n_1to1_large": 1.129, "n_1to4_large": 1.262, "n_1to8_large": 1.198,
+             "p_1to1_small": 1.245, "p_1to4_small": 1.392, "p_1to8_small": 1.320,
+             "p_1to1_large": 0.425, "p_1to4_large": 0.475, "p_1to8_large": 0.451}
+KIT = {"n": {"delvto": 0.007, "factuo": 0.005, "dw": 3e-9, "dl": 3e-9},
+       "p": {"delvto": 0.0045, "factuo": 0.004, "dw": 3e-9, "dl": 3e-9}}
 
 
 # what a good run gives
@@ -81,12 +96,17 @@ def test_each_cell_keeps_its_own_values_in_both_orders(tmp_path, first, second):
 
 
 def test_the_printed_table_names_each_cell_with_its_figures(tmp_path, capsys):
-    runs(tmp_path, "mirror", 2, {"p_1to4_large": [1.0, 2.0]})
+    """Each mirror's two samples lie its hand figure / sqrt(2) either side of 1.5 %, so that
+    their deviation equals the hand figure."""
+    planted = {short: [1.5 - hand / math.sqrt(2), 1.5 + hand / math.sqrt(2)] for short, hand in ALL_TERMS.items()}
+    runs(tmp_path, "mirror", 2, planted)
     runs(tmp_path, "pair", 2)
     assert mismatch.main(["--no-run", "--build", str(tmp_path), "--samples", "2"]) == 0
     out = capsys.readouterr().out
-    assert "| gal_mirror_p_1to4_large | 2 | +1.500 | 0.707 |" in out
+    assert "| gal_mirror_p_1to4_large | 2 | +1.500 | 0.475 |" in out
+    assert "| gal_mirror_n_1to8_small | 1, 8 | 4.82 | 3.580 | 3.647 | 3.647 | 1.00 |" in out
     assert "| gal_pair_n_row_small | 2 | -11.109 | 0.000 |" in out
+    assert "further than" not in out
 
 
 # the count of samples
@@ -232,3 +252,121 @@ def test_a_missing_signoff_fails():
 def test_a_failed_signoff_run_fails():
     with pytest.raises(mismatch.MismatchError, match="exited 1"):
         mismatch.simulate("pair", mismatch.CONFIG, CORNER, 2, program="false")
+
+
+# the mirrors' hand check
+
+def test_the_kit_mismatch_parameters_are_read():
+    assert mismatch.kit_mismatch() == KIT
+
+
+def test_the_kit_scales_threshold_and_mobility_with_the_whole_gate_area():
+    """The hand figure takes delvto and factuo as 1 / sqrt(m W L) per instance."""
+    text = (pathlib.Path(mismatch.os.environ["PDK_ROOT"]) / mismatch.KIT_MISMATCH).with_name(
+        "sg13g2_moshv_mod_mismatch.lib").read_text()
+    for model in ("nmos", "pmos"):
+        for term, centre in (("delvto", 0), ("factuo", 1)):
+            assert f"{term}='agauss({centre}, sg13g2_hv_{model}_{term}_mm/sqrt(m*l*w*1e12)" in text
+
+
+def test_hand_figures_of_a_small_nmos_and_a_large_pmos_mirror():
+    """1:4 of 1/1 um units at gm/Id 5 /V: threshold 100 x 5 x 0.007 x sqrt(1 + 1/4) = 3.913 %,
+    mobility 0.559 %, each finger's W and L 0.474 %, 3.981 % in all. 1:8 of 4/2 um units of
+    two fingers at gm/Id 4 /V: 0.675, 0.150 and 0.159 %, 0.7095 % in all."""
+    assert mismatch.hand_deviation("n", (1.0, 1.0, 1), 1, 4, 5.0, KIT) == (pytest.approx(3.913119), pytest.approx(3.981206))
+    assert mismatch.hand_deviation("p", (4.0, 2.0, 2), 1, 8, 4.0, KIT) == (pytest.approx(0.675), pytest.approx(0.709533))
+
+
+def nominal(build, text=NOMINAL):
+    folder = mismatch.runs_folder(build, mismatch.CONFIG, "mirror") / CORNER
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def hand(build, deviations, sizes=None):
+    rows = [(f"gal_mirror_{short}", [], 0.0, deviation) for short, deviation in deviations.items()]
+    return mismatch.hand_check(build, mismatch.CONFIG, CORNER, rows, KIT, sizes or mismatch.mirror_sizes())
+
+
+def test_every_mirror_meets_its_hand_figure_from_the_case_run(tmp_path):
+    nominal(tmp_path)
+    found, messages = hand(tmp_path, ALL_TERMS)
+    assert messages == []
+    for cell, _, _, _, _, total, _ in found:
+        assert total == pytest.approx(ALL_TERMS[cell.removeprefix("gal_mirror_")], abs=5e-4), cell
+    assert [row[1:4] for row in found if row[0] == "gal_mirror_p_1to8_large"] == [(8.0, 64.0, pytest.approx(2.3365768))]
+
+
+@pytest.mark.parametrize("factor, fails", [(1.499, False), (1.501, True), (1 / 1.499, False), (1 / 1.501, True),
+                                           (2.0, True), (0.5, True)])
+def test_a_deviation_past_the_band_about_the_hand_figure_fails(tmp_path, factor, fails):
+    nominal(tmp_path)
+    deviations = dict(ALL_TERMS, p_1to4_small=1.392 * factor)
+    _, messages = hand(tmp_path, deviations)
+    assert len(messages) == (1 if fails else 0)
+    assert all(message.startswith("gal_mirror_p_1to4_small: ") for message in messages)
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 9.0), (9.0, 4.0)])
+def test_each_mirror_takes_its_own_gm_over_id_in_both_orders(tmp_path, first, second):
+    text = re.sub(r"(?m)^gm_id_n_1to1_small = .*$", f"gm_id_n_1to1_small = {first}", NOMINAL)
+    nominal(tmp_path, re.sub(r"(?m)^gm_id_n_1to4_small = .*$", f"gm_id_n_1to4_small = {second}", text))
+    found, _ = hand(tmp_path, ALL_TERMS)
+    by_cell = {row[0]: row for row in found}
+    for short, gm_id, area in (("n_1to1_small", first, 1.0), ("n_1to4_small", second, math.sqrt(1.25))):
+        assert by_cell[f"gal_mirror_{short}"][3] == gm_id
+        assert by_cell[f"gal_mirror_{short}"][4] == pytest.approx(100 * gm_id * 0.007 * area)
+
+
+def test_a_missing_run_without_mismatch_fails(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="cannot be read"):
+        hand(tmp_path, ALL_TERMS)
+
+
+@pytest.mark.parametrize("value, message", [(None, "gm_id_p_1to1_large missing"), ("nan", "is not a number"),
+                                            ("abc", "is not a number"), ("0", "is not positive"),
+                                            ("-2.3", "is not positive")])
+def test_a_missing_or_garbled_gm_over_id_fails(tmp_path, value, message):
+    line = "" if value is None else f"gm_id_p_1to1_large = {value}\n"
+    nominal(tmp_path, re.sub(r"(?m)^gm_id_p_1to1_large = .*\n", line, NOMINAL))
+    with pytest.raises(mismatch.MismatchError, match=message):
+        hand(tmp_path, ALL_TERMS)
+
+
+def test_a_mirror_missing_from_the_table_of_sizes_fails(tmp_path):
+    nominal(tmp_path)
+    sizes = mismatch.mirror_sizes()
+    del sizes["gal_mirror_n_1to8_large"]
+    with pytest.raises(mismatch.MismatchError, match="gal_mirror_n_1to8_large is no mirror"):
+        hand(tmp_path, ALL_TERMS, sizes)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".param sg13g2_hv_pmos_delvto_mm  = 0.0045\n", ""), "sg13g2_hv_pmos_delvto_mm 0 times"),
+    (lambda text: text + ".param sg13g2_hv_nmos_factuo_mm = 0.005\n", "sg13g2_hv_nmos_factuo_mm 2 times"),
+    (lambda text: text.replace("= 0.007", "= 7mV"), "not a positive number"),
+    (lambda text: text.replace("= 0.007", "= 0"), "not a positive number"),
+])
+def test_garbled_kit_parameters_fail(tmp_path, edit, message):
+    library = tmp_path / mismatch.KIT_MISMATCH
+    library.parent.mkdir(parents=True)
+    library.write_text(edit((pathlib.Path(mismatch.os.environ["PDK_ROOT"]) / mismatch.KIT_MISMATCH).read_text()))
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.kit_mismatch(tmp_path)
+
+
+def test_a_missing_kit_fails(tmp_path, monkeypatch):
+    with pytest.raises(mismatch.MismatchError, match="cannot be read"):
+        mismatch.kit_mismatch(tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(mismatch.MismatchError, match="PDK_ROOT is not set"):
+        mismatch.kit_mismatch()
+
+
+def test_a_mirror_far_from_its_hand_figure_fails_the_command(tmp_path, capsys):
+    """Two equal samples give every mirror a deviation of 0."""
+    runs(tmp_path, "mirror", 2)
+    assert mismatch.main(["--no-run", "--build", str(tmp_path), "--samples", "2", "--benches", "mirror"]) == 1
+    out = capsys.readouterr().out
+    assert "| gal_mirror_n_1to1_small | 2, 2 | 4.82 | 3.375 | 3.438 | 0.000 | 0.00 |" in out
+    assert len(re.findall(r"(?m)^mismatch: gal_mirror_\w+: standard deviation 0.000 % against", out)) == 12

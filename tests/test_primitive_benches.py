@@ -178,3 +178,30 @@ def test_both_benches_meet_their_hand_figures(capsys):
     assert 2.0 < float(figures["mirror n_1to4_small"]) < 3.0
     assert -2.3 < float(figures["pair n_row_small"]) < -1.5
     assert 2.8 < float(figures["pair p_row_small"]) < 4.2
+
+
+# the gm/Id of each mirror's reference, which the mirrors' hand check of mismatch reads
+
+def test_the_mirror_deck_gives_each_reference_the_gm_over_id_of_its_device(tmp_path):
+    """The deck steps every reference current by 1 % on the schematic. The device's own gm / Id
+    at the first operating point differs from it by the diode's output conductance and the
+    step, each below 2 %."""
+    text = (ROOT / "benches" / "mirror.sp").read_text()
+    cells = check.gallery_cells()
+    head = check.header(tmp_path)
+    stepped = check.simulate(tmp_path, "mirror", text, head, cells)
+    lines = []
+    for name in MIRRORS:
+        short = name.removeprefix("gal_mirror_")
+        device = f"@n.x{short}.xmref.n{check.MODELS[short[0]]}"
+        lines += [f"let device_gm_id_{short} = {device}[gm] / abs({device}[ids])", f"print device_gm_id_{short}"]
+    found = check.simulate(tmp_path, "device", check.with_op(text, lines), head, cells)
+
+    assert sorted(key for key in stepped if key.startswith("gm_id_")) == sorted(
+        "gm_id_" + name.removeprefix("gal_mirror_") for name in MIRRORS)
+    for name in MIRRORS:
+        short = name.removeprefix("gal_mirror_")
+        assert stepped[f"gm_id_{short}"] == pytest.approx(found[f"device_gm_id_{short}"], rel=0.03), short
+
+    # about 4.8 /V for the nMOS references and 2.4 /V for the pMOS, 10 uA a square
+    assert 4.0 < stepped["gm_id_n_1to1_small"] < 5.5 and 2.0 < stepped["gm_id_p_1to1_small"] < 3.0

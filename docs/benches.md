@@ -282,6 +282,13 @@ even ratio one, so the 1:1 mirrors take 20 uA and 40 uA.
 | ratio_err_pct | % | \|Iout / (N x Iref) - 1\| x 100, printed once a mirror and read by the row mirror_ratio |
 | ratio_err_signed_pct_CELL | % | the same error with its sign, positive when the output carries more than N times the reference (for example ratio_err_signed_pct_n_1to4_small) |
 | vgs_v_CELL | V | magnitude of the reference's gate-source voltage |
+| gm_id_CELL | 1/V | gm/Id of the reference, ln(1.01) over the rise of its gate-source voltage when every reference current is 1 % higher |
+
+After printing the figures above, the deck raises every reference current by 1 % with alter
+and solves a second operating point, from which it prints gm_id_CELL. It takes gm/Id from two
+operating points because signoff renumbers the devices of the extracted cells, so the deck
+cannot name a device to read its gm. The figures of the first operating point, and thus the
+row, are unchanged by the second.
 
 ### Pair bench
 
@@ -394,7 +401,9 @@ three values of that cell outside the limit and the other 33 inside.
 The rows judge the systematic figures only. Choosing a size also needs the random figures, the
 standard deviation of each mirror's ratio error and of each pair's input offset under the kit's
 mismatch models. benches/mismatch.py runs both benches at tt_3v3_27 with mismatch samples and
-prints the mean and the standard deviation of each cell's signed figure over the samples.
+prints the mean and the standard deviation of each cell's signed figure over the samples. It
+also compares each mirror's standard deviation with a hand figure, as described under "Hand
+check" below.
 
     make mismatch                                        # 30 samples at tt_3v3_27
     .venv/bin/python benches/mismatch.py --samples N --corner CORNER
@@ -484,9 +493,60 @@ gm/Id. With the small pairs' gm/Id of 10.79 /V (nMOS) and 5.73 /V (pMOS) from th
 above, and each finger's 3 nm taken on the current as W/L only, they raise the hand figure by
 0.4 % for the small nMOS pairs and by 3 % for the small pMOS pairs, and by less for the large
 ones. The samples lie between 0.88 and 1.27 times the hand figures, within about two standard
-errors of 30 samples, and a figure off by a factor of 2 either way would lie far outside. The mirrors'
-spread comes from the same threshold term through the gm/Id of each reference, which no run
-here reads, so the mirror figures have no hand check.
+errors of 30 samples, and a figure off by a factor of 2 either way would lie far outside.
+
+A mirror's ratio error comes from the mismatch between its two groups of units, the reference
+and the output. The reference is diode-connected, so its gate voltage follows its own
+threshold shift, and the output current then moves by gm/Id times the difference of the two
+groups' shifts. The mobility factor enters each group's current directly. Each group averages
+its fingers' shifts over its whole gate area A = units x w x l. The W and L of each finger of
+the extracted cell vary by 3 nm whatever its size, so that term averages over the fingers of
+each group, k = units x fingers of a unit, with fingers of width w_f = w / fingers. The hand
+figure adds three terms in quadrature, each the standard deviation of the ratio error in %.
+
+| term | standard deviation (%) |
+|---|---|
+| threshold | 100 x (gm/Id) x delvto_mm x sqrt(1 / A_ref + 1 / A_out) |
+| mobility | 100 x factuo_mm x sqrt(1 / A_ref + 1 / A_out) |
+| W and L | 100 x 3 nm x sqrt(1 / w_f^2 + 1 / l^2) x sqrt(1 / k_ref + 1 / k_out) |
+
+gm/Id is gm_id_CELL of the mirror bench's run without mismatch at tt_3v3_27, in
+build/signoff/primitives.sim.mirror/spec/mirror/tt_3v3_27/run.log. On the schematic it lies
+within 3 % of the reference device's own gm / Id (tests/test_primitive_benches.py), the
+difference being the diode's output conductance and the 1 % step. benches/mismatch.py takes
+the units and sizes from the gallery's table of sizes and delvto_mm, factuo_mm, dw_mm and
+dl_mm from the kit's sg13g2_moshv_mismatch.lib. It prints the table below after its mirror
+table, and it fails when a mirror's standard deviation lies further than a factor of 1.5 from
+the figure of all terms. With a standard error of 13 % for 30 samples, the band reaches 2.6
+standard errors below the hand figure and 3.8 above it, and a figure off by a factor of 2 lies
+outside it for every mirror whose samples lie above 0.75 times its hand figure. The table is the output of `make mismatch`.
+
+| mirror | gate area, reference and output (um^2) | gm/Id (1/V) | threshold term (%) | all terms (%) | samples (%) | samples / all terms |
+|---|---|---|---|---|---|---|
+| gal_mirror_n_1to1_small | 2, 2 | 4.82 | 3.375 | 3.438 | 3.517 | 1.02 |
+| gal_mirror_n_1to4_small | 1, 4 | 4.82 | 3.773 | 3.844 | 3.323 | 0.86 |
+| gal_mirror_n_1to8_small | 1, 8 | 4.82 | 3.580 | 3.647 | 2.539 | 0.70 |
+| gal_mirror_n_1to1_large | 16, 16 | 4.47 | 1.105 | 1.129 | 1.242 | 1.10 |
+| gal_mirror_n_1to4_large | 8, 32 | 4.47 | 1.236 | 1.262 | 1.024 | 0.81 |
+| gal_mirror_n_1to8_large | 8, 64 | 4.47 | 1.172 | 1.198 | 1.388 | 1.16 |
+| gal_mirror_p_1to1_small | 2, 2 | 2.44 | 1.100 | 1.245 | 1.213 | 0.97 |
+| gal_mirror_p_1to4_small | 1, 4 | 2.44 | 1.230 | 1.392 | 1.516 | 1.09 |
+| gal_mirror_p_1to8_small | 1, 8 | 2.44 | 1.167 | 1.320 | 0.988 | 0.75 |
+| gal_mirror_p_1to1_large | 16, 16 | 2.34 | 0.372 | 0.425 | 0.391 | 0.92 |
+| gal_mirror_p_1to4_large | 8, 32 | 2.34 | 0.416 | 0.475 | 0.510 | 1.07 |
+| gal_mirror_p_1to8_large | 8, 64 | 2.34 | 0.394 | 0.451 | 0.476 | 1.06 |
+
+The threshold term dominates. The mobility and W and L terms raise the hand figure by about
+2 % for the nMOS mirrors and by 13 % to 14 % for the pMOS mirrors, whose gm/Id is half as
+large. The samples lie between 0.70 and 1.16 times the figures of all terms, and between 0.71
+and 1.23 times the threshold term alone. The lowest, gal_mirror_n_1to8_small, is a low draw of
+its reference. Over the same 30 samples the reference's gate-source voltage has a standard
+deviation of 4.8 mV (vgs_v_n_1to8_small in the summary line of signoff sim), against
+delvto_mm / sqrt(1 um^2) = 7.0 mV, while the reference of gal_mirror_n_1to4_small, of the same
+area, has 6.6 mV. With 100 samples (`signoff sim signoff/primitives.toml mirror --corner
+tt_3v3_27 --samples 100`, then `.venv/bin/python benches/mismatch.py --no-run --benches mirror
+--samples 100`) gal_mirror_n_1to8_small gives 3.407 % against 3.647 %, 0.93 times, and the
+twelve mirrors lie between 0.90 and 1.16 times their figures of all terms.
 
 #### Failures
 
@@ -495,5 +555,9 @@ for instance on a sample whose offset leaves the sweep. It fails when a sample f
 missing or one past N is present, which would come from another run, and when a sample's deck
 loads no MOS mismatch library or two samples share a seed. It fails on a log with an ngspice
 error line, a log that lacks a cell of the configuration, prints one twice or names one that
-the configuration does not hold, and on a value that is not a finite number. No row of the
-specification reads these figures, and the script judges none of them.
+the configuration does not hold, and on a value that is not a finite number. For the mirrors'
+hand check it fails when PDK_ROOT is not set, when the kit's sg13g2_moshv_mismatch.lib cannot
+be read or does not set each parameter once as a positive number, when the run without
+mismatch lacks a gm_id_CELL or gives one that is not a positive number, and when a mirror lies
+further than a factor of 1.5 from its hand figure. No row of the specification reads these
+figures.
