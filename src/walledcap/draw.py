@@ -122,11 +122,17 @@ def via_stack(cell, x, y, lower, upper):
     for level in range(lower, upper):
         cut = via(cell, f"Via{level}", x, y)
         for metal in (level, level + 1):
-            pad = cut.grown(tech.V1_C1 if metal == 1 else tech.VN_C1)
-            least = tech.M1_D if metal == 1 else tech.MN_D
-            grow = max(0.0, least / pad.w - pad.h) / 2
-            # half a grid step more, so that snap() never rounds the pad below its least area.
-            rect(cell, f"Metal{metal}", pad.grown(0, snap(grow + 0.0025)))
+            rect(cell, f"Metal{metal}", via_pad(cut, metal))
+
+
+def via_pad(cut, metal):
+    """The pad of Metal`metal` on a via cut, V1.c1 or Mn.c1 round it and grown upward and
+    downward to the metal's least area (M1.d, Mn.d)."""
+    pad = cut.grown(tech.V1_C1 if metal == 1 else tech.VN_C1)
+    least = tech.M1_D if metal == 1 else tech.MN_D
+    grow = max(0.0, least / pad.w - pad.h) / 2
+    # half a grid step more, so that snap() never rounds the pad below its least area.
+    return pad.grown(0, snap(grow + 0.0025))
 
 
 def via1_stack(cell, at: Rect):

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from .. import tech
-from ..draw import Rect, bbox_um, rect, snap, snap_up
+from ..draw import Rect, bbox_um, pin, rect, snap, snap_up
 
 RING_W = round(tech.CNT_A + 2 * tech.CNT_C, 6)   # Activ and Metal1 ring width: one contact (Cnt.a, Cnt.c)
 PITCH = round(tech.CNT_A + tech.CNT_B, 6)         # contact pitch along the ring (Cnt.a + Cnt.b)
@@ -114,3 +114,8 @@ def draw(cell, kind, inner: Rect):
 def around(cell, kind):
     """A closed ring of the given kind around everything already drawn in cell."""
     return draw(cell, kind, clear_of(cell, kind))
+
+
+def side_pin(cell, name, side: Rect):
+    """A Metal1 pin a micron wide at the middle of a ring's side."""
+    return pin(cell, "Metal1", name, Rect(side.cx - 0.5, side.y0, side.cx + 0.5, side.y1))

@@ -8,7 +8,7 @@ import klayout.db as kdb
 from .. import tech
 from ..devices import hvmos
 from ..devices.params import ParameterError
-from ..draw import Rect, dbu, pin, rect, snap, via, via1_stack, via_stack
+from ..draw import Rect, dbu, pin, rect, snap, via, via1_stack, via_pad, via_stack
 from . import guardring
 
 # Activ to Activ between neighbours. The Metal3 risers over the outer columns of two
@@ -215,7 +215,7 @@ def tail_bar(cell, row):
 def source_risers(cell, slot, stack, net):
     """Two Via1-Via2 stacks over each source column in the tail bar, and a Metal3 riser across the stack."""
     sources, _ = columns(slot.mos)
-    pad = snap((tech.MN_D / (tech.VN_A + 2 * tech.VN_C1)) / 2 + 0.0025)     # half of via_stack's Metal2 pad (Mn.d)
+    pad = via_pad(Rect.centred(0, 0, tech.VN_A, tech.VN_A), 3).y1      # half of via_stack's Metal2 and Metal3 pads
     near = slot.mos.source.y0 - pad
     made = []
     for x in sources:
@@ -256,5 +256,4 @@ def track_pin(cell, name, track, layer):
 
 
 def ring_pin(cell, name, ring):
-    side = ring.sides[0]
-    return pin(cell, "Metal1", name, Rect(side.cx - 0.5, side.y0, side.cx + 0.5, side.y1))
+    return guardring.side_pin(cell, name, ring.sides[0])

@@ -83,8 +83,7 @@ def _source_down(top, g, y_bus):
 
 
 def _ring_pin(top, g, name):
-    side = g.at(g.ring.sides[0])
-    pin(top, "Metal1", name, Rect(side.cx - 0.5, side.y0, side.cx + 0.5, side.y1))
+    guardring.side_pin(top, name, g.at(g.ring.sides[0]))
 
 
 def _heights(groups):
