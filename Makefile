@@ -14,7 +14,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 SITE   := $(VENV)/lib/python$(shell $(PYTHON3) -c 'import sys; print("%d.%d" % sys.version_info[:2])')/site-packages
 TREE   := $(SITE)/walledcap-tree.pth
-CELLS  := sample_switch dac_driver cap_unit dac_array dac
+CELLS  := sample_switch dac_driver cap_unit dac_array dac comparator
 CONFIGS := signoff/sar_core.toml signoff/primitives.toml
 GDS     := $(CELLS:%=build/gds/%.gds)
 NETLIST := $(CELLS:%=build/netlist/%.spice)
@@ -22,7 +22,7 @@ KLVS_NETLIST := $(CELLS:%=build/klvs/netlist/%.spice)
 KLVS_JOBS ?= $(shell nproc)
 LIB_SRC := $(shell find src/walledcap -name '*.py')
 
-BENCHES := ron driver_settle dac_settle
+BENCHES := ron driver_settle dac_settle offset comparator_range comparator_cin kickback comparator_power
 
 .PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
 
@@ -49,7 +49,7 @@ $(TREE): $(VENV)/done
 venv: $(TREE)
 
 gds: $(GDS)
-build/gds/%.gds: cells/%.py cells/_build.py cells/cap_unit.py cells/dac_array.py cells/driver_sizes.py $(LIB_SRC) $(TREE)
+build/gds/%.gds: cells/%.py cells/_build.py cells/cap_unit.py cells/dac_array.py cells/driver_sizes.py cells/comparator_sizes.py $(LIB_SRC) $(TREE)
 	$(PY) cells/$*.py
 
 # xschem needs $HOME/.xschem to exist. The sch_path and sym_path comments name the machine's
@@ -86,9 +86,10 @@ build/klvs/gallery.done: cells/gallery.py $(TREE)
 klvs: all
 	$(PY) -m walledcap.klvs --jobs $(KLVS_JOBS) $(CELLS) $(sort $(notdir $(basename $(wildcard build/klvs/netlist/gal_*.spice))))
 
-# The DAC's driver views are written from the table in cells/driver_sizes.py and committed.
+# The driver's and the comparator's views are written from their tables and committed.
 views: $(TREE)
 	$(PY) cells/driver_sizes.py xschem
+	$(PY) cells/comparator_sizes.py xschem
 
 pytest: $(TREE)
 	$(PY) -m pytest -q tests
@@ -119,6 +120,8 @@ crosscheck: $(TREE)
 # Benches that no row of the specification reads yet print figures and gate nothing but a failed run.
 benches: all
 	@for b in $(BENCHES); do echo "== signoff sim $$b"; signoff sim signoff/sar_core.toml $$b || exit 1; done
+	@echo "== signoff sim offset --samples 40"
+	signoff sim signoff/sar_core.toml offset --samples 40
 
 pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"

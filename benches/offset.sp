@@ -1,0 +1,60 @@
+* offset: trip point of the fine comparator's decision, latch included, by bisection
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Ibias vdd ibias 1.6u
+Vhalf half 0 {vdd/2}
+Vclk clk 0 pulse(0 {vdd} 60n 0.1n 0.1n 40n 100n)
+
+* inputs about the fine common mode, vid = v(inp) - v(inn)
+Vcm cm 0 {vref/2}
+Vid id 0 0
+Einp inp cm id 0 0.5
+Einn inn cm id 0 -0.5
+Xdut inp inn outp outn clk en ibias vdd 0 comparator
+
+* Gear steps and a tenth of the default reltol, since trapezoidal steps fail to converge at
+* some clk edges and the default reltol turns decisions up to 1.2 mV from the trip point.
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* Each step decides twice and reads the second decision, 30 ns after clk rises through vdd/2
+* at 160.05 ns. A first decision from the operating point starts from a state that no decision
+* in the converter sees, and on the extracted cell it turned 4.6 mV away.
+
+* span ends, each decided within 30 ns or the run is void
+alter @vid[dc] = 150m
+tran 0.1n 191n
+let decision = v(outp) - v(outn)
+meas tran high_end_s when decision=v(half) rise=1 from=160.05n to=190.05n
+let high_end_ns = (high_end_s - 160.05n) * 1e9
+print high_end_ns
+alter @vid[dc] = -150m
+tran 0.1n 191n
+let decision = v(outn) - v(outp)
+meas tran low_end_s when decision=v(half) rise=1 from=160.05n to=190.05n
+let low_end_ns = (low_end_s - 160.05n) * 1e9
+print low_end_ns
+
+* bisection, 18 uV left
+set low_v = -150m
+set high_v = 150m
+repeat 14
+  let middle = ($low_v + $high_v) / 2
+  set middle_v = "$&middle"
+  alter @vid[dc] = $middle_v
+  tran 0.1n 191n
+  meas tran outp_v find v(outp) at=190.05n
+  meas tran outn_v find v(outn) at=190.05n
+  if outp_v > outn_v
+    set high_v = "$middle_v"
+  else
+    set low_v = "$middle_v"
+  end
+  destroy
+end
+let vos_mv = ($low_v + $high_v) / 2 * 1000
+print vos_mv
+.endc
+.end

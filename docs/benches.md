@@ -561,3 +561,263 @@ be read or does not set each parameter once as a positive number, when the run w
 mismatch lacks a gm_id_CELL or gives one that is not a positive number, and when a mirror lies
 further than a factor of 1.5 from its hand figure. No row of the specification reads these
 figures.
+
+## Comparator benches
+
+Six plain ngspice decks measure the comparator cell. signoff runs them on the comparator
+extracted with "rc" parasitics at every corner of the core's specification. The row noise reads
+the noise bench, and no row reads the others, which print their figures and fail only on a
+failed run.
+
+    signoff sim signoff/sar_core.toml noise
+    signoff sim signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40
+    signoff sim signoff/sar_core.toml comparator_range --schematic
+
+| bench | deck | measures |
+|---|---|---|
+| noise | benches/noise.sp | input-referred noise of the fine comparator at its trip point |
+| offset | benches/offset.sp | trip point of the whole decision, latch included |
+| comparator_range | benches/comparator_range.sp | trip point and decision time over the input common-mode range |
+| comparator_cin | benches/comparator_cin.sp | capacitance into inp against its voltage |
+| kickback | benches/kickback.sp | steps on a top plate from the decisions and from en |
+| comparator_power | benches/comparator_power.sp | mean supply current at 1 MS/s |
+
+Each deck feeds ibias from an ideal current source. The fine comparator takes the current
+IBIAS["fine"] of cells/comparator_sizes.py and a coarse one IBIAS["coarse"], and
+tests/test_comparator_benches.py holds every deck to that table, so that a retuned table
+cannot leave a deck behind. A deck that measures both instances runs them one after the other
+and names its figures with the suffix fine or coarse. The differential decks drive
+v(inp) = cm + vid/2 and v(inn) = cm - vid/2 from one source vid.
+
+The decisions follow the converter's timing. A conversion of 1000 ns is 200 ns of sampling and
+eight cycles of 100 ns, and clk is high for the last 40 ns of a cycle. The comparator has 30 ns
+from the point where clk rises through vdd/2 to the point where the winning output crosses
+vdd/2, at an input of half an LSB (1.953 mV). A decision counts when v(outp) - v(outn), or
+v(outn) - v(outp) for the other side, reaches vdd/2. A wrong decision never reaches it, since
+the losing output stays at vss.
+
+### Noise bench
+
+The noise bench holds clk low and en high, so that the preamplifier amplifies into the reset
+latch, at a common mode of vref/2. A DC sweep of vid from -150 mV to +150 mV in 0.1 mV steps
+finds the trip point, where v(xdut.preamp_p) equals v(xdut.preamp_n). The span covers the trip
+point of a comparator whose pMOS input device on inp is at half width, which lies 96 mV to
+138 mV from zero on the schematic. The deck then sets vid to the trip point and runs .noise from fs/4096
+(244.14 Hz, the converter's FFT record) to 1 GHz, 50 points a decade, with the output
+v(xdut.preamp_p, xdut.preamp_n) and the input source vid.
+
+The preamplifier's outputs preamp_p and preamp_n are labelled in the layout's top cell, so the
+probe also reaches them on the extracted netlist of a planted layout fault.
+
+| figure | unit | meaning |
+|---|---|---|
+| vn_rms_mv | mV | input-referred noise integrated over the band, read by the row noise |
+| trip_mv | mV | the trip point of the preamplifier, vid |
+| density_1mhz_nv | nV/rtHz | input-referred density at 1 MHz |
+| density_300mhz_nv | nV/rtHz | input-referred density at 300 MHz |
+
+The densities show that the input-referred spectrum stays flat to the top of the band. The
+latch adds no noise in this analysis, since .noise sees only the preamplifier at its operating
+point.
+
+### Offset bench
+
+The offset bench finds the trip point of the whole decision at the fine common mode. Each step
+is one transient of two cycles at the same vid, with clk rising through vdd/2 at 60.05 ns and
+160.05 ns, and reads which output is higher 30 ns after the second rise. The first decision only
+sets the state in which the second starts, as in the converter, where every decision follows
+another. A first decision from the operating point starts from a state that no decision in the
+converter sees, and on the extracted cell at ss_2v7_m40 it turned at -2.0 mV where the second
+turned at +2.6 mV, whichever way the first had gone. Fourteen halvings of the span from
+-150 mV to +150 mV leave 18 uV. Before the search, vid at +150 mV and at -150 mV must each
+decide its way within 30 ns, or their measures fail and void the run.
+
+| figure | unit | meaning |
+|---|---|---|
+| vos_mv | mV | the trip point, vid at which the decision turns |
+| high_end_ns, low_end_ns | ns | decision time at the ends of the span |
+
+A run is one mismatch sample, and signoff's samples give the spread. `signoff sim
+signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40` runs seeds 1 to 40 with the
+kit's mismatch libraries and prints the range and sigma of vos_mv.
+
+### Common-mode range bench
+
+The range bench takes the fine and the coarse bias at common modes of 0.85 V, 1.0 V, 1.5 V and
+1.85 V. In each case it first finds the trip point with 11 halvings of the span from -150 mV to
++150 mV, from the second of two equal decisions as in the offset bench. Then it runs two cycles
+twice. The input stands half an LSB on one side of the trip point in the first cycle and moves
+to half an LSB on the other side 1 ns after clk falls, and the second decision, from 160.05 ns,
+must go the new way within 30 ns. Each side of the trip point is decided once in this way.
+
+| figure | unit | meaning |
+|---|---|---|
+| trip_mv_INSTANCE_cmLEVEL | mV | trip point, for example trip_mv_coarse_cm1850 |
+| delay_ns_INSTANCE_cmLEVEL_above | ns | decision time at half an LSB above the trip point |
+| delay_ns_INSTANCE_cmLEVEL_below | ns | decision time at half an LSB below it |
+| delay_ns | ns | the largest decision time of the run |
+| trip_largest_mv | mV | the largest \|trip point\| of the run |
+
+A decision that goes the wrong way or takes longer than 30 ns leaves its measure empty. The
+delay figure computed from it then has no value, which voids the run, and signoff reports the
+measure that found nothing. This was seen on a copy of the deck whose window was cut to 0.45 ns.
+
+### Input capacitance bench
+
+The capacitance bench drives inp with a 1 MHz AC source and reads the capacitance
+-Im(i(vinp)) / (2 pi f) at every v(inp) from 0.85 V to 1.85 V in 12.5 mV steps, with clk low.
+The reset latch leaves the preamplifier amplifying, so the Miller part of the input devices'
+gate-drain capacitance is included near v(inp) = v(inn). The fine comparator's inn sits at
+1.0 V, the common mode of the other top plate. A coarse comparator's inn sits at each threshold
+level of the coarse decisions, 0.875, 1.0, 1.125, 1.5 and 1.75 V. The instance off repeats the
+coarse levels with en low and no bias current.
+
+| figure | unit | meaning |
+|---|---|---|
+| cin_largest_ff_INSTANCE_innLEVEL | fF | largest capacitance over the sweep, for example cin_largest_ff_coarse_inn1750 |
+| cin_smallest_ff_INSTANCE_innLEVEL | fF | smallest capacitance over the sweep |
+| cin_change_ff_INSTANCE_innLEVEL | fF | the change over the sweep, largest less smallest |
+| cin_largest_ff_INSTANCE, cin_smallest_ff_INSTANCE | fF | the same over all levels of an instance |
+| cin_four_inputs_ff | fF | the fine comparator's largest plus three times a coarse one's, the most that the four inputs on a top plate can load it |
+
+### Kickback bench
+
+The kickback bench puts inp on a top plate of 5 pF, 4 pF to ground and 1 pF to a bottom plate,
+with inn at 1.0 V. An ideal switch samples the plate at 1.0 V and opens at 50 ns. The bottom
+plate then moves the top plate 50 mV above and below inn in turn, while clk is low, and the
+comparator makes four decisions, the first at 160 ns. The 50 mV lie well past the extracted
+cell's systematic offset, so that the decisions go the plate's way. With clk low, en falls at 550 ns and rises
+at 650 ns. The deck runs once with the fine bias and once with the coarse bias.
+
+A decision that goes the wrong way or takes longer than 30 ns voids the run, as in the range
+bench. The plate is read with let on a grid of 50 ps, which keeps 12 digits where meas keeps 7.
+Figures are in LSB of 3.906 mV, vref/512 on the differential input.
+
+| figure | unit | meaning |
+|---|---|---|
+| kick_lsb | LSB | largest change of the plate from 1 ns before clk rises to 0.5 ns before it falls |
+| cycle_kick_lsb | LSB | largest change from 1 ns before clk rises to 19.5 ns after the reset |
+| kick_peak_lsb | LSB | largest excursion of the plate during a decision |
+| en_fall_lsb_INSTANCE, en_rise_lsb_INSTANCE | LSB | change of the plate from 1 ns before an edge of en to 49 ns after it |
+| en_step_lsb | LSB | the largest \|change\| at an edge of en |
+| delay_ns_INSTANCE | ns | the largest decision time of the four |
+
+The step at en is the charge that the input devices' channels give back when their bias turns
+off or on. It lands on the plate only when en changes while the plate floats. The comparator's
+description allows en to change only while the top plates sample, when the input source takes
+the charge. The figures scale with the inverse of the plate's capacitance.
+
+### Supply current bench
+
+The supply current bench runs a fine and a coarse comparator from supplies of their own, each
+of which also feeds its bias current, on an input 2 mV above inn. The fine comparator decides in
+cycles 3 to 8 and the coarse one in cycles 1 and 2, and 10 fF on each output stands in for the
+logic. The bench averages each supply's current over the second of two conversions at 1 MS/s.
+Fewer decisions than the instance's six or two, counted on either output, void the run.
+
+| figure | unit | meaning |
+|---|---|---|
+| idd_fine_ua | uA | mean supply current of the fine comparator |
+| idd_coarse_ua | uA | mean supply current of a coarse comparator |
+| idd_comparators_ua | uA | the core's seven comparators, one fine and six coarse |
+
+### Integration
+
+The transient decks integrate with Gear's method and reltol = 1e-4. With trapezoidal steps, some
+clk edges failed to converge at ff_3v6_m40 ("timestep too small" on the ibias net). With the
+default reltol and steps of up to 0.1 ns, decisions near the trip point on the symmetric
+schematic went the wrong way by up to 1.2 mV. With both settings every trip point on the
+schematic lies within the resolution of its search.
+
+### Results
+
+The first table comes from `signoff sim signoff/sar_core.toml BENCH` on the comparator that
+cells/comparator.py draws, extracted with "rc", and the second from the same runs with
+--schematic. Both use the sizes of cells/comparator_sizes.py with a fine bias of 1.6 uA and a
+coarse bias of 0.4 uA. The decision times of the range bench are the largest of its 16 cases
+at the corner.
+
+Extracted:
+
+| figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| vn_rms_mv (mV) | 0.675 | 0.888 | 0.580 | 0.554 | 0.826 |
+| density_1mhz_nv (nV/rtHz) | 22.0 | 28.4 | 19.0 | 18.1 | 26.4 |
+| density_300mhz_nv (nV/rtHz) | 20.4 | 26.7 | 17.7 | 16.9 | 24.8 |
+| vos_mv (mV) | +6.05 | +3.60 | +2.59 | +8.30 | +9.18 |
+| trip_largest_mv, range (mV) | 8.42 | 5.49 | 2.86 | 9.45 | 12.08 |
+| delay_ns, range (ns) | 5.17 | 18.08 | 11.60 | 3.12 | 5.04 |
+| cin_largest_ff_fine (fF) | 23.2 | 24.3 | 23.3 | 23.5 | 23.0 |
+| cin_smallest_ff_fine (fF) | 20.0 | 20.4 | 20.1 | 19.9 | 20.0 |
+| cin_largest_ff_coarse (fF) | 22.4 | 22.2 | 22.8 | 22.7 | 22.2 |
+| cin_smallest_ff_coarse (fF) | 19.3 | 19.6 | 19.4 | 19.2 | 19.3 |
+| cin_largest_ff_off (fF) | 20.5 | 20.7 | 20.7 | 20.4 | 20.4 |
+| cin_four_inputs_ff (fF) | 90.2 | 90.8 | 91.8 | 91.7 | 89.6 |
+| cycle_kick_lsb (LSB) | 0.0003 | 0.0002 | 0.0003 | 0.0004 | 0.0003 |
+| kick_peak_lsb (LSB) | 0.014 | 0.007 | 0.009 | 0.020 | 0.021 |
+| en_step_lsb (LSB) | 0.114 | 0.124 | 0.101 | 0.109 | 0.131 |
+| idd_fine_ua (uA) | 45.7 | 44.5 | 43.4 | 46.6 | 47.4 |
+| idd_coarse_ua (uA) | 12.2 | 11.6 | 11.4 | 12.7 | 12.8 |
+| idd_comparators_ua (uA) | 118.9 | 113.9 | 111.9 | 122.6 | 124.0 |
+
+Schematic:
+
+| figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| vn_rms_mv (mV) | 0.648 | 0.853 | 0.556 | 0.530 | 0.794 |
+| vos_mv (mV) | +0.009 | -0.009 | +0.009 | +0.009 | +0.009 |
+| trip_largest_mv, range (mV) | 0.073 | 0.073 | 0.073 | 0.073 | 0.073 |
+| delay_ns, range (ns) | 1.64 | 5.27 | 3.29 | 1.04 | 1.68 |
+| cin_largest_ff_fine (fF) | 11.3 | 12.4 | 11.4 | 11.8 | 11.3 |
+| cin_largest_ff_coarse (fF) | 10.4 | 10.4 | 11.1 | 10.9 | 10.4 |
+| cin_four_inputs_ff (fF) | 42.6 | 43.5 | 44.8 | 44.5 | 42.6 |
+| en_step_lsb (LSB) | 0.145 | 0.157 | 0.128 | 0.141 | 0.170 |
+| idd_comparators_ua (uA) | 108.8 | 105.2 | 103.5 | 111.5 | 112.2 |
+
+On the schematic every vos_mv and trip point lies within the resolution of its search, as the
+symmetric circuit should give. The extracted cell has a systematic offset of +2.6 mV to
++9.2 mV for the fine bias and up to +12.1 mV for the coarse bias, of one sign at every corner
+and common mode. Among its unequal nets, latch_p carries 40.3 fF of extracted capacitance
+against 37.8 fF on latch_n. Which asymmetry sets the offset has not been traced. The extracted inp carries about 12 fF more than the schematic's,
+so that the four inputs of a top plate take about 90 fF, well over the about 54 fF that the
+plate has left for them, the sampling switch's 7.9 fF and the wiring.
+
+`signoff sim signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40` gave, on the
+extracted cell, vos_mv from -9.8 mV to +17.5 mV, a mean of +6.9 mV and a sigma of 5.89 mV,
+above the 5 mV budgeted for a comparator.The same run with --schematic gave -8.3 mV to
++14.5 mV, a mean of +1.4 mV and a sigma of 4.47 mV.
+
+### Hand check of the noise figure
+
+benches/noise_check.py runs the noise deck as signoff does, on the schematic netlist at one
+corner (ss_2v7_125 unless --corner names another), and reads the gm of every device whose
+drain current reaches a preamplifier output from an operating point at the trip point. For
+each output these are the pMOS input half, the diode load, the fold mirror's output, and,
+through the fold mirror of gain A = gm_out / gm_ref, the mirror's reference and the nMOS input
+half that drains into it.
+
+    .venv/bin/python benches/noise_check.py
+
+The hand figure takes channel noise 4kT (2/3) gm for each device, white over the band, and
+refers both outputs' noise currents to the input through the differential transconductance
+gm_p + A gm_n:
+
+    vn^2 = 4kT (2/3) sum over both outputs of (gm_p + gm_load + gm_out + A^2 (gm_ref + gm_n)) / (gm_p + A gm_n)^2 x (1 GHz - fs/4096)
+
+It leaves out flicker noise, the induced gate noise, and the channel noise above (2/3) gm that
+the kit's models give in moderate inversion, which all raise the bench's figure. The check
+passes when vn_rms_mv lies between 1.0 and 1.6 times the hand figure. On the schematic it lies
+1.24 to 1.31 times above at every corner, 0.853 mV against 0.651 mV at ss_2v7_125, so a factor
+of 2 either way falls outside the band, and so does a factor of 2 in noise power.
+
+The check fails, and names the reason, when PDK_ROOT is not set, the netlist is missing, the
+corner is not one of the locked limits, ngspice does not start, runs longer than 300 s, exits
+non-zero or logs an error line, and when a gm or vn_rms_mv is missing, garbled or not a
+positive number.
+
+### Failures
+
+A deck's run fails when a measure that a later line uses finds nothing. That is the case for a
+trip point outside the search span of the noise bench, for an end of the offset search that
+does not decide its way, and for a wrong or late decision in the range, kickback and supply
+current benches. Any ngspice error line voids the run as well.
