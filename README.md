@@ -53,7 +53,7 @@ writes with a path relative to the tree, so a copy of the tree runs its own sour
     tests/           pytest; cases/ (inputs the project writes), faults/ (deliberate test bugs)
 
 The documents in docs/ are reference manuals. primitives.md describes the current mirror and
-the differential pair. benches.md gives the method and figures of the loop bench, the driver
+the differential pair, and comparator.md the comparator cell. benches.md gives the method and figures of the loop bench, the driver
 settling benches and the gallery's mirror and pair benches. checks.md covers the array weight
 check, the loop cross-check and the kit's KLayout LVS deck, rules.md the library's own layout rules, study.md the 2.5-bit/cycle study,
 and review.md the review table, which names what covers each finding of the design review.
@@ -71,6 +71,7 @@ are open in signoff/pending, so nothing is signed off yet.
 | cap_unit | unit capacitor, cap_cmim 2.5 um x 2.5 um (9.775 fF from the kit's model), ports top bot | c |
 | dac | dac_array with 28 bottom-plate drivers (dac_driver scaled with each group), ports dacp dacn vref vss ctl_c1a_p .. ctl_c9_n, 201.5 um x 161.8 um (bounding box of build/gds/dac.gds) | c |
 | dac_array | the split DAC's capacitors, both sides in one common-centroid 32 x 32 grid of cap_unit with a ring of 132 dummies (1156 units, 156.2 um x 157.7 um), ports dacp dacn, c1a_p .. cd_p, c1a_n .. cd_n, vss | c |
+| comparator | the converter's comparator, once fine and six times coarse: a static preamplifier with complementary inputs, a StrongARM latch and output inverters (docs/comparator.md), ports inp inn outp outn clk en ibias vdd vss, 176.9 um x 47.5 um (bounding box of build/gds/comparator.gds) | rc |
 
 Each transistor sits in its own guard ring, a p+ substrate tie around the nMOS and an n+ NWell
 tie around the pMOS.
@@ -83,7 +84,9 @@ tie around the pMOS.
 | dac_driver | sg13_hv_pmos, out to vref | 6 | 0.40 | 4 |
 
 The dac's smaller drivers take their sizes from the table in cells/driver_sizes.py, which also
-writes their schematics and symbols (`make views`) and the dac's schematic.
+writes their schematics and symbols (`make views`) and the dac's schematic. The comparator's
+sizes and connections are the tables of cells/comparator_sizes.py, which writes its schematic
+and symbol (`make views`) and which its layout reads. docs/comparator.md gives its sizes.
 
 ### Pin levels
 
@@ -115,6 +118,11 @@ At every corner the slowest plate in the dac is C5b_p rising, 54.8 ns at ss_2v7_
 The drivers are sized for their units only, which is listed in signoff/pending. The switch's
 worst Ron, 1082 Ohm at ss_2v7_125, meets its sizing target of 1.5 kOhm. No row of the
 specification reads these benches yet, and the sizing runs are in benches/sizing/README.md.
+
+The comparator's noise bench feeds the row noise, which the extracted comparator meets at every
+corner with a worst of 0.890 mV at ss_2v7_125 (`signoff run`, 2026-12-23). Its other benches,
+offset, common-mode range, input capacitance, kickback and supply current, run in `make
+benches` and print figures that docs/comparator.md, section Results, gathers.
 
 ## The converter's algorithm
 

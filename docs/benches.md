@@ -606,8 +606,9 @@ point of a comparator whose pMOS input device on inp is at half width, which lie
 (244.14 Hz, the converter's FFT record) to 1 GHz, 50 points a decade, with the output
 v(xdut.preamp_p, xdut.preamp_n) and the input source vid.
 
-The preamplifier's outputs preamp_p and preamp_n are labelled in the layout's top cell, so the
-probe also reaches them on the extracted netlist of a planted layout fault.
+The extracted netlist names the preamplifier's outputs preamp_p and preamp_n, and the probe
+reaches them there and on the extracted netlist of the fault half_width_input, whose noise
+signoff's fault run reads at every corner.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -741,24 +742,24 @@ Extracted:
 
 | figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| vn_rms_mv (mV) | 0.675 | 0.888 | 0.580 | 0.554 | 0.826 |
+| vn_rms_mv (mV) | 0.677 | 0.890 | 0.582 | 0.556 | 0.829 |
 | density_1mhz_nv (nV/rtHz) | 22.0 | 28.4 | 19.0 | 18.1 | 26.4 |
-| density_300mhz_nv (nV/rtHz) | 20.4 | 26.7 | 17.7 | 16.9 | 24.8 |
-| vos_mv (mV) | +6.05 | +3.60 | +2.59 | +8.30 | +9.18 |
-| trip_largest_mv, range (mV) | 8.42 | 5.49 | 2.86 | 9.45 | 12.08 |
-| delay_ns, range (ns) | 5.17 | 18.08 | 11.60 | 3.12 | 5.04 |
-| cin_largest_ff_fine (fF) | 23.2 | 24.3 | 23.3 | 23.5 | 23.0 |
-| cin_smallest_ff_fine (fF) | 20.0 | 20.4 | 20.1 | 19.9 | 20.0 |
-| cin_largest_ff_coarse (fF) | 22.4 | 22.2 | 22.8 | 22.7 | 22.2 |
-| cin_smallest_ff_coarse (fF) | 19.3 | 19.6 | 19.4 | 19.2 | 19.3 |
-| cin_largest_ff_off (fF) | 20.5 | 20.7 | 20.7 | 20.4 | 20.4 |
-| cin_four_inputs_ff (fF) | 90.2 | 90.8 | 91.8 | 91.7 | 89.6 |
-| cycle_kick_lsb (LSB) | 0.0003 | 0.0002 | 0.0003 | 0.0004 | 0.0003 |
-| kick_peak_lsb (LSB) | 0.014 | 0.007 | 0.009 | 0.020 | 0.021 |
-| en_step_lsb (LSB) | 0.114 | 0.124 | 0.101 | 0.109 | 0.131 |
-| idd_fine_ua (uA) | 45.7 | 44.5 | 43.4 | 46.6 | 47.4 |
-| idd_coarse_ua (uA) | 12.2 | 11.6 | 11.4 | 12.7 | 12.8 |
-| idd_comparators_ua (uA) | 118.9 | 113.9 | 111.9 | 122.6 | 124.0 |
+| density_300mhz_nv (nV/rtHz) | 20.5 | 26.7 | 17.7 | 16.9 | 24.8 |
+| vos_mv (mV) | -0.23 | -0.16 | -0.10 | -0.52 | -0.49 |
+| trip_largest_mv, range (mV) | 0.51 | 0.22 | 0.07 | 0.95 | 1.10 |
+| delay_ns, range (ns) | 5.85 | 20.93 | 13.53 | 3.53 | 5.63 |
+| cin_largest_ff_fine (fF) | 22.4 | 24.0 | 22.6 | 22.7 | 22.5 |
+| cin_smallest_ff_fine (fF) | 17.4 | 17.8 | 17.5 | 17.2 | 17.4 |
+| cin_largest_ff_coarse (fF) | 21.5 | 21.7 | 22.4 | 21.7 | 21.4 |
+| cin_smallest_ff_coarse (fF) | 17.3 | 17.6 | 17.4 | 17.2 | 17.3 |
+| cin_largest_ff_off (fF) | 19.3 | 19.6 | 19.5 | 19.2 | 19.2 |
+| cin_four_inputs_ff (fF) | 86.9 | 89.0 | 89.9 | 87.9 | 86.7 |
+| cycle_kick_lsb (LSB) | 0.0006 | 0.0006 | 0.0003 | 0.0007 | 0.0011 |
+| kick_peak_lsb (LSB) | 0.016 | 0.009 | 0.011 | 0.023 | 0.023 |
+| en_step_lsb (LSB) | 0.146 | 0.163 | 0.130 | 0.138 | 0.169 |
+| idd_fine_ua (uA) | 47.1 | 45.4 | 44.2 | 48.2 | 49.2 |
+| idd_coarse_ua (uA) | 12.7 | 11.9 | 11.7 | 13.2 | 13.4 |
+| idd_comparators_ua (uA) | 123.2 | 116.9 | 114.3 | 127.4 | 129.5 |
 
 Schematic:
 
@@ -775,17 +776,19 @@ Schematic:
 | idd_comparators_ua (uA) | 108.8 | 105.2 | 103.5 | 111.5 | 112.2 |
 
 On the schematic every vos_mv and trip point lies within the resolution of its search, as the
-symmetric circuit should give. The extracted cell has a systematic offset of +2.6 mV to
-+9.2 mV for the fine bias and up to +12.1 mV for the coarse bias, of one sign at every corner
-and common mode. Among its unequal nets, latch_p carries 40.3 fF of extracted capacitance
-against 37.8 fF on latch_n. Which asymmetry sets the offset has not been traced. The extracted inp carries about 12 fF more than the schematic's,
-so that the four inputs of a top plate take about 90 fF, well over the about 54 fF that the
-plate has left for them, the sampling switch's 7.9 fF and the wiring.
+symmetric circuit should give. The extracted cell has a systematic offset of -0.10 mV to
+-0.52 mV for the fine bias and up to -1.10 mV for the coarse bias. Its layout mirrors each
+differential path about the axis of its zone, with vss shields between the twin tracks. The
+extracted inp carries about 10 fF more than the schematic's, so that the four inputs of a top
+plate take 87 to 90 fF, well over the about 54 fF that the plate has left for them, the
+sampling switch's 7.9 fF and the wiring.
 
-`signoff sim signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40` gave, on the
-extracted cell, vos_mv from -9.8 mV to +17.5 mV, a mean of +6.9 mV and a sigma of 5.89 mV,
-above the 5 mV budgeted for a comparator.The same run with --schematic gave -8.3 mV to
-+14.5 mV, a mean of +1.4 mV and a sigma of 4.47 mV.
+`signoff sim signoff/sar_core.toml offset --samples 40` (tt_3v3_27, seeds 1 to 40) gave, on the
+extracted cell, vos_mv from -12.9 mV to +10.3 mV with a sigma of 4.44 mV, inside the 5 mV
+budgeted for a comparator. The same seeds on the schematic gave a sigma of 4.47 mV. Over 160
+samples of the schematic the sigma is about 5.4 mV (Sizing of sample_switch, dac_driver and
+comparator, section Comparator), so seeds 1 to 40 fall low and the budget is not met with
+margin.
 
 ### Hand check of the noise figure
 

@@ -1,0 +1,190 @@
+# The comparator
+
+The cell `comparator` makes every decision of the converter. One instance, the fine
+comparator, compares the two top plates in cycles 3 to 8. Six more, the coarse comparators,
+compare one top plate against a threshold level in cycles 1 and 2. All seven are the same cell
+and differ only in the bias current fed into ibias. Every device is a thick-oxide transistor
+(sg13_hv_nmos, sg13_hv_pmos), and the cell holds no ideal element.
+
+The cell's sizes and connections are the tables of `cells/comparator_sizes.py`. That file
+writes the schematic and symbol (`xschem/comparator.sch`, `xschem/comparator.sym`), and the
+layout (`cells/comparator.py`) reads the same tables.
+
+## Design
+
+The comparator is a static preamplifier followed by a regenerative latch and two inverters on
+each latch output.
+
+### Preamplifier
+
+The preamplifier has complementary inputs, so that its input common-mode range covers 0.85 to
+1.85 V at a 2.7 V supply, where neither pair type alone does (Design review of the plan,
+finding 15). A pMOS pair (input_p, tail tail_p) drains into a pair of diode-connected nMOS loads
+(load) at preamp_p and preamp_n. A small nMOS pair (input_n, tail tail_n) drains into two pMOS
+diodes (mirrors fold_p and fold_n), which mirror its currents crossed into the same loads. The
+pMOS pair carries the gain and sets the noise at every common mode. The nMOS pair takes over
+part of the gain at the top of the range, where the pMOS tail runs out of headroom at 2.7 V and
+-40 C. Its tail carries 1/32 of the pMOS tail, which keeps its share of the offset small.
+
+The preamplifier's gain is about 2.5 to 3. The diode loads hold its outputs near one gate-source
+voltage above vss (1.0 to 1.6 V over the corners and bias currents) whatever the input, so that
+the preamplifier needs no reset and recovers from an input of 0.3 V within the time that clk is
+low.
+
+### Latch and outputs
+
+The latch is a StrongARM latch with pMOS inputs (latch_input) on preamp_p and preamp_n, a pMOS
+tail (latch_tail) switched by clkb, a pMOS cross pair (latch_cross_p_p, latch_cross_p_n) from
+drain_p and drain_n to latch_p and latch_n, and an nMOS cross pair (latch_cross_n) on latch_p
+and latch_n. Four nMOS switches on clkb pull drain_p, drain_n, latch_p and latch_n to vss while
+clk is low. Two inverters on each side drive outp from latch_p and outn from latch_n.
+
+### Bias
+
+A current into ibias flows into two diode-connected nMOS references in parallel, the references
+of the mirrors bias_tail_n and bias_feed_p. Their widths split it one third and two thirds.
+bias_tail_n sets tail_n to 2/3 of ibias. bias_feed_p draws 4/3 of ibias from bias_p, the
+reference of the pMOS mirror bias_tail_p, which sets tail_p to 64/3 of ibias.
+
+With en low, enable_n (gate enb) shorts ibias to vss and enable_p (gate en) pulls bias_p to
+vdd, so that every bias current of the cell is off. One inverter makes enb from en and one
+makes clkb from clk.
+
+## Pins
+
+Every digital pin swings from vss to vdd.
+
+| pin | direction | kind | function |
+|---|---|---|---|
+| inp | input | analog | positive input, a top plate |
+| inn | input | analog | negative input, the other top plate or a threshold level |
+| outp | output | digital, vss to vdd | high after a decision with v(inp) > v(inn) |
+| outn | output | digital, vss to vdd | high after a decision with v(inp) < v(inn) |
+| clk | input | digital, vss to vdd | low resets the latch, high makes a decision |
+| en | input | digital, vss to vdd | high enables the bias |
+| ibias | input | bias current | current into the pin, sunk to vss |
+| vdd | supply | | 2.7 to 3.6 V |
+| vss | supply | | ground |
+
+## Operation
+
+While clk is low the latch is reset and outp = outn = vss. The preamplifier amplifies the
+input all the time, so its outputs settle while the DAC settles. When clk rises, the latch
+regenerates from the preamplifier's outputs, and outp rises to vdd if v(inp) > v(inn), outn
+otherwise. The outputs hold until clk falls. The decision budget is 30 ns from clk's rise to the
+output at vdd/2, at an input of half an LSB (1.953 mV).
+
+### Bias current
+
+| instance | current into ibias |
+|---|---|
+| fine comparator | 1.6 uA |
+| coarse comparator | 0.4 uA |
+
+The fine comparator's current is set by its noise. A coarse comparator's current is set by
+its decision time and recovery, and its noise and offset sit well inside the error that a
+coarse decision tolerates (26.6 mV at alpha = 0.97, The 2.5-bit/cycle study, section 4).
+
+### Enable
+
+en may change only while the top plates sample. A change of en switches the bias of the input
+pairs, which moves the inputs' capacitance and returns the channel charge of the input devices
+onto the inputs: cutting a coarse preamplifier's tail after cycle 2 would put about half an LSB
+onto one top plate (Design review of the plan, finding 4). While the top plates sample, the
+input source takes that charge. The latch draws no current while clk is low, so an idle
+comparator needs only clk held low.
+
+## Sizes
+
+Sizes in um. A pair has the given number of units in each half, and a mirror has the given
+number of output units for each reference unit. Each pair and mirror has two dummies of one
+finger with every terminal on its rail. Units of 1 finger throughout.
+
+| group | kind | unit W/L | units | nets |
+|---|---|---|---|---|
+| input_p | pMOS pair | 3.0/0.50 | 2 a half | inp, inn to preamp_p, preamp_n; tail tail_p |
+| input_n | nMOS pair | 0.5/0.45 | 2 a half | inp, inn to fold_p, fold_n; tail tail_n |
+| load | nMOS pair, diode-connected | 1.0/4.0 | 2 a half | preamp_p, preamp_n to vss |
+| latch_input | pMOS pair | 2.0/1.0 | 2 a half | preamp_p, preamp_n to drain_p, drain_n; tail latch_source |
+| latch_cross_n | nMOS pair, cross-coupled | 1.0/0.90 | 2 a half | latch_p, latch_n to vss |
+| fold_p | pMOS mirror | 0.5/1.0 | 1:1 (2 reference units) | fold_p to preamp_n |
+| fold_n | pMOS mirror | 0.5/1.0 | 1:1 (2 reference units) | fold_n to preamp_p |
+| bias_tail_n | nMOS mirror | 0.5/4.0 | 1:2 | ibias to tail_n |
+| bias_feed_p | nMOS mirror | 1.0/4.0 | 1:2 | ibias to bias_p |
+| bias_tail_p | pMOS mirror | 2.0/1.0 | 1:16 | bias_p to tail_p |
+| latch_tail | pMOS | 2.0/0.40 | 1 | gate clkb |
+| latch_cross_p_p, latch_cross_p_n | pMOS | 2.0/0.80 | 1 each | cross pair from drain_p, drain_n |
+| reset_drain_p, reset_drain_n, reset_latch_p, reset_latch_n | nMOS | 0.5/0.45 | 1 each | gate clkb |
+| output_first_n_p, output_first_n_n | nMOS | 0.5/0.45 | 1 each | first inverters |
+| output_first_p_p, output_first_p_n | pMOS | 1.0/0.40 | 1 each | first inverters |
+| output_n_p, output_n_n | nMOS | 1.0/0.45 | 1 each | output inverters |
+| output_p_p, output_p_n | pMOS | 2.0/0.40 | 1 each | output inverters |
+| clock_inverter_n, clock_inverter_p | nMOS, pMOS | 1.0/0.45, 2.0/0.40 | 1 each | clkb from clk |
+| enable_inverter_n, enable_inverter_p | nMOS, pMOS | 0.5/0.45, 1.0/0.40 | 1 each | enb from en |
+| enable_n, enable_p | nMOS, pMOS | 0.5/0.45, 0.5/0.40 | 1 each | ibias to vss, bias_p to vdd |
+
+## Results
+
+### Before extraction
+
+The figures below are pre-layout, from `benches/sizing/comparator.py` on the netlist of the
+schematic. Sizing of sample_switch, dac_driver and comparator, section Comparator, describes the
+runs and gives every corner. Figures after
+extraction come from signoff's runs.
+
+| figure | fine (1.6 uA) | coarse (0.4 uA) | run |
+|---|---|---|---|
+| input-referred noise, 244 Hz to 1 GHz, worst corner (ss_2v7_125) | 0.875 mV rms | 1.343 mV rms | noise |
+| slowest decision at +-1.953 mV, common mode 0.85 to 1.85 V | 5.29 ns (ss_2v7_125) | 2.94 ns (ss_2v7_125) | transient |
+| offset sigma at tt_3v3_27, seeds 1 to 40, decision with the latch, common mode 1.0 V | 4.47 mV | 4.76 mV | offset |
+| input capacitance at v(inp) = v(inn) = 1.0 V, tt_3v3_27 | 10.7 fF | 9.9 fF | cin |
+| largest input capacitance, 0.85 to 1.85 V, every threshold level and corner | 13.2 fF | 11.1 fF | cin |
+| static supply current, ibias included, tt_3v3_27 | 40.3 uA | 10.4 uA | noise |
+
+Over 160 mismatch samples the fine comparator's decision has a sigma of about 5.4 mV at 1.0 V,
+above the offset budget of 5 mV, and seeds 1 to 40 happen to fall low (Sizing of sample_switch, dac_driver and comparator,
+section Comparator).
+
+The fault half_width_input raises the noise at ss_2v7_125 from 0.875 to 1.011 mV before
+extraction, a ratio of 1.156, and moves the trip point by 138 mV.
+
+### After extraction
+
+The figures below come from signoff on the layout of cells/comparator.py extracted with "rc":
+the noise row and the fault half_width_input in `signoff run signoff/sar_core.toml`, and the
+other benches in `make benches`. Benches, section Comparator benches, gives each bench's
+method and every figure at every corner.
+
+| corner | vn_rms_mv (fine) | vos_mv (fine) | slowest decision, 0.85 to 1.85 V | supply current, fine / coarse |
+|---|---|---|---|---|
+| tt_3v3_27 | 0.677 mV | -0.23 mV | 5.9 ns | 47.1 / 12.7 uA |
+| ss_2v7_125 | 0.890 mV | -0.16 mV | 20.9 ns | 45.4 / 11.9 uA |
+| ss_2v7_m40 | 0.582 mV | -0.10 mV | 13.5 ns | 44.2 / 11.7 uA |
+| ff_3v6_m40 | 0.556 mV | -0.52 mV | 3.5 ns | 48.2 / 13.2 uA |
+| ff_3v6_125 | 0.829 mV | -0.49 mV | 5.6 ns | 49.2 / 13.4 uA |
+
+The worst noise is 0.890 mV at ss_2v7_125, against the limit of 1 mV. The supply currents are
+means over a conversion at 1 MS/s, with six decisions for the fine comparator and two for a
+coarse one, and the core's seven comparators take 114 to 129 uA of its 150 uA.
+
+The range bench decides at half an LSB either side of the trip point, at common modes of 0.85,
+1.0, 1.5 and 1.85 V, with both bias currents. Every decision goes the right way within the
+30 ns budget. At ss_2v7_125 the fine comparator takes 20.9 ns at 0.85 V and 1.0 V and 11.7 ns
+at 1.85 V. The trip points lie within 1.10 mV of zero at every corner and common mode.
+
+Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.44 mV, from
+-12.9 mV to +10.3 mV.
+
+An input takes 17.2 to 24.0 fF over 0.85 to 1.85 V, with the other input at a threshold level,
+and the fine comparator's changes by up to 6.2 fF over the range. Four inputs on a top plate
+take 87 to 90 fF. That is well over the about 54 fF that the dac leaves for four inputs, the
+sampling switch and wiring, and it is listed in signoff/pending. About 10 fF of each input is
+the layout's wiring of inp and inn.
+
+On a top plate of 5 pF a decision leaves at most 0.0011 LSB and moves the plate by at most
+0.023 LSB while it regenerates. A change of en moves a floating plate by up to 0.169 LSB, which
+is why en changes only while the top plates sample.
+
+The fault half_width_input raises the noise at ss_2v7_125 from 0.890 mV to 1.025 mV, a ratio
+of 1.152, so the noise row fails and the fault is caught, by 2.5 %. Its trip point moves to
+-138 mV, inside the search of +-150 mV.
