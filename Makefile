@@ -24,7 +24,7 @@ LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle dac_settle offset comparator_range comparator_cin kickback comparator_power
 
-.PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches test pending clean check-correction study rules weights crosscheck gallery
+.PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches test pending clean check-correction study rules weights crosscheck noisecheck gallery
 
 all: gds netlists gallery klvs-netlists
 
@@ -117,6 +117,9 @@ weights: $(TREE)
 crosscheck: $(TREE)
 	$(PY) benches/loop_crosscheck.py
 
+noisecheck: $(TREE)
+	$(PY) benches/noise_check.py --extracted build/signoff/sar_core/netlists/comparator.spice
+
 # Benches that no row of the specification reads yet print figures and gate nothing but a failed run.
 benches: all
 	@for b in $(BENCHES); do echo "== signoff sim $$b"; signoff sim signoff/sar_core.toml $$b || exit 1; done
@@ -141,6 +144,7 @@ test:
 	$(call timed,signoff)
 	$(call timed,weights)
 	$(call timed,crosscheck)
+	$(call timed,noisecheck)
 	$(call timed,benches)
 	$(call timed,mismatch)
 	@$(MAKE) --no-print-directory pending

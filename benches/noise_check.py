@@ -1,8 +1,4 @@
-"""The noise bench at one corner against a hand figure: the channel noise of the preamp's devices
-from their gm at the trip point, white over the bench's band, on the schematic netlist.
-
-    python benches/noise_check.py [--corner ss_2v7_125] [--netlist build/netlist/comparator.spice]
-"""
+"""The noise bench at one corner against a hand figure from the preamp's gm at the trip point."""
 
 import argparse
 import math
@@ -44,6 +40,7 @@ KINDS = {"input": "p", "load": "n", "mirror_out": "p", "mirror_ref": "p", "folde
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class CheckError(RuntimeError):
@@ -76,24 +73,77 @@ def header(folder, corner):
     return [f".lib {kit}/models/cornerMOShv.lib mos_{process}", f".temp {temp}", f".param {values}"]
 
 
-def probes():
-    """Control lines that print gm of every device of SIDES at the operating point."""
+def devices(text):
+    """{name: (model, w, l, drain, gate, source, m)} of the kit's hv transistors called in a
+    netlist, names in lower case."""
+    found = {}
+    for line in text.lower().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("x") or fields[5] not in MODELS.values():
+            continue
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = [round(float(values[key][:-1]) * SCALE[values[key][-1]] / 1e-6, 4) for key in ("w", "l")]
+            multiplier = int(values.get("m", "1"))
+        except (KeyError, ValueError):
+            raise CheckError(f"unreadable size in: {line.strip()}") from None
+        found[fields[0]] = (fields[5], *size, *fields[1:4], multiplier)
+    return found
+
+
+def base(net):
+    """The net a node of magic's extraction belongs to: inp__label0xt3 is inp."""
+    return net.split("__")[0]
+
+
+def units(schematic, extracted):
+    """{device: [instance of the extracted netlist]} for every device of SIDES: the extracted
+    devices of the same model, size, gate and pair of channel nets, one for each of the
+    schematic device's m. Extraction may swap drain and source, so the pair is unordered."""
+    wanted = {device for side in SIDES.values() for device in side.values()}
+    drawn = devices(schematic)
+    laid_out = devices(extracted)
+    keys = {}
+    for device in sorted(wanted):
+        if f"xm{device}" not in drawn:
+            raise CheckError(f"xm{device} is not in the schematic netlist")
+        model, width, length, drain, gate, source, _ = drawn[f"xm{device}"]
+        keys[device] = (model, width, length, gate, frozenset((drain, source)))
+    if len(set(keys.values())) < len(keys):
+        raise CheckError("two devices of the preamp have the same model, size and nets")
+    found = {device: [] for device in keys}
+    for name, (model, width, length, drain, gate, source, _) in laid_out.items():
+        key = (model, width, length, base(gate), frozenset((base(drain), base(source))))
+        for device, wanted_key in keys.items():
+            if key == wanted_key:
+                found[device].append(name)
+    for device, names in found.items():
+        if len(names) != drawn[f"xm{device}"][6]:
+            raise CheckError(f"{len(names)} extracted units of {device}, the schematic has {drawn[f'xm{device}'][6]}")
+    return found
+
+
+def probes(instances=None):
+    """Control lines that print gm of every device of SIDES at the operating point, summed over
+    its instances, which default to the schematic's xm<device>."""
     lines = []
     for side in SIDES.values():
         for role, device in side.items():
             name = f"gm_{device}"
-            lines += [f"let {name} = @n.xdut.xm{device}.n{MODELS[KINDS[role]]}[gm]", f"print {name}"]
+            model = MODELS[KINDS[role]]
+            terms = [f"@n.xdut.{instance}.n{model}[gm]" for instance in (instances or {}).get(device, [f"xm{device}"])]
+            lines += [f"let {name} = {' + '.join(terms)}", f"print {name}"]
     return lines
 
 
-def deck(bench_text, head, netlist):
+def deck(bench_text, head, netlist, instances=None):
     """The noise bench as signoff runs it, with an operating point at the trip point and the
     devices' gm printed after its own lines."""
     title, _, body = bench_text.partition("\n")
     circuit, control = body.split(".control", 1)
     control = control.split(".endc")[0]
     return "\n".join([title, *head, f".include {netlist}", circuit + ".control" + control.rstrip(),
-                      "setplot dc1", "op", *probes(), ".endc", ".end", ""])
+                      "setplot dc1", "op", *probes(instances), ".endc", ".end", ""])
 
 
 def readings(log):
@@ -153,16 +203,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="ss_2v7_125")
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
+    parser.add_argument("--extracted", type=pathlib.Path,
+                        help="run on this extracted netlist, its devices found from the schematic --netlist")
     args = parser.parse_args(argv)
     try:
         corner = corner_of(args.corner)
-        if not args.netlist.is_file():
-            raise CheckError(f"{args.netlist} is missing: make build/netlist/comparator.spice")
+        for path in filter(None, (args.netlist, args.extracted)):
+            if not path.is_file():
+                raise CheckError(f"{path} is missing")
+        instances = None
+        if args.extracted:
+            instances = units(args.netlist.read_text(), args.extracted.read_text())
+        netlist = (args.extracted or args.netlist).resolve()
         text = (ROOT / "benches" / "noise.sp").read_text()
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
             try:
-                log = bench.run(folder, "noise_check", deck(text, header(folder, corner), args.netlist.resolve()),
+                log = bench.run(folder, "noise_check", deck(text, header(folder, corner), netlist, instances),
                                 NGSPICE_TIMEOUT_S, program=NGSPICE, env=dict(os.environ, PDK="ihp-sg13g2"))
             except bench.BenchError as error:
                 raise CheckError(str(error)) from None

@@ -1,5 +1,5 @@
-"""The comparator's benches: their bias currents against the cell's table, their ports, the
-configuration, and benches/noise_check.py, the hand check of the noise figure."""
+"""The comparator's benches against the cell's table and the configuration, and the hand check
+of the noise figure."""
 
 import importlib.util
 import math
@@ -235,6 +235,63 @@ def test_the_deck_is_the_bench_with_an_operating_point_and_the_probes_after_it(t
     after = built.split(control)[1]
     assert after.index("op\n") < after.index("let gm_input_p_a = @n.xdut.xminput_p_a.nsg13_hv_pmos[gm]") < after.index(".endc")
     assert built.count("[gm]") == 10
+
+
+# devices of the extracted netlist
+
+def case_netlists():
+    return ((CASES / "noise_check_schematic.spice").read_text(), (CASES / "noise_check_extracted.spice").read_text())
+
+
+def test_each_device_finds_its_extracted_units_with_drain_and_source_either_way():
+    found = check.units(*case_netlists())
+    assert found["input_p_a"] == ["x10", "x11"] and found["input_n_b"] == ["x22", "x23"]
+    assert found["fold_p_ref"] == ["x40", "x41"] and found["fold_p_out"] == ["x42", "x43"]
+    assert sorted(sum(found.values(), [])) == sorted(f"x{n}" for n in (10, 11, 12, 13, 20, 21, 22, 23, 30, 31, 32, 33,
+                                                                           40, 41, 42, 43, 50, 51, 52, 53))
+
+
+def test_a_continued_line_is_read_as_one_device():
+    schematic, extracted = case_netlists()
+    folded = extracted.replace(" w=3u l=0.5u pre_layout=0", "\n+ w=3u l=0.5u pre_layout=0")
+    assert check.units(schematic, folded) == check.units(schematic, extracted)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("X11 ", "* X11 "), "1 extracted units of input_p_a, the schematic has 2"),
+    (lambda text: text.replace(".ends", "X12b preamp_n inn tail_p vdd sg13_hv_pmos w=3u l=0.5u\n.ends"),
+     "3 extracted units of input_p_b"),
+    (lambda text: text.replace("X52 preamp_p__a_1_2t6 fold_n__a_2_3t4 vdd__label7xt14 vdd__label7xt1 sg13_hv_pmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u",
+                               "X52 preamp_p__a_1_2t6 fold_n__a_2_3t4 vdd__label7xt14 vdd__label7xt1 sg13_hv_pmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.25u"),
+     "1 extracted units of fold_n_out"),
+    (lambda text: text.replace("X30 preamp_p__a_1_2t2 preamp_p__a_1_2t3", "X30 preamp_p__a_1_2t2 preamp_n__a_1_2t3"),
+     "1 extracted units of load_a"),
+    (lambda text: text.replace("w=1u l=4u", "w=1 l=4u", 1), "unreadable size"),
+    (lambda text: text.replace("w=3u", "w=3x", 1), "unreadable size"),
+])
+def test_a_missing_extra_resized_rewired_or_garbled_unit_fails(edit, message):
+    schematic, extracted = case_netlists()
+    with pytest.raises(check.CheckError, match=message):
+        check.units(schematic, edit(extracted))
+
+
+def test_a_schematic_without_a_device_of_the_preamp_fails():
+    schematic, extracted = case_netlists()
+    with pytest.raises(check.CheckError, match="xmload_b is not in the schematic netlist"):
+        check.units(schematic.replace("XMload_b ", "XMload_c "), extracted)
+
+
+def test_the_probes_sum_the_units_of_a_device():
+    lines = check.probes({"input_p_a": ["x10", "x11"]})
+    assert lines[0] == "let gm_input_p_a = @n.xdut.x10.nsg13_hv_pmos[gm] + @n.xdut.x11.nsg13_hv_pmos[gm]"
+    assert "let gm_load_a = @n.xdut.xmload_a.nsg13_hv_nmos[gm]" in lines
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path, capsys):
+    schematic = tmp_path / "comparator.spice"
+    schematic.write_text(case_netlists()[0])
+    assert check.main(["--netlist", str(schematic), "--extracted", str(tmp_path / "none.spice")]) == 1
+    assert "none.spice is missing" in capsys.readouterr().out
 
 
 def fake_ngspice(tmp_path, monkeypatch, body):

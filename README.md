@@ -12,8 +12,9 @@ specification is signoff/sar_core.limits.toml, and what is still open is signoff
 ## Set-up and build, on a fresh machine
 
     make          # creates .venv, draws every layout (build/gds), netlists every schematic (build/netlist)
-    make test     # builds, runs pytest, the own layout rules, the kit's KLayout LVS deck and
-                  # `signoff run` on each configuration, prints signoff/pending
+    make test     # builds, runs pytest, the own layout rules, the kit's KLayout LVS deck,
+                  # `signoff run` on each configuration, the checks on its extracted netlists
+                  # and the benches, prints signoff/pending
 
 `make` needs `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which
 installs what is missing (Debian's make and python3-venv, Python packages from PyPI into .venv)

@@ -792,14 +792,21 @@ margin.
 
 ### Hand check of the noise figure
 
-benches/noise_check.py runs the noise deck as signoff does, on the schematic netlist at one
-corner (ss_2v7_125 unless --corner names another), and reads the gm of every device whose
-drain current reaches a preamplifier output from an operating point at the trip point. For
-each output these are the pMOS input half, the diode load, the fold mirror's output, and,
-through the fold mirror of gain A = gm_out / gm_ref, the mirror's reference and the nMOS input
-half that drains into it.
+benches/noise_check.py runs the noise deck as signoff does at one corner (ss_2v7_125 unless
+--corner names another) and reads the gm of every device whose drain current reaches a
+preamplifier output from an operating point at the trip point. For each output these are the
+pMOS input half, the diode load, the fold mirror's output, and, through the fold mirror of gain
+A = gm_out / gm_ref, the mirror's reference and the nMOS input half that drains into it. It runs
+on the schematic netlist, or with --extracted on the netlist that signoff extracted with "rc".
+In the extracted netlist each of these devices is the sum of its units, found by model, size,
+gate and the pair of channel nets, since the extraction may swap drain and source. A device
+whose count of units differs from its m on the schematic fails the check.
 
     .venv/bin/python benches/noise_check.py
+    make noisecheck
+
+`make test` runs the schematic form in pytest and the extracted form as `make noisecheck` after
+signoff.
 
 The hand figure takes channel noise 4kT (2/3) gm for each device, white over the band, and
 refers both outputs' noise currents to the input through the differential transconductance
@@ -810,10 +817,14 @@ gm_p + A gm_n:
 It leaves out flicker noise, the induced gate noise, and the channel noise above (2/3) gm that
 the kit's models give in moderate inversion, which all raise the bench's figure. The check
 passes when vn_rms_mv lies between 1.0 and 1.6 times the hand figure. On the schematic it lies
-1.24 to 1.31 times above at every corner, 0.853 mV against 0.651 mV at ss_2v7_125, so a factor
-of 2 either way falls outside the band, and so does a factor of 2 in noise power.
+1.24 to 1.31 times above at every corner, 0.853 mV against 0.651 mV at ss_2v7_125. On the
+extracted comparator at ss_2v7_125 (`make noisecheck`, 2026-12-23) it is 0.890 mV against
+0.651 mV, 1.368 times above. There the two units of a pMOS input half give 88.8 uS together,
+as the schematic's device of m = 2 does, so the hand figure is the same on both netlists and
+the wiring's resistance and capacitance raise the bench's figure by 4 %. So a factor of 2 either way falls outside the band, and
+so does a factor of 2 in noise power.
 
-The check fails, and names the reason, when PDK_ROOT is not set, the netlist is missing, the
+The check fails, and names the reason, when PDK_ROOT is not set, a netlist is missing, the
 corner is not one of the locked limits, ngspice does not start, runs longer than 300 s, exits
 non-zero or logs an error line, and when a gm or vn_rms_mv is missing, garbled or not a
 positive number.

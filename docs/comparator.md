@@ -163,7 +163,9 @@ method and every figure at every corner.
 | ff_3v6_m40 | 0.556 mV | -0.52 mV | 3.5 ns | 48.2 / 13.2 uA |
 | ff_3v6_125 | 0.829 mV | -0.49 mV | 5.6 ns | 49.2 / 13.4 uA |
 
-The worst noise is 0.890 mV at ss_2v7_125, against the limit of 1 mV. The supply currents are
+The worst noise is 0.890 mV at ss_2v7_125, against the limit of 1 mV. It lies 1.368 times
+above a hand figure from the extracted devices' gm, inside the 1.0 to 1.6 that the hand check
+allows (Benches, section Hand check of the noise figure). The supply currents are
 means over a conversion at 1 MS/s, with six decisions for the fine comparator and two for a
 coarse one, and the core's seven comparators take 114 to 129 uA of its 150 uA.
 
