@@ -26,8 +26,8 @@ let smallest_fine = 1e6
 let smallest_coarse = 1e6
 let smallest_off = 1e6
 
-* v(inp) from 0.85 V to 1.85 V in 12.5 mV steps
-let points = 850 + 12.5 * vector(81)
+* v(inp) from 0.85 V to 1.85 V in 25 mV steps, every threshold level on the grid
+let points = 850 + 25 * vector(41)
 
 * one AC point at 1 MHz a level, clk low
 * The reset latch leaves the preamp amplifying, so the Miller part of its input devices is in.
@@ -43,7 +43,7 @@ foreach level_mv $levels
   let largest = 0
   let smallest = 1e6
   let index = 0
-  repeat 81
+  repeat 41
     let value = points[index] * 1m
     alter @vinp[dc] = value
     ac lin 1 1meg 1meg

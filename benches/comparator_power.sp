@@ -28,11 +28,12 @@ Ccoarse_n outn_coarse 0 10f
 
 * Gear steps and a tenth of the default reltol, since trapezoidal steps fail to converge at
 * some clk edges and the default reltol turns decisions up to 1.2 mV from the trip point.
+* Steps of up to 0.5 ns in place of the tran step's 0.1 ns take a third of the run time.
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-tran 0.1n 3u
+tran 0.1n 3u 0 0.5n
 
 * second conversion, every decision in it, whichever way the cell's offset turns it
 let either_fine = v(outp_fine) + v(outn_fine)

@@ -4,14 +4,15 @@ Ven en 0 {vdd}
 Ibias vdd ibias 1.6u
 Vhalf half 0 {vdd/2}
 
-* clk crosses vdd/2 at 60.05 ns and 160.05 ns, high for 40 ns of each 100 ns cycle
-Vclk clk 0 pulse(0 {vdd} 60n 0.1n 0.1n 40n 100n)
+* clk crosses vdd/2 at 20.05 ns and 120.05 ns, high for 40 ns of each 100 ns cycle
+* The first cycle starts 40 ns into its low phase, since the latch is reset at the operating point.
+Vclk clk 0 pulse(0 {vdd} 20n 0.1n 0.1n 40n 100n)
 
-* vid = v(inp) - v(inn), the trip point less d in the first cycle and plus d from 101 ns,
+* vid = v(inp) - v(inn), the trip point less d in the first cycle and plus d from 61 ns,
 * with d the gain of Estep
 Vcm cm 0 1.0
 Vtrip trip 0 0
-Vpattern pattern 0 pwl(0 -1 101n -1 101.2n 1)
+Vpattern pattern 0 pwl(0 -1 61n -1 61.2n 1)
 Estep id trip pattern 0 0
 Einp inp cm id 0 0.5
 Einn inn cm id 0 -0.5
@@ -19,6 +20,8 @@ Xdut inp inn outp outn clk en ibias vdd 0 comparator
 
 * Gear steps and a tenth of the default reltol, since trapezoidal steps fail to converge at
 * some clk edges and the default reltol turns decisions up to 1.2 mV from the trip point.
+* Steps of up to 0.5 ns in place of the tran step's 0.1 ns take a third of the run time, and
+* on the extracted cell they moved a trip point by one step of the search and a decision by 2 ps.
 .options method=gear reltol=1e-4
 
 .control
@@ -53,9 +56,9 @@ foreach current $currents
       let middle = ($low_v + $high_v) / 2
       set middle_v = "$&middle"
       alter @vtrip[dc] = $middle_v
-      tran 0.1n 191n
-      meas tran outp_v find v(outp) at=190.05n
-      meas tran outn_v find v(outn) at=190.05n
+      tran 0.1n 151n 0 0.5n
+      meas tran outp_v find v(outp) at=150.05n
+      meas tran outn_v find v(outn) at=150.05n
       if outp_v > outn_v
         set high_v = "$middle_v"
       else
@@ -72,19 +75,19 @@ foreach current $currents
 
     * half an LSB each side, after a decision the other way
     alter estep gain = 1.953m
-    tran 0.1n 191n
+    tran 0.1n 151n 0 0.5n
     let decision = v(outp) - v(outn)
-    meas tran above_s when decision=v(half) rise=1 from=160.05n to=190.05n
-    let delay_ns_{$case}_above = (above_s - 160.05n) * 1e9
+    meas tran above_s when decision=v(half) rise=1 from=120.05n to=150.05n
+    let delay_ns_{$case}_above = (above_s - 120.05n) * 1e9
     print delay_ns_{$case}_above
     let {$store}.delay_worst = max({$store}.delay_worst, delay_ns_{$case}_above)
     destroy
 
     alter estep gain = -1.953m
-    tran 0.1n 191n
+    tran 0.1n 151n 0 0.5n
     let decision = v(outn) - v(outp)
-    meas tran below_s when decision=v(half) rise=1 from=160.05n to=190.05n
-    let delay_ns_{$case}_below = (below_s - 160.05n) * 1e9
+    meas tran below_s when decision=v(half) rise=1 from=120.05n to=150.05n
+    let delay_ns_{$case}_below = (below_s - 120.05n) * 1e9
     print delay_ns_{$case}_below
     let {$store}.delay_worst = max({$store}.delay_worst, delay_ns_{$case}_below)
     destroy

@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Ibias vdd ibias 1.6u
 Vhalf half 0 {vdd/2}
-Vclk clk 0 pulse(0 {vdd} 60n 0.1n 0.1n 40n 100n)
+Vclk clk 0 pulse(0 {vdd} 20n 0.1n 0.1n 40n 100n)
 
 * inputs about the fine common mode, vid = v(inp) - v(inn)
 Vcm cm 0 {vref/2}
@@ -14,27 +14,30 @@ Xdut inp inn outp outn clk en ibias vdd 0 comparator
 
 * Gear steps and a tenth of the default reltol, since trapezoidal steps fail to converge at
 * some clk edges and the default reltol turns decisions up to 1.2 mV from the trip point.
+* Steps of up to 0.5 ns in place of the tran step's 0.1 ns take a third of the run time, and
+* on the extracted cell they moved a trip point by one step of the search and a decision by 2 ps.
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
 * Each step decides twice and reads the second decision, 30 ns after clk rises through vdd/2
-* at 160.05 ns. A first decision from the operating point starts from a state that no decision
-* in the converter sees, and on the extracted cell it turned 4.6 mV away.
+* at 120.05 ns. A first decision from the operating point starts from a state that no decision
+* in the converter sees, and on the extracted cell it turned 4.6 mV away. The first cycle
+* starts 40 ns into its low phase, since the latch is reset at the operating point.
 
 * span ends, each decided within 30 ns or the run is void
 alter @vid[dc] = 150m
-tran 0.1n 191n
+tran 0.1n 151n 0 0.5n
 let decision = v(outp) - v(outn)
-meas tran high_end_s when decision=v(half) rise=1 from=160.05n to=190.05n
-let high_end_ns = (high_end_s - 160.05n) * 1e9
+meas tran high_end_s when decision=v(half) rise=1 from=120.05n to=150.05n
+let high_end_ns = (high_end_s - 120.05n) * 1e9
 print high_end_ns
 alter @vid[dc] = -150m
-tran 0.1n 191n
+tran 0.1n 151n 0 0.5n
 let decision = v(outn) - v(outp)
-meas tran low_end_s when decision=v(half) rise=1 from=160.05n to=190.05n
-let low_end_ns = (low_end_s - 160.05n) * 1e9
+meas tran low_end_s when decision=v(half) rise=1 from=120.05n to=150.05n
+let low_end_ns = (low_end_s - 120.05n) * 1e9
 print low_end_ns
 
 * bisection, 18 uV left
@@ -44,9 +47,9 @@ repeat 14
   let middle = ($low_v + $high_v) / 2
   set middle_v = "$&middle"
   alter @vid[dc] = $middle_v
-  tran 0.1n 191n
-  meas tran outp_v find v(outp) at=190.05n
-  meas tran outn_v find v(outn) at=190.05n
+  tran 0.1n 151n 0 0.5n
+  meas tran outp_v find v(outp) at=150.05n
+  meas tran outn_v find v(outn) at=150.05n
   if outp_v > outn_v
     set high_v = "$middle_v"
   else

@@ -624,10 +624,11 @@ point.
 ### Offset bench
 
 The offset bench finds the trip point of the whole decision at the fine common mode. Each step
-is one transient of two cycles at the same vid, with clk rising through vdd/2 at 60.05 ns and
-160.05 ns, and reads which output is higher 30 ns after the second rise. The first decision only
+is one transient of two cycles at the same vid, with clk rising through vdd/2 at 20.05 ns and
+120.05 ns, and reads which output is higher 30 ns after the second rise. The first decision only
 sets the state in which the second starts, as in the converter, where every decision follows
-another. A first decision from the operating point starts from a state that no decision in the
+another. The first cycle starts 40 ns into its low phase, since the latch is already reset at
+the operating point, and the second has the converter's 60 ns of reset before it. A first decision from the operating point starts from a state that no decision in the
 converter sees, and on the extracted cell at ss_2v7_m40 it turned at -2.0 mV where the second
 turned at +2.6 mV, whichever way the first had gone. Fourteen halvings of the span from
 -150 mV to +150 mV leave 18 uV. Before the search, vid at +150 mV and at -150 mV must each
@@ -648,7 +649,7 @@ The range bench takes the fine and the coarse bias at common modes of 0.85 V, 1.
 1.85 V. In each case it first finds the trip point with 11 halvings of the span from -150 mV to
 +150 mV, from the second of two equal decisions as in the offset bench. Then it runs two cycles
 twice. The input stands half an LSB on one side of the trip point in the first cycle and moves
-to half an LSB on the other side 1 ns after clk falls, and the second decision, from 160.05 ns,
+to half an LSB on the other side 1 ns after clk falls, and the second decision, from 120.05 ns,
 must go the new way within 30 ns. Each side of the trip point is decided once in this way.
 
 | figure | unit | meaning |
@@ -666,7 +667,7 @@ measure that found nothing. This was seen on a copy of the deck whose window was
 ### Input capacitance bench
 
 The capacitance bench drives inp with a 1 MHz AC source and reads the capacitance
--Im(i(vinp)) / (2 pi f) at every v(inp) from 0.85 V to 1.85 V in 12.5 mV steps, with clk low.
+-Im(i(vinp)) / (2 pi f) at every v(inp) from 0.85 V to 1.85 V in 25 mV steps, with clk low.
 The reset latch leaves the preamplifier amplifying, so the Miller part of the input devices'
 gate-drain capacitance is included near v(inp) = v(inn). The fine comparator's inn sits at
 1.0 V, the common mode of the other top plate. A coarse comparator's inn sits at each threshold
@@ -728,7 +729,10 @@ The transient decks integrate with Gear's method and reltol = 1e-4. With trapezo
 clk edges failed to converge at ff_3v6_m40 ("timestep too small" on the ibias net). With the
 default reltol and steps of up to 0.1 ns, decisions near the trip point on the symmetric
 schematic went the wrong way by up to 1.2 mV. With both settings every trip point on the
-schematic lies within the resolution of its search.
+schematic lies within the resolution of its search. The decks limit the step to 0.5 ns, five
+times the tran step, which takes about a third of the run time of steps limited to 0.1 ns. On
+one sample of the extracted cell at tt_3v3_27 the offset bench's trip point moved by one step of
+its search, 18 uV, and its decision times by 2 ps.
 
 ### Results
 
@@ -745,21 +749,21 @@ Extracted:
 | vn_rms_mv (mV) | 0.677 | 0.890 | 0.582 | 0.556 | 0.829 |
 | density_1mhz_nv (nV/rtHz) | 22.0 | 28.4 | 19.0 | 18.1 | 26.4 |
 | density_300mhz_nv (nV/rtHz) | 20.5 | 26.7 | 17.7 | 16.9 | 24.8 |
-| vos_mv (mV) | -0.23 | -0.16 | -0.10 | -0.52 | -0.49 |
+| vos_mv (mV) | -0.23 | -0.14 | -0.10 | -0.50 | -0.49 |
 | trip_largest_mv, range (mV) | 0.51 | 0.22 | 0.07 | 0.95 | 1.10 |
-| delay_ns, range (ns) | 5.85 | 20.93 | 13.53 | 3.53 | 5.63 |
+| delay_ns, range (ns) | 5.71 | 20.82 | 13.43 | 3.46 | 5.45 |
 | cin_largest_ff_fine (fF) | 22.4 | 24.0 | 22.6 | 22.7 | 22.5 |
 | cin_smallest_ff_fine (fF) | 17.4 | 17.8 | 17.5 | 17.2 | 17.4 |
 | cin_largest_ff_coarse (fF) | 21.5 | 21.7 | 22.4 | 21.7 | 21.4 |
 | cin_smallest_ff_coarse (fF) | 17.3 | 17.6 | 17.4 | 17.2 | 17.3 |
 | cin_largest_ff_off (fF) | 19.3 | 19.6 | 19.5 | 19.2 | 19.2 |
-| cin_four_inputs_ff (fF) | 86.9 | 89.0 | 89.9 | 87.9 | 86.7 |
+| cin_four_inputs_ff (fF) | 86.8 | 89.0 | 89.9 | 87.9 | 86.7 |
 | cycle_kick_lsb (LSB) | 0.0006 | 0.0006 | 0.0003 | 0.0007 | 0.0011 |
 | kick_peak_lsb (LSB) | 0.016 | 0.009 | 0.011 | 0.023 | 0.023 |
 | en_step_lsb (LSB) | 0.146 | 0.163 | 0.130 | 0.138 | 0.169 |
-| idd_fine_ua (uA) | 47.1 | 45.4 | 44.2 | 48.2 | 49.2 |
-| idd_coarse_ua (uA) | 12.7 | 11.9 | 11.7 | 13.2 | 13.4 |
-| idd_comparators_ua (uA) | 123.2 | 116.9 | 114.3 | 127.4 | 129.5 |
+| idd_fine_ua (uA) | 47.0 | 45.4 | 44.1 | 48.1 | 49.1 |
+| idd_coarse_ua (uA) | 12.6 | 11.9 | 11.7 | 13.2 | 13.3 |
+| idd_comparators_ua (uA) | 122.9 | 116.8 | 114.1 | 127.1 | 129.1 |
 
 Schematic:
 
@@ -768,16 +772,16 @@ Schematic:
 | vn_rms_mv (mV) | 0.648 | 0.853 | 0.556 | 0.530 | 0.794 |
 | vos_mv (mV) | +0.009 | -0.009 | +0.009 | +0.009 | +0.009 |
 | trip_largest_mv, range (mV) | 0.073 | 0.073 | 0.073 | 0.073 | 0.073 |
-| delay_ns, range (ns) | 1.64 | 5.27 | 3.29 | 1.04 | 1.68 |
+| delay_ns, range (ns) | 1.65 | 5.15 | 3.25 | 1.04 | 1.68 |
 | cin_largest_ff_fine (fF) | 11.3 | 12.4 | 11.4 | 11.8 | 11.3 |
 | cin_largest_ff_coarse (fF) | 10.4 | 10.4 | 11.1 | 10.9 | 10.4 |
 | cin_four_inputs_ff (fF) | 42.6 | 43.5 | 44.8 | 44.5 | 42.6 |
 | en_step_lsb (LSB) | 0.145 | 0.157 | 0.128 | 0.141 | 0.170 |
-| idd_comparators_ua (uA) | 108.8 | 105.2 | 103.5 | 111.5 | 112.2 |
+| idd_comparators_ua (uA) | 108.8 | 105.1 | 103.5 | 111.5 | 112.2 |
 
 On the schematic every vos_mv and trip point lies within the resolution of its search, as the
 symmetric circuit should give. The extracted cell has a systematic offset of -0.10 mV to
--0.52 mV for the fine bias and up to -1.10 mV for the coarse bias. Its layout mirrors each
+-0.50 mV for the fine bias and up to -1.10 mV for the coarse bias. Its layout mirrors each
 differential path about the axis of its zone, with vss shields between the twin tracks. The
 extracted inp carries about 10 fF more than the schematic's, so that the four inputs of a top
 plate take 87 to 90 fF, well over the about 54 fF that the plate has left for them, the

@@ -157,11 +157,11 @@ method and every figure at every corner.
 
 | corner | vn_rms_mv (fine) | vos_mv (fine) | slowest decision, 0.85 to 1.85 V | supply current, fine / coarse |
 |---|---|---|---|---|
-| tt_3v3_27 | 0.677 mV | -0.23 mV | 5.9 ns | 47.1 / 12.7 uA |
-| ss_2v7_125 | 0.890 mV | -0.16 mV | 20.9 ns | 45.4 / 11.9 uA |
-| ss_2v7_m40 | 0.582 mV | -0.10 mV | 13.5 ns | 44.2 / 11.7 uA |
-| ff_3v6_m40 | 0.556 mV | -0.52 mV | 3.5 ns | 48.2 / 13.2 uA |
-| ff_3v6_125 | 0.829 mV | -0.49 mV | 5.6 ns | 49.2 / 13.4 uA |
+| tt_3v3_27 | 0.677 mV | -0.23 mV | 5.7 ns | 47.0 / 12.6 uA |
+| ss_2v7_125 | 0.890 mV | -0.14 mV | 20.8 ns | 45.4 / 11.9 uA |
+| ss_2v7_m40 | 0.582 mV | -0.10 mV | 13.4 ns | 44.1 / 11.7 uA |
+| ff_3v6_m40 | 0.556 mV | -0.50 mV | 3.5 ns | 48.1 / 13.2 uA |
+| ff_3v6_125 | 0.829 mV | -0.49 mV | 5.5 ns | 49.1 / 13.3 uA |
 
 The worst noise is 0.890 mV at ss_2v7_125, against the limit of 1 mV. It lies 1.368 times
 above a hand figure from the extracted devices' gm, inside the 1.0 to 1.6 that the hand check
@@ -171,7 +171,7 @@ coarse one, and the core's seven comparators take 114 to 129 uA of its 150 uA.
 
 The range bench decides at half an LSB either side of the trip point, at common modes of 0.85,
 1.0, 1.5 and 1.85 V, with both bias currents. Every decision goes the right way within the
-30 ns budget. At ss_2v7_125 the fine comparator takes 20.9 ns at 0.85 V and 1.0 V and 11.7 ns
+30 ns budget. At ss_2v7_125 the fine comparator takes 20.8 ns at 0.85 V and 1.0 V and 11.5 ns
 at 1.85 V. The trip points lie within 1.10 mV of zero at every corner and common mode.
 
 Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.44 mV, from

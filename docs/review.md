@@ -22,7 +22,7 @@ built yet, the row says what will cover it.
 | 12. Solid group stripes leave a symmetric gradient uncancelled | Interleaved columns for the large groups, and a test with linear and quadratic gradients | Not built yet. Interleaved columns in walledcap.primitives.caparray, with a placement test under linear and quadratic gradients, will cover it. | none yet |
 | 13. "c" extraction is neither cheap to avoid nor a bound on settling | "rc" extraction on every cell, and the loop's weights by .ac or .op where a transient is too slow | In part. benches/loop_crosscheck.py compares the loop's weights with an .ac run on the extracted array (`make crosscheck`). Not built yet is "rc" extraction of dac_array and dac, which signoff/sar_core.toml still extracts with "c". | `make crosscheck` (`make test`, 2026-12-23) |
 | 14. The slowest drivers are the small groups', through their wiring | Drivers sized for their group's units plus the extracted wiring, and settling measured in the dac | In part. The dac_settle bench measures every group's settling in the extracted dac, with its figures in docs/benches.md. The drivers are not yet resized for their wiring. | `signoff sim signoff/sar_core.toml dac_settle` (docs/benches.md) |
-| 15. Neither input pair type covers the comparator's common-mode range | Complementary inputs or a level shift, weighed against the input capacitance | The comparator has complementary inputs, a pMOS pair that carries the gain and the noise and a small nMOS pair folded into the same loads, which keeps the input capacitance near that of the pMOS pair alone. The comparator_range bench decides at half an LSB either side of the trip point at a common mode of 0.85, 1.0, 1.5 and 1.85 V, with the fine and the coarse bias, at every corner. Every decision is right, the slowest takes 20.9 ns of the 30 ns budget (ss_2v7_125, fine bias), and a wrong or late decision voids the run. | `signoff run signoff/sar_core.toml`, comparator_range bench (`make test`, 2026-12-23) |
+| 15. Neither input pair type covers the comparator's common-mode range | Complementary inputs or a level shift, weighed against the input capacitance | The comparator has complementary inputs, a pMOS pair that carries the gain and the noise and a small nMOS pair folded into the same loads, which keeps the input capacitance near that of the pMOS pair alone. The comparator_range bench decides at half an LSB either side of the trip point at a common mode of 0.85, 1.0, 1.5 and 1.85 V, with the fine and the coarse bias, at every corner. Every decision is right, the slowest takes 20.8 ns of the 30 ns budget (ss_2v7_125, fine bias), and a wrong or late decision voids the run. | `signoff run signoff/sar_core.toml`, comparator_range bench (`make test`, 2026-12-23) |
 | 16. The C2 fault's expectation was its shortfall, not its DNL | The fault states the DNL expected | C2 falls 0.877 LSB short (1 - 63/511), but the dnl row takes the largest DNL with an endpoint fit. `python -m walledcap.sar.study` prints the expected DNL from unit counts with ideal comparators, +1.018 LSB at code 704 (docs/study.md, section 6), and tests/test_sar.py::test_c2_missing_unit_dnl holds it. From the faulted array's extracted weights with ideal comparators the expected DNL is 0.921 LSB at code 576, printed as dnl_lsb by `signoff sim signoff/sar_core.toml loop --corner tt_3v3_27` in a copy of the tree after `patch -p1 < tests/faults/c2_missing_unit.patch` and `make all`. | `python -m walledcap.sar.study` and the patched `signoff sim`, 2026-12-23 |
 
 The capacitance of row 1 is calculated from the kit's model cmim_core at the typical corner,
