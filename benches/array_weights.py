@@ -1,9 +1,10 @@
 """Weights and top-plate parasitics of dac_array from its extracted netlist, against the hand
 calculation of the kit's cap_cmim model."""
 
-import re
 import sys
 from collections import defaultdict
+
+from walledcap import bench
 
 AREA_FF_UM2 = 1.5                 # cmim_core, typical
 PERIMETER_FF_UM = 0.040
@@ -17,19 +18,16 @@ DEVICE_PARAMETERS = ("w", "l", "m")
 DEVICE_NOTE = ("the device figures apply the hand formula to the netlist's own w and l, so they "
                "catch a unit count or a unit size only")
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
 class NetlistError(ValueError):
     pass
 
 
 def number(text):
     """A SPICE number with an optional scale suffix (2.5u, 1.5e-16)."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * _SI[match.group(2)]
+    try:
+        return bench.spice_number(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 def _device(words, line):

@@ -40,7 +40,6 @@ KINDS = {"input": "p", "load": "n", "mirror_out": "p", "mirror_ref": "p", "folde
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class CheckError(RuntimeError):
@@ -83,7 +82,7 @@ def devices(text):
             continue
         values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         try:
-            size = [round(float(values[key][:-1]) * SCALE[values[key][-1]] / 1e-6, 4) for key in ("w", "l")]
+            size = [round(bench.spice_number(values[key]) / 1e-6, 4) for key in ("w", "l")]
             multiplier = int(values.get("m", "1"))
         except (KeyError, ValueError):
             raise CheckError(f"unreadable size in: {line.strip()}") from None

@@ -243,6 +243,18 @@ def case_netlists():
     return ((CASES / "noise_check_schematic.spice").read_text(), (CASES / "noise_check_extracted.spice").read_text())
 
 
+@pytest.mark.parametrize("text, value", [("2.5u", 2.5e-6), ("1.5e-16", 1.5e-16), ("3", 3.0), (" 0.45u ", 0.45e-6),
+                                         ("4.00u", 4e-6), ("17f", 17e-15)])
+def test_a_spice_number_takes_its_scale(text, value):
+    assert check.bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["3x", "", "u", "1.2q", "1meg", "w=3u"])
+def test_a_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError, match="not a number"):
+        check.bench.spice_number(text)
+
+
 def test_each_device_finds_its_extracted_units_with_drain_and_source_either_way():
     found = check.units(*case_netlists())
     assert found["input_p_a"] == ["x10", "x11"] and found["input_n_b"] == ["x22", "x23"]
@@ -266,7 +278,8 @@ def test_a_continued_line_is_read_as_one_device():
      "1 extracted units of fold_n_out"),
     (lambda text: text.replace("X30 preamp_p__a_1_2t2 preamp_p__a_1_2t3", "X30 preamp_p__a_1_2t2 preamp_n__a_1_2t3"),
      "1 extracted units of load_a"),
-    (lambda text: text.replace("w=1u l=4u", "w=1 l=4u", 1), "unreadable size"),
+    (lambda text: text.replace("w=1u l=4u", "w=1u l=4", 1), "1 extracted units of load_a"),
+    (lambda text: text.replace("l=4u", "", 1), "unreadable size"),
     (lambda text: text.replace("w=3u", "w=3x", 1), "unreadable size"),
 ])
 def test_a_missing_extra_resized_rewired_or_garbled_unit_fails(edit, message):

@@ -24,6 +24,18 @@ def setting(name, convert=float):
         raise BenchError(f"{name} = {value!r} is not a number") from None
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)([fpnum]?)")
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (2.5u, 1.5e-16); ValueError when garbled."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such (command|vector)|unable to open|too (few|many) parameters|failed", re.I | re.M)
 
