@@ -69,14 +69,12 @@ def deck(header, netlist, vref, vdd):
         lines.append(f"let to_vss_{plate} = abs(v(xdac.{plate}) - v(vss))")
 
     # last exit from the band, and the error left at the window's end
-    names = []
+    # meas prints each reading itself. A print of the same names would log each one twice.
     for k, edge in enumerate(plan):
         error = f"{'to_vref' if edge.rising else 'to_vss'}_{edge.plate}"
         start, end = edge_start_ns(k), window_end_ns(k)
         lines.append(f"meas tran last_{k:02d} when {error}={BAND_V:g} cross=last from={ns(start)} to={ns(end)}")
         lines.append(f"meas tran left_{k:02d} find {error} at={ns(end)}")
-        names += [f"last_{k:02d}", f"left_{k:02d}"]
-    lines += [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

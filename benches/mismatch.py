@@ -17,7 +17,10 @@ from walledcap import bench
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/primitives.toml"
 CORNER = "tt_3v3_27"
-SAMPLES = 30
+
+# The mirrors' hand check needs each deviation known to about 7 %, which takes 100 samples. The
+# pairs have no such check and keep 30, so that the run stays within 3 minutes on 2 cores.
+SAMPLES = {"mirror": 100, "pair": 30}
 SIGNOFF_TIMEOUT_S = 1800
 
 # bench: cell prefix in the configuration, signed figure in the log, what it is and its unit
@@ -30,9 +33,11 @@ KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 KIT_MODELS = {"n": "nmos", "p": "pmos"}
 KIT_TERMS = ("delvto", "factuo", "dw", "dl")
 
-# A deviation over 30 samples is known to about 13 %, so a mirror's lies within this factor
-# of its hand figure, and one off by a factor of 2 lies outside.
-HAND_FACTOR = 1.5
+# In make mismatch the mirrors' deviations lie 0.90 to 1.16 times their hand figures, 1.02 on
+# average, and the band lies about that mean. Its ends are less than a factor of 2 apart, so a
+# deviation at twice or half of one inside the band lies outside it.
+HAND_RATIO_LOW = 0.75
+HAND_RATIO_HIGH = 1.35
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
 SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\S+)\s*$")
@@ -208,7 +213,7 @@ def hand_deviation(kind, unit, reference, output, gm_id, kit):
 def hand_check(build, config_path, corner, rows, kit, sizes):
     """[(cell, reference area, output area, gm/Id, threshold term, all terms, deviation)] of
     each mirror, with gm/Id from the run without mismatch, and a message for each deviation
-    further than HAND_FACTOR from all terms."""
+    outside HAND_RATIO_LOW to HAND_RATIO_HIGH times all terms."""
     prefix, _, _, _ = BENCHES["mirror"]
     shorts = [cell.removeprefix(prefix) for cell, _, _, _ in rows]
     nominal = runs_folder(build, config_path, "mirror") / corner
@@ -223,9 +228,9 @@ def hand_check(build, config_path, corner, rows, kit, sizes):
         threshold, total = hand_deviation(kind, unit, reference, output, gm_ids[short], kit)
         area = unit[0] * unit[1]
         table_rows.append((cell, reference * area, output * area, gm_ids[short], threshold, total, deviation))
-        if not total / HAND_FACTOR <= deviation <= total * HAND_FACTOR:
+        if not HAND_RATIO_LOW <= deviation / total <= HAND_RATIO_HIGH:
             messages.append(f"{cell}: standard deviation {deviation:.3f} % against {total:.3f} % by hand, "
-                            f"further than a factor of {HAND_FACTOR:g}")
+                            f"{deviation / total:.2f} times, outside {HAND_RATIO_LOW:g} to {HAND_RATIO_HIGH:g}")
     return table_rows, messages
 
 
@@ -263,20 +268,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--samples", type=int, help="samples of every bench, in place of SAMPLES")
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"), help="where signoff leaves its runs")
     parser.add_argument("--no-run", action="store_true", help="read the runs already in --build")
     parser.add_argument("--benches", nargs="+", choices=sorted(BENCHES), default=list(BENCHES))
     args = parser.parse_args(argv)
-    if args.samples < 2:
+    if args.samples is not None and args.samples < 2:
         parser.error("--samples must be at least 2 for a standard deviation")
+    samples = {bench_name: args.samples or SAMPLES[bench_name] for bench_name in args.benches}
 
     try:
         tables, messages = [], []
         for bench_name in args.benches:
             if not args.no_run:
-                simulate(bench_name, args.config, args.corner, args.samples)
-            rows = statistics_of(args.build, args.config, bench_name, args.corner, args.samples)
+                simulate(bench_name, args.config, args.corner, samples[bench_name])
+            rows = statistics_of(args.build, args.config, bench_name, args.corner, samples[bench_name])
             tables.append(table(bench_name, rows))
             if bench_name == "mirror":
                 hand_rows, messages = hand_check(args.build, args.config, args.corner, rows,
@@ -286,8 +292,9 @@ def main(argv=None):
         print(f"mismatch: {error}")
         return 1
 
-    print(f"mismatch at {args.corner}, {args.samples} samples, signoff sim {args.config} BENCH "
-          f"--corner {args.corner} --samples {args.samples}\n")
+    runs = ", ".join(f"signoff sim {args.config} {bench_name} --corner {args.corner} --samples {count}"
+                     for bench_name, count in samples.items())
+    print(f"mismatch at {args.corner}: {runs}\n")
     print("\n\n".join(tables))
     for message in messages:
         print(f"mismatch: {message}")

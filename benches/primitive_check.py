@@ -35,7 +35,10 @@ PAIR_CASES = [
 ]
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+# The decks print their rows' figures ratio_err_pct and vos_mv once a cell, under one name. The
+# check reads each cell's signed figure instead and leaves those lines out.
+ROW_FIGURES = ("ratio_err_pct", "vos_mv")
+VALUE = re.compile(rf"^\s*(?!(?:{'|'.join(ROW_FIGURES)})\s*=)(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class CheckError(RuntimeError):

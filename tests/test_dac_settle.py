@@ -78,6 +78,8 @@ def test_deck_holds_the_ports_the_sampling_state_and_one_meas_an_edge():
     assert meas[1] == "meas tran last_01 when to_vref_c1a_p=0.001 cross=last from=300n to=449n"
     assert meas[2].startswith("meas tran last_02 when to_vref_c1b_p=")
     assert "let to_vref_c5b_p = abs(v(xdac.c5b_p) - v(vref))" in lines
+    # meas prints every reading, and a print of one would log it twice
+    assert not any(line.startswith("print") for line in lines)
 
 
 def test_every_edge_gives_its_figure_and_the_worst_in_both_orders():
@@ -128,12 +130,26 @@ def test_a_crossing_outside_the_step_fails(after_start_ns):
     (lambda t: t + " meas tran last_07 when to_vss_c4b_p=0.001 cross=last from=1200n to=1349n failed!\n",
      "ngspice: meas tran last_07"),
     (lambda t: t + "doAnalyses: TRAN:  Timestep too small\n", "ngspice: .*Timestep too small"),
+    (lambda t: t + "left_20 = 1.0e-05\n", "left_20 printed twice"),
+    (lambda t: "last_00 = 1.7e-07\n" + t, "last_00 printed twice"),
 ])
 def test_a_missing_or_garbled_reading_or_a_failed_measure_fails(edit, message):
     text = log_of(settled_values())
     assert len(ds.readings(text)) == 112
     with pytest.raises(ds.BenchError, match=message):
         ds.readings(edit(text))
+
+
+@pytest.mark.parametrize("log", ["a = 1.0\na = 1.0\n", "a = 1.0\na = 2.0\n", "a = 2.0\nb = 3.0\na = 1.0\n",
+                                 "a = 1.0\na = nan\n"])
+def test_logged_values_refuses_a_name_printed_twice(log):
+    with pytest.raises(bench.BenchError, match="reading a printed twice"):
+        bench.logged_values(log, re.compile(r"^(\w+) = (\S+)$", re.M))
+
+
+def test_logged_values_reads_each_name_once_and_skips_what_the_pattern_leaves():
+    found = bench.logged_values("a = 1.0\nb = x\nc = 2.0\nc = 3.0\n", re.compile(r"^([ab]) = (\S+)$", re.M))
+    assert found.keys() == {"a", "b"} and found["a"] == 1.0 and math.isnan(found["b"])
 
 
 def test_a_garbled_log_or_an_unsettled_plate_exits_non_zero(monkeypatch, tmp_path, capsys):

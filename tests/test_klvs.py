@@ -2,7 +2,9 @@
 pending list's tool faults."""
 
 import importlib
+import os
 import pathlib
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -215,6 +217,16 @@ def test_command_verdict(tmp_path, capsys, monkeypatch, listed, code, last):
 
 def test_no_cell_fails(capsys):
     assert klvs.main([]) == 1
+
+
+def test_command_without_pdk_root_fails_without_a_traceback():
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "walledcap.klvs", "sample_switch"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    out = done.stdout + done.stderr
+    assert done.returncode == 1
+    assert "FAIL" in out and "PDK_ROOT" in out
+    assert "Traceback" not in out
 
 
 def test_missing_pending_list_fails(tmp_path):

@@ -101,6 +101,9 @@ def test_deck_holds_the_ports_the_sampling_state_and_one_thread():
     start = {line.split()[1]: line.split("pwl(")[1].split()[1] for line in lines if line.startswith("Vctl_")}
     assert start["ctl_c1a_p"] == "0" and start["ctl_c6_n"] == "0" and start["ctl_c3b_p"] == "3.3"
     assert len(start) == 28
+    printed_names = [name for line in lines if line.startswith("print ") for name in line.split()[1:]]
+    assert len(printed_names) == len(set(printed_names)) == 2 * 57 + 1
+    assert not any(line.startswith("meas") for line in lines)
 
 
 def test_weights_and_loop_inputs_of_a_made_up_step_table():
@@ -150,6 +153,8 @@ def test_the_loop_on_measured_steps_finds_a_c2a_unit_short():
     (lambda t: t + "Error: no such vector v(dacp)\n", "ngspice: Error"),
     (lambda t: t + "doAnalyses: TRAN:  Timestep too small\n", "ngspice: .*Timestep too small"),
     (lambda t: t.replace("t_last = ", "t_last = 9"), "the last reading sits"),
+    (lambda t: t + "vp_05 = 1.0e+00\n", "vp_05 printed twice"),
+    (lambda t: "t_last = 4.559e-06\n" + t, "t_last printed twice"),
 ])
 def test_a_missing_or_garbled_reading_fails(edit, message):
     own, cross = made_up()

@@ -106,7 +106,7 @@ def test_the_printed_table_names_each_cell_with_its_figures(tmp_path, capsys):
     assert "| gal_mirror_p_1to4_large | 2 | +1.500 | 0.475 |" in out
     assert "| gal_mirror_n_1to8_small | 1, 8 | 4.82 | 3.580 | 3.647 | 3.647 | 1.00 |" in out
     assert "| gal_pair_n_row_small | 2 | -11.109 | 0.000 |" in out
-    assert "further than" not in out
+    assert "outside" not in out
 
 
 # the count of samples
@@ -297,14 +297,52 @@ def test_every_mirror_meets_its_hand_figure_from_the_case_run(tmp_path):
     assert [row[1:4] for row in found if row[0] == "gal_mirror_p_1to8_large"] == [(8.0, 64.0, pytest.approx(2.3365768))]
 
 
-@pytest.mark.parametrize("factor, fails", [(1.499, False), (1.501, True), (1 / 1.499, False), (1 / 1.501, True),
-                                           (2.0, True), (0.5, True)])
+@pytest.mark.parametrize("factor, fails", [(1.349, False), (1.351, True), (0.751, False), (0.749, True),
+                                           (2.0, True), (0.5, True), (math.nan, True)])
 def test_a_deviation_past_the_band_about_the_hand_figure_fails(tmp_path, factor, fails):
     nominal(tmp_path)
-    deviations = dict(ALL_TERMS, p_1to4_small=1.392 * factor)
+    deviations = dict(ALL_TERMS, p_1to4_small=ALL_TERMS["p_1to4_small"] * factor)
     _, messages = hand(tmp_path, deviations)
     assert len(messages) == (1 if fails else 0)
     assert all(message.startswith("gal_mirror_p_1to4_small: ") for message in messages)
+
+
+# samples / all terms of each mirror in the Benches manual, section Mismatch: 100 samples of
+# make mismatch, and the lowest and highest of 30 samples
+DOCUMENTED_RATIOS = {"n_1to1_small": 1.16, "n_1to4_small": 0.90, "n_1to8_small": 0.93,
+                     "n_1to1_large": 0.99, "n_1to4_large": 0.93, "n_1to8_large": 1.05,
+                     "p_1to1_small": 1.12, "p_1to4_small": 1.09, "p_1to8_small": 0.92,
+                     "p_1to1_large": 1.02, "p_1to4_large": 1.12, "p_1to8_large": 0.97}
+RATIOS_OF_30_SAMPLES = {"n_1to8_small": 0.70, "n_1to8_large": 1.16}
+
+
+def test_the_band_is_narrower_than_a_factor_of_2():
+    assert mismatch.HAND_RATIO_HIGH / mismatch.HAND_RATIO_LOW < 2
+
+
+def test_the_documented_ratios_pass(tmp_path):
+    nominal(tmp_path)
+    _, messages = hand(tmp_path, {name: ratio * ALL_TERMS[name] for name, ratio in DOCUMENTED_RATIOS.items()})
+    assert messages == []
+
+
+@pytest.mark.parametrize("ratios, pick, scale", [(DOCUMENTED_RATIOS, min, 2.0), (DOCUMENTED_RATIOS, max, 0.5),
+                                                 (RATIOS_OF_30_SAMPLES, min, 2.0), (RATIOS_OF_30_SAMPLES, max, 0.5)])
+def test_twice_the_lowest_or_half_the_highest_documented_ratio_fails(tmp_path, ratios, pick, scale):
+    nominal(tmp_path)
+    short = pick(ratios, key=ratios.get)
+    _, messages = hand(tmp_path, dict(ALL_TERMS, **{short: ratios[short] * scale * ALL_TERMS[short]}))
+    assert len(messages) == 1 and messages[0].startswith(f"gal_mirror_{short}: ")
+
+
+def test_make_mismatch_takes_100_mirror_samples_and_30_pair_samples(tmp_path, capsys):
+    runs(tmp_path, "mirror", 100)
+    runs(tmp_path, "pair", 30)
+    assert mismatch.main(["--no-run", "--build", str(tmp_path)]) == 1      # equal samples, every deviation 0
+    out = capsys.readouterr().out
+    assert "signoff sim signoff/primitives.toml mirror --corner tt_3v3_27 --samples 100," in out
+    assert "signoff sim signoff/primitives.toml pair --corner tt_3v3_27 --samples 30\n" in out
+    assert "| gal_mirror_n_1to1_small | 100 |" in out and "| gal_pair_n_row_small | 30 |" in out
 
 
 @pytest.mark.parametrize("first, second", [(4.0, 9.0), (9.0, 4.0)])
@@ -369,4 +407,4 @@ def test_a_mirror_far_from_its_hand_figure_fails_the_command(tmp_path, capsys):
     assert mismatch.main(["--no-run", "--build", str(tmp_path), "--samples", "2", "--benches", "mirror"]) == 1
     out = capsys.readouterr().out
     assert "| gal_mirror_n_1to1_small | 2, 2 | 4.82 | 3.375 | 3.438 | 0.000 | 0.00 |" in out
-    assert len(re.findall(r"(?m)^mismatch: gal_mirror_\w+: standard deviation 0.000 % against", out)) == 12
+    assert len(re.findall(r"(?m)^mismatch: gal_mirror_\w+: standard deviation 0.000 % against .* outside", out)) == 12

@@ -142,11 +142,24 @@ def fake_ngspice(tmp_path, monkeypatch, body):
     ("echo 'other = 1'", "ratio_err_signed_pct_n_1to4_small missing"),
     ("echo 'Error: measure  vos_v_n_row_small  when(WHEN) : out of interval'", "ngspice"),
     ("exit 1", "exit 1"),
+    ("printf 'ratio_err_signed_pct_n_1to4_small = 2.6\\nratio_err_signed_pct_n_1to4_small = 2.5\\n'",
+     "ratio_err_signed_pct_n_1to4_small printed twice"),
 ])
 def test_a_garbled_or_failed_run_fails(tmp_path, monkeypatch, capsys, body, message):
     fake_ngspice(tmp_path, monkeypatch, body)
     assert check.main() == 1
     assert re.search(message, capsys.readouterr().out)
+
+
+def test_a_reading_printed_twice_fails_and_the_rows_figures_are_left_out(tmp_path, monkeypatch):
+    """Each deck prints ratio_err_pct or vos_mv once a cell, which the check does not read."""
+    rows = "".join(f"{name} = {value}\\n" for name in check.ROW_FIGURES for value in (1.5, 2.5))
+    fake_ngspice(tmp_path, monkeypatch, f"printf '{rows}vos_signed_mv_a = 1.0\\n'")
+    head = check.header(tmp_path)
+    assert check.simulate(tmp_path, "pair", "* pair\n", head, {}) == {"vos_signed_mv_a": 1.0}
+    fake_ngspice(tmp_path, monkeypatch, f"printf '{rows}vos_signed_mv_a = 1.0\\nvos_signed_mv_a = 1.0\\n'")
+    with pytest.raises(check.CheckError, match="vos_signed_mv_a printed twice"):
+        check.simulate(tmp_path, "pair", "* pair\n", head, {})
 
 
 def test_a_missing_ngspice_or_kit_fails(tmp_path, monkeypatch, capsys):

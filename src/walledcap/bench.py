@@ -48,11 +48,14 @@ def first_error(log):
 
 def logged_values(log, pattern):
     """{name: value} of the lines that pattern (groups name and value) picks from an ngspice log,
-    NaN where the value is garbled. BenchError on a line that voids the run."""
+    NaN where the value is garbled. BenchError on a line that voids the run or a name printed
+    twice."""
     if bad := first_error(log):
         raise BenchError(f"ngspice: {bad}")
     found = {}
     for name, text in pattern.findall(log):
+        if name in found:
+            raise BenchError(f"reading {name} printed twice in the ngspice log")
         try:
             found[name] = float(text)
         except ValueError:

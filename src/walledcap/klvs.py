@@ -151,13 +151,13 @@ def main(argv=None):
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S)
     args = parser.parse_args(argv)
     if not args.cells:
-        print("klvs: no cell given")
+        print("KLVS FAIL  no cell given")
         return 1
     try:
         deck()
         rows = open_rows(args.pending)
     except (KlvsError, OSError) as error:
-        print(f"klvs: {error}")
+        print(f"KLVS FAIL  {error}")
         return 1
 
     # one deck run a job

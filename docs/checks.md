@@ -158,7 +158,8 @@ one Outcome line, `Comparison mode: PASS (netlists match).` Every other case fai
 
 The check prints a line a cell with its verdict (PASS, OPEN or FAIL) and its run time, then the
 totals, and ends with KLVS PASS, KLVS OPEN or KLVS FAIL. A failed cell fails `make klvs` and
-`make test`.
+`make test`. When no cell is given, PDK_ROOT is not set, the kit holds no deck or the pending
+list cannot be read, the check runs no cell, prints KLVS FAIL with the reason and exits 1.
 
 ### Tool faults
 
