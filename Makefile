@@ -24,7 +24,13 @@ LIB_SRC := $(shell find src/walledcap -name '*.py')
 
 BENCHES := ron driver_settle dac_settle offset comparator_range comparator_cin kickback comparator_power
 
-.PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches test pending clean check-correction study rules weights crosscheck noisecheck gallery
+# benches whose decks take their whole sweeps from --at long=1
+LONG_FORM := comparator_range comparator_cin
+EXTREMES := ss_2v7_125,ff_3v6_m40
+BENCH_JOBS ?= $(shell nproc)
+SIM := signoff sim -j $(BENCH_JOBS)
+
+.PHONY: all venv gds netlists klvs-netlists klvs views pytest signoff benches long test pending clean check-correction study rules weights crosscheck noisecheck gallery
 
 all: gds netlists gallery klvs-netlists
 
@@ -118,13 +124,19 @@ crosscheck: $(TREE)
 	$(PY) benches/loop_crosscheck.py
 
 noisecheck: $(TREE)
-	$(PY) benches/noise_check.py --extracted build/signoff/sar_core/netlists/comparator.spice
+	$(PY) benches/noise_check.py
 
-# Benches that no row of the specification reads yet print figures and gate nothing but a failed run.
+# Benches that no row of the specification reads yet print figures and gate nothing but a failed
+# run. Their short form runs in make test, at the two extreme corners with the short sweeps.
+# Each call has a folder of its own, so build/signoff/sar_core keeps the report of signoff run.
 benches: all
-	@for b in $(BENCHES); do echo "== signoff sim $$b"; signoff sim signoff/sar_core.toml $$b || exit 1; done
-	@echo "== signoff sim offset --samples 40"
-	signoff sim signoff/sar_core.toml offset --samples 40
+	$(SIM) --out build/benches/short --corner $(EXTREMES) signoff/sar_core.toml $(BENCHES)
+
+# the long form, whose figures the documents give: every corner, the whole sweeps and 40 samples
+long: all
+	$(SIM) --out build/benches/long/corners signoff/sar_core.toml $(filter-out $(LONG_FORM),$(BENCHES))
+	$(SIM) --out build/benches/long/sweeps --at long=1 signoff/sar_core.toml $(LONG_FORM)
+	$(SIM) --out build/benches/long/samples --samples 40 signoff/sar_core.toml offset
 
 pending:
 	@echo "== signoff/pending (open rows, unbuilt parts and listed misses)"

@@ -7,7 +7,7 @@ Vinn inn 0 1.0
 * each comparator on its own supply, which also feeds its bias, and 10 fF of logic an output
 * fine comparator, cycles 3 to 8 of a 1 us conversion
 Vdd_fine vdd_fine 0 {vdd}
-Ibias_fine vdd_fine ibias_fine 1.6u
+Ibias_fine vdd_fine ibias_fine 1.2u
 Vclk_fine clk_fine 0 pwl(0 0 460n 0 460.1n {vdd} 499.9n {vdd} 500n 0 560n 0
 + 560.1n {vdd} 599.9n {vdd} 600n 0 660n 0 660.1n {vdd} 699.9n {vdd}
 + 700n 0 760n 0 760.1n {vdd} 799.9n {vdd} 800n 0 860n 0

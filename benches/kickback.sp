@@ -1,6 +1,6 @@
 * kickback: steps on a 5 pF top plate at inp from the comparator's decisions and from en
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 1.6u
+Ibias vdd ibias 1.2u
 Vhalf half 0 {vdd/2}
 Vinn inn 0 1.0
 
@@ -29,7 +29,7 @@ set num_threads=1
 
 * bias currents into ibias, IBIAS of cells/comparator_sizes.py
 set names = ( fine coarse )
-set currents = ( 1.6u 0.4u )
+set currents = ( 1.2u 0.4u )
 set number = 0
 let lsb = 2.0 / 512
 let kick_lsb = 0

@@ -1,12 +1,9 @@
-"""The comparator's benches against the cell's table and the configuration, and the hand check
-of the noise figure."""
+"""The comparator's benches against the cell's table and the configuration."""
 
 import importlib.util
 import math
 import pathlib
 import re
-import subprocess
-import sys
 import tomllib
 
 import pytest
@@ -22,12 +19,11 @@ def load(name, path):
     return module
 
 
-check = load("noise_check", ROOT / "benches" / "noise_check.py")
+noise = load("noise", ROOT / "benches" / "noise.py")
 sizes = load("comparator_sizes", ROOT / "cells" / "comparator_sizes.py")
 
 # each deck and the instances whose bias it sets
 DECKS = {
-    "noise": {"fine"},
     "offset": {"fine"},
     "comparator_range": {"fine", "coarse"},
     "comparator_cin": {"fine", "coarse", "off"},
@@ -125,6 +121,10 @@ def test_a_current_just_off_the_table_or_of_an_unknown_instance_is_caught():
     assert len(stale([("medium", 1.0e-6)], table)) == 1
 
 
+def test_the_noise_bench_feeds_the_fine_instance_the_current_of_the_cells_table():
+    assert spice_value(noise.IBIAS) == pytest.approx(sizes.IBIAS["fine"], rel=1e-9)
+
+
 # the configuration
 
 def test_the_configuration_runs_every_deck_on_the_extracted_comparator():
@@ -134,6 +134,8 @@ def test_the_configuration_runs_every_deck_on_the_extracted_comparator():
     decks = {entry["name"]: entry.get("deck") for entry in config["bench"]}
     for name in DECKS:
         assert decks.get(name) == f"benches/{name}.sp", name
+    noise_bench = next(entry for entry in config["bench"] if entry["name"] == "noise")
+    assert noise_bench["command"] == ".venv/bin/python benches/noise.py" and noise_bench["cell"] == "comparator"
 
 
 def test_the_range_deck_gives_each_decision_the_budget_of_30_ns():
@@ -144,218 +146,156 @@ def test_the_range_deck_gives_each_decision_the_budget_of_30_ns():
         assert float(end) - float(start) == pytest.approx(30.0)
 
 
-# the hand figure
+# recovery cases and short form of the range deck
 
-def test_the_hand_figure_of_a_symmetric_preamp():
-    """gm of 100 uS in each pMOS half, 10 uS in each nMOS half, 25 uS in each load and 5 uS in
-    each fold mirror device: 2 x 4kT x 2/3 x 145 uS / (110 uS)^2 at 27 C, over 1 GHz less 244 Hz."""
-    gm = {}
-    for side in check.SIDES.values():
-        gm.update({side["input"]: 100e-6, side["load"]: 25e-6, side["mirror_out"]: 5e-6,
-                   side["mirror_ref"]: 5e-6, side["folded"]: 10e-6})
-    density = 2 * 4 * 1.380649e-23 * 300.15 * (2 / 3) * 145e-6 / 110e-6 ** 2
-    assert check.hand_vn_mv(gm, 27, 244.140625) == pytest.approx(1e3 * math.sqrt(density * (1e9 - 244.140625)))
-
-
-def test_a_mirror_gain_scales_the_folded_noise_and_signal():
-    gm = {}
-    for side in check.SIDES.values():
-        gm.update({side["input"]: 100e-6, side["load"]: 25e-6, side["mirror_out"]: 10e-6,
-                   side["mirror_ref"]: 5e-6, side["folded"]: 10e-6})
-    density = 2 * 4 * 1.380649e-23 * 300.15 * (2 / 3) * (135e-6 + 4 * 15e-6) / 120e-6 ** 2
-    assert check.hand_vn_mv(gm, 27, 244.140625) == pytest.approx(1e3 * math.sqrt(density * (1e9 - 244.140625)))
+def deck_lists(text):
+    """{name: [words]} of the deck's unindented lines 'set NAME = ( ... )', its tables, apart from
+    the lists that its loops build. ValueError for a name set twice."""
+    found = {}
+    for name, words in re.findall(r"(?m)^set (\w+) = +\((.*)\)$", text):
+        if name in found:
+            raise ValueError(f"{name} is set twice")
+        found[name] = words.split()
+    return found
 
 
-@pytest.mark.parametrize("value", [0.0, -1e-6, math.nan, math.inf])
-def test_a_gm_that_is_not_a_positive_number_fails(value):
-    found = check.readings((CASES / "noise_check_ss_2v7_125.log").read_text())
-    gm = {name.removeprefix("gm_"): v for name, v in found.items() if name.startswith("gm_")}
-    gm["load_b"] = value
-    with pytest.raises(check.CheckError, match="load_b"):
-        check.hand_vn_mv(gm, 125, 244.140625)
+def recovery_table(text):
+    """{case: (instance, level in mV, inp in mV, inn in mV)} of the range deck's recovery lists.
+    ValueError for a missing list, lists of unequal length, an unknown instance or a value that
+    is not a number."""
+    lists = deck_lists(text)
+    keys = ("recoveries", "recovery_instances", "recovery_levels", "recovery_inp", "recovery_inn")
+    missing = [key for key in keys if key not in lists]
+    if missing:
+        raise ValueError(f"no list {', '.join(missing)}")
+    if len({len(lists[key]) for key in keys}) != 1:
+        raise ValueError("the recovery lists differ in length")
+    names = lists["names"]
+    table = {}
+    for case, number, level, inp, inn in zip(*(lists[key] for key in keys)):
+        if not number.isdigit() or not 1 <= int(number) <= len(names):
+            raise ValueError(f"{case}: instance {number} is not one of {names}")
+        table[case] = (names[int(number) - 1], *(spice_value(value) for value in (level, inp, inn)))
+    return table
 
 
-# the judging
+def schedule_recoveries(vref):
+    """The same table from walledcap.sar: for each coarse comparator the first-cycle plate with
+    the largest |vid| of each sign whose cycle-1 step lands it on the comparator's cycle-2 level,
+    and for the fine one the C3 + C4 step of cycle 2 that lands d on zero in cycle 3. The inputs
+    sit at a common mode of vref/2 and cover d within +-vref."""
+    from walledcap.sar import correction, loop, schedule, thresholds
 
-@pytest.mark.parametrize("ratio, verdict", [(1.001, None), (0.999, "outside"), (1.599, None), (1.601, "outside"),
-                                            (1.3, None), (2.6, "outside"), (0.65, "outside")])
-def test_a_ratio_past_either_limit_fails(ratio, verdict):
-    message = check.judge(0.6 * ratio, 0.6)
-    assert message is None if verdict is None else verdict in message
-
-
-def test_a_factor_of_2_either_way_fails_about_the_ratio_the_kit_gives():
-    """The bench has lain 1.24 to 1.34 times above the hand figure at every corner on the
-    schematic, over two sizings."""
-    for ratio in (1.24, 1.34):
-        assert check.judge(0.6 * ratio, 0.6) is None
-        assert check.judge(0.6 * ratio * 2, 0.6) is not None
-        assert check.judge(0.6 * ratio / 2, 0.6) is not None
-
-
-@pytest.mark.parametrize("figure, hand", [(math.nan, 0.6), (0.8, math.nan), (math.inf, 0.6), (0.8, 0.0), (0.8, -0.6)])
-def test_unusable_figures_fail(figure, hand):
-    assert "no usable figures" in check.judge(figure, hand)
-
-
-# logs, corners and runs that cannot be read
-
-def test_the_logged_case_gives_the_bench_and_hand_figures():
-    corner = check.corner_of("ss_2v7_125")
-    figure, hand, gm = check.figures(check.readings((CASES / "noise_check_ss_2v7_125.log").read_text()), corner)
-    assert figure == pytest.approx(0.8392073)
-    assert len(gm) == 10 and gm["input_p_a"] == pytest.approx(90.91986e-6)
-    assert 1.3 < figure / hand < 1.4
+    first, second = (sorted(float(level) * vref for level in thresholds.levels(c.number)) for c in schedule.COARSE)
+    lift_first, lift_second, lift_fine = (float(thresholds.lift(number)) * vref for number in (1, 2, 3))
+    high, low = (float(thresholds.weight(cap)) for cap in schedule.COARSE[0].sets)
+    table = {}
+    for k in range(3):
+        reached = []
+        for q in range(-3, 4):
+            s_high, s_low = loop.SPLITS[1][q]
+            plate = second[k] + (s_high * high + s_low * low) * vref / 2 - lift_second + lift_first
+            vin = plate - lift_first
+            other = vref - vin + lift_first
+            if 0 <= vin <= vref and correction.TABLE[1][sum(plate > x for x in first)][sum(other > x for x in first)] == q:
+                reached.append(plate - first[k])
+        for name, vids in (("rise", [v for v in reached if v < 0]), ("fall", [v for v in reached if v > 0])):
+            if vids:
+                vid = max(vids, key=abs)
+                table[f"coarse{k}_{name}"] = ("coarse", second[k] * 1e3, (first[k] + vid) * 1e3, first[k] * 1e3)
+    step = sum(float(thresholds.weight(cap)) for cap in schedule.COARSE[1].sets) * vref
+    common = vref / 2 + lift_second
+    table["fine_rise"] = ("fine", (vref / 2 + lift_fine) * 1e3, (common - step / 2) * 1e3, (common + step / 2) * 1e3)
+    table["fine_fall"] = ("fine", (vref / 2 + lift_fine) * 1e3, (common + step / 2) * 1e3, (common - step / 2) * 1e3)
+    return table
 
 
-@pytest.mark.parametrize("case, message", [
-    ("noise_check_missing_gm.log", "gm_fold_p_ref missing"),
-    ("noise_check_garbled_gm.log", "gm_load_b is not a finite number"),
-    ("noise_check_error_line.log", "ngspice: Error: no such vector"),
-])
-def test_a_log_with_a_missing_or_garbled_reading_fails(case, message):
-    with pytest.raises(check.CheckError, match=message):
-        check.figures(check.readings((CASES / case).read_text()), check.corner_of("ss_2v7_125"))
+def locked_vref():
+    limits = tomllib.loads((ROOT / "signoff" / "sar_core.limits.toml").read_text())
+    values = {corner["params"]["vref"] for corner in limits["corner"]}
+    assert len(values) == 1, values
+    return values.pop()
 
 
-def test_an_unknown_corner_or_a_missing_limits_file_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="nokit_corner is not in"):
-        check.corner_of("nokit_corner")
-    with pytest.raises(check.CheckError, match="no corners in"):
-        check.corner_of("tt_3v3_27", tmp_path / "none.toml")
+def differences(deck, derived):
+    """Messages for each case of either table that the other lacks or gives other values."""
+    found = [f"{case} only in the deck" for case in deck.keys() - derived.keys()]
+    found += [f"{case} missing in the deck" for case in derived.keys() - deck.keys()]
+    for case in deck.keys() & derived.keys():
+        (name, *values), (expected, *wanted) = deck[case], derived[case]
+        if name != expected or not all(math.isclose(a, b, abs_tol=1e-6) for a, b in zip(values, wanted)):
+            found.append(f"{case}: {deck[case]} in the deck, {derived[case]} from the schedule")
+    return found
 
 
-def test_the_deck_is_the_bench_with_an_operating_point_and_the_probes_after_it(tmp_path):
-    text = deck_text("noise")
-    built = check.deck(text, [".temp 125"], tmp_path / "comparator.spice")
-    title, _, body = text.partition("\n")
-    assert built.startswith(title + "\n.temp 125\n.include ")
-    control = body.split(".control")[1].split(".endc")[0]
-    assert control in built
-    after = built.split(control)[1]
-    assert after.index("op\n") < after.index("let gm_input_p_a = @n.xdut.xminput_p_a.nsg13_hv_pmos[gm]") < after.index(".endc")
-    assert built.count("[gm]") == 10
+def test_the_recovery_cases_are_the_largest_steps_of_the_schedule():
+    derived = schedule_recoveries(locked_vref())
+    assert derived["coarse2_rise"] == ("coarse", 1125.0, 468.75, 1750.0)
+    assert derived["coarse1_fall"] == ("coarse", 1000.0, 1843.75, 1500.0)
+    assert "coarse0_fall" not in derived
+    assert differences(recovery_table(deck_text("comparator_range")), derived) == []
 
 
-# devices of the extracted netlist
-
-def case_netlists():
-    return ((CASES / "noise_check_schematic.spice").read_text(), (CASES / "noise_check_extracted.spice").read_text())
-
-
-@pytest.mark.parametrize("text, value", [("2.5u", 2.5e-6), ("1.5e-16", 1.5e-16), ("3", 3.0), (" 0.45u ", 0.45e-6),
-                                         ("4.00u", 4e-6), ("17f", 17e-15)])
-def test_a_spice_number_takes_its_scale(text, value):
-    assert check.bench.spice_number(text) == pytest.approx(value)
+def test_a_recovery_case_just_off_the_schedule_is_caught():
+    text = deck_text("comparator_range")
+    derived = schedule_recoveries(locked_vref())
+    for old, new in (("468.75 1968.75 )", "468.74 1968.75 )"), ("1000 1000 875 ", "1000 1000 876 ")):
+        assert old in text
+        found = differences(recovery_table(text.replace(old, new)), derived)
+        assert len(found) == 1, found
 
 
-@pytest.mark.parametrize("text", ["3x", "", "u", "1.2q", "1meg", "w=3u"])
-def test_a_garbled_spice_number_fails(text):
-    with pytest.raises(ValueError, match="not a number"):
-        check.bench.spice_number(text)
-
-
-def test_each_device_finds_its_extracted_units_with_drain_and_source_either_way():
-    found = check.units(*case_netlists())
-    assert found["input_p_a"] == ["x10", "x11"] and found["input_n_b"] == ["x22", "x23"]
-    assert found["fold_p_ref"] == ["x40", "x41"] and found["fold_p_out"] == ["x42", "x43"]
-    assert sorted(sum(found.values(), [])) == sorted(f"x{n}" for n in (10, 11, 12, 13, 20, 21, 22, 23, 30, 31, 32, 33,
-                                                                           40, 41, 42, 43, 50, 51, 52, 53))
-
-
-def test_a_continued_line_is_read_as_one_device():
-    schematic, extracted = case_netlists()
-    folded = extracted.replace(" w=3u l=0.5u pre_layout=0", "\n+ w=3u l=0.5u pre_layout=0")
-    assert check.units(schematic, folded) == check.units(schematic, extracted)
+def test_each_recovery_case_has_its_trip_search():
+    lists = deck_lists(deck_text("comparator_range"))
+    searched = {(lists["names"][int(number) - 1], spice_value(level))
+                for number, level in zip(lists["instances"], lists["levels"], strict=True)}
+    for case, (instance, level, _, _) in recovery_table(deck_text("comparator_range")).items():
+        assert (instance, level) in searched, case
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("X11 ", "* X11 "), "1 extracted units of input_p_a, the schematic has 2"),
-    (lambda text: text.replace(".ends", "X12b preamp_n inn tail_p vdd sg13_hv_pmos w=3u l=0.5u\n.ends"),
-     "3 extracted units of input_p_b"),
-    (lambda text: text.replace("X52 preamp_p__a_1_2t6 fold_n__a_2_3t4 vdd__label7xt14 vdd__label7xt1 sg13_hv_pmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u",
-                               "X52 preamp_p__a_1_2t6 fold_n__a_2_3t4 vdd__label7xt14 vdd__label7xt1 sg13_hv_pmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.25u"),
-     "1 extracted units of fold_n_out"),
-    (lambda text: text.replace("X30 preamp_p__a_1_2t2 preamp_p__a_1_2t3", "X30 preamp_p__a_1_2t2 preamp_n__a_1_2t3"),
-     "1 extracted units of load_a"),
-    (lambda text: text.replace("w=1u l=4u", "w=1u l=4", 1), "1 extracted units of load_a"),
-    (lambda text: text.replace("l=4u", "", 1), "unreadable size"),
-    (lambda text: text.replace("w=3u", "w=3x", 1), "unreadable size"),
+    (lambda text: text.replace("set recovery_inn = ", "set recovery_other = "), "no list recovery_inn"),
+    (lambda text: text.replace("1968.75 )", "1968.75 1000 )"), "differ in length"),
+    (lambda text: text.replace("1218.75 843.75 ", "1218.75 843.75x "), "not a SPICE number"),
+    (lambda text: text.replace("set recovery_instances = ( 1 1 2", "set recovery_instances = ( 1 1 3"), "instance 3"),
+    (lambda text: text + "set recoveries = ( fine_rise )\n", "set twice"),
 ])
-def test_a_missing_extra_resized_rewired_or_garbled_unit_fails(edit, message):
-    schematic, extracted = case_netlists()
-    with pytest.raises(check.CheckError, match=message):
-        check.units(schematic, edit(extracted))
+def test_a_missing_or_garbled_recovery_list_fails(edit, message):
+    with pytest.raises(ValueError, match=message):
+        recovery_table(edit(deck_text("comparator_range")))
 
 
-def test_a_schematic_without_a_device_of_the_preamp_fails():
-    schematic, extracted = case_netlists()
-    with pytest.raises(check.CheckError, match="xmload_b is not in the schematic netlist"):
-        check.units(schematic.replace("XMload_b ", "XMload_c "), extracted)
+def short_levels(text):
+    """{instance: [levels in mV that the short form decides at]}; ValueError for lists of unequal
+    length or a flag that is not 0 or 1."""
+    lists = deck_lists(text)
+    if not len(lists["levels"]) == len(lists["instances"]) == len(lists["ends"]):
+        raise ValueError("levels, instances and ends differ in length")
+    found = {}
+    for level, number, flag in zip(lists["levels"], lists["instances"], lists["ends"]):
+        if flag not in ("0", "1"):
+            raise ValueError(f"the flag {flag} of level {level} is neither 0 nor 1")
+        found.setdefault(lists["names"][int(number) - 1], [])
+        if flag == "1":
+            found[lists["names"][int(number) - 1]].append(spice_value(level))
+    return found
 
 
-def test_the_probes_sum_the_units_of_a_device():
-    lines = check.probes({"input_p_a": ["x10", "x11"]})
-    assert lines[0] == "let gm_input_p_a = @n.xdut.x10.nsg13_hv_pmos[gm] + @n.xdut.x11.nsg13_hv_pmos[gm]"
-    assert "let gm_load_a = @n.xdut.xmload_a.nsg13_hv_nmos[gm]" in lines
+def test_the_short_form_decides_at_the_ends_of_each_instances_range():
+    text = deck_text("comparator_range")
+    lists = deck_lists(text)
+    for instance, ends in short_levels(text).items():
+        number = str(lists["names"].index(instance) + 1)
+        levels = [spice_value(level) for level, n in zip(lists["levels"], lists["instances"]) if n == number]
+        assert ends == [min(levels), max(levels)], instance
+    assert re.search(r"(?m)^\.param long = 0$", text) and re.search(r"(?m)^\.csparam long = \{long\}$", text)
+    assert 'echo "Error: long = $&long, neither 0 nor 1"' in text
 
 
-def test_a_missing_extracted_netlist_fails(tmp_path, capsys):
-    schematic = tmp_path / "comparator.spice"
-    schematic.write_text(case_netlists()[0])
-    assert check.main(["--netlist", str(schematic), "--extracted", str(tmp_path / "none.spice")]) == 1
-    assert "none.spice is missing" in capsys.readouterr().out
-
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    script = tmp_path / "fake_ngspice"
-    script.write_text(f"#!/bin/sh\n{body}\n")
-    script.chmod(0o755)
-    monkeypatch.setattr(check, "NGSPICE", str(script))
-
-
-@pytest.mark.parametrize("body, message", [
-    (f"cat {CASES / 'noise_check_missing_gm.log'}", "gm_fold_p_ref missing"),
-    ("echo 'vn_rms_mv = 0.8'", "missing"),
-    ("echo 'Error: measure trip_v failed'", "ngspice"),
-    ("exit 1", "exit 1"),
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("set ends = ( 1 0 0 1 ", "set ends = ( 1 0 1 "), "differ in length"),
+    (lambda text: text.replace("set ends = ( 1 0 0 1 ", "set ends = ( 1 0 2 1 "), "neither 0 nor 1"),
 ])
-def test_a_garbled_or_failed_run_fails(tmp_path, monkeypatch, capsys, body, message):
-    fake_ngspice(tmp_path, monkeypatch, body)
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(".subckt comparator inp inn outp outn clk en ibias vdd vss\n.ends\n")
-    assert check.main(["--netlist", str(netlist)]) == 1
-    assert re.search(message, capsys.readouterr().out)
-
-
-def test_a_missing_netlist_ngspice_or_kit_fails(tmp_path, monkeypatch, capsys):
-    assert check.main(["--netlist", str(tmp_path / "none.spice")]) == 1
-    assert "is missing" in capsys.readouterr().out
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(".subckt comparator inp inn outp outn clk en ibias vdd vss\n.ends\n")
-    monkeypatch.setattr(check, "NGSPICE", str(tmp_path / "no_ngspice"))
-    assert check.main(["--netlist", str(netlist)]) == 1
-    assert "did not start" in capsys.readouterr().out
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert check.main(["--netlist", str(netlist)]) == 1
-    assert "PDK_ROOT is not set" in capsys.readouterr().out
-
-
-def test_an_ngspice_run_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
-    def hang(*args, **kwargs):
-        raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
-    monkeypatch.setattr(check.bench.subprocess, "run", hang)
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(".subckt comparator inp inn outp outn clk en ibias vdd vss\n.ends\n")
-    assert check.main(["--netlist", str(netlist)]) == 1
-    assert f"longer than {check.NGSPICE_TIMEOUT_S} s" in capsys.readouterr().out
-
-
-# the bench against the hand figure, with ngspice, the kit's models and the schematic netlist
-
-def test_the_noise_bench_meets_its_hand_figure(capsys):
-    assert check.main([]) == 0
-    out = capsys.readouterr().out
-    figures = dict(re.findall(r"(?m)^(\w+) = ([-+\d.e]+)$", out))
-    assert 1.0 <= float(figures["ratio"]) <= 1.6
-    assert 0.3 < float(figures["vn_rms_mv"]) < 1.5
+def test_a_garbled_short_form_list_fails(edit, message):
+    with pytest.raises(ValueError, match=message):
+        short_levels(edit(deck_text("comparator_range")))

@@ -14,12 +14,50 @@ specification is signoff/sar_core.limits.toml, and what is still open is signoff
     make          # creates .venv, draws every layout (build/gds), netlists every schematic (build/netlist)
     make test     # builds, runs pytest, the own layout rules, the kit's KLayout LVS deck,
                   # `signoff run` on each configuration, the checks on its extracted netlists
-                  # and the benches, prints signoff/pending
+                  # and the short form of the benches, prints signoff/pending
+    make long     # the long form of the benches that no row reads, for the documents' figures
 
 `make` needs `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which
 installs what is missing (Debian's make and python3-venv, Python packages from PyPI into .venv)
 and calls `make test`. The library is found through one file, a .pth in the venv that make
 writes with a path relative to the tree, so a copy of the tree runs its own source.
+
+## CI time
+
+`make test` must end within 60 minutes on 2 cores with an empty HOME, and prints the wall time
+of each part. The benches part was measured after the benches took their short form, with
+`time taskset -c 0,1 make benches` while other runs shared the machine's other cores. Every
+other part comes from `make test` in a clean clone on 2 cores before that change.
+
+| part of make test | minutes on 2 cores | run |
+|---|---|---|
+| all | 0.3 | clean-clone make test |
+| pytest | 1.2 | clean-clone make test |
+| rules | 0.0 | clean-clone make test |
+| klvs | 1.5 | clean-clone make test |
+| signoff | 6.1 | clean-clone make test |
+| weights | 0.0 | clean-clone make test |
+| crosscheck | 0.1 | clean-clone make test |
+| noisecheck | 0.1 | clean-clone make test |
+| benches | 5.8 | `time taskset -c 0,1 make benches` |
+| mismatch | 1.2 | clean-clone make test |
+| total | 16.2 | |
+
+The clean-clone run took 35.7 minutes for the benches when they ran every corner, and 46.1 in
+all. Its signoff part ran the AC noise deck benches/noise.sp, and the command bench
+benches/noise.py that replaces it has not been timed here.
+
+`make benches` runs each bench that no row reads at ss_2v7_125 and ff_3v6_m40 only, and leaves
+tt_3v3_27, ss_2v7_m40 and ff_3v6_125 to `make long`. The ron, driver_settle, dac_settle,
+kickback and comparator_power benches leave nothing else, since they have no sweep to cut, and
+ron's DC sweep of vin, under a second, runs whole in both forms. The offset bench also leaves
+its 40 mismatch samples at tt_3v3_27. comparator_cin leaves the levels 1.0 V, 1.125 V and 1.5 V
+of the coarse and the off instance and the 39 inner points of its v(inp) sweep, and
+comparator_range the common modes inside its range that none of its recovery cases uses.
+docs/benches.md, section Short and long runs, gives the mechanism. `make long` took 29.8
+minutes on 2 cores (`time taskset -c 0,1 make long`), 8.5 for every corner of the benches
+without a short sweep, 15.1 for the whole sweeps of comparator_range and comparator_cin and 6.2
+for the offset bench's 40 samples.
 
 ## Tools
 
@@ -100,11 +138,12 @@ with 14 uA flowing from vref, because its pMOS, with its source at vref = 2.0 V,
 
 ### Bench figures after extraction
 
-`make benches` runs `signoff sim` of each bench at every corner on the extracted netlists. The
-ron bench reads the sampling switch's Ron over vin from 0 to 2.0 V. The driver_settle bench
-drives the dac_driver cell into an ideal 1.25 pF with no wiring, the cell's own figure. The
-dac_settle bench switches every group of the extracted dac in turn and times its bottom plate
-to 1 mV of its rail (docs/benches.md gives its method and its figures of each group).
+`make long` runs `signoff sim` of each bench at every corner on the extracted netlists, and it
+printed the figures of the table. The ron bench reads the sampling switch's Ron over vin from 0
+to 2.0 V. The driver_settle bench drives the dac_driver cell into an ideal 1.25 pF with no
+wiring, the cell's own figure. The dac_settle bench switches every group of the extracted dac
+in turn and times its bottom plate to 1 mV of its rail (docs/benches.md gives its method and
+its figures of each group).
 
 | corner | ron_max_ohm | ron_at_vcm_ohm | driver_settle settle_ns | dac_settle settle_max_ns |
 |---|---|---|---|---|
@@ -122,8 +161,8 @@ specification reads these benches yet, and the sizing runs are in benches/sizing
 
 The comparator's noise bench feeds the row noise, which the extracted comparator meets at every
 corner with a worst of 0.890 mV at ss_2v7_125 (`signoff run`, 2026-12-23). Its other benches,
-offset, common-mode range, input capacitance, kickback and supply current, run in `make
-benches` and print figures that docs/comparator.md, section Results, gathers.
+offset, common-mode range, input capacitance, kickback and supply current, run in `make long`
+and print figures that docs/comparator.md, section Results, gathers.
 
 ## The converter's algorithm
 

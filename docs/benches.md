@@ -135,7 +135,7 @@ The bench prints no figure and exits 1 in each of these cases.
 | case | limit | what it shows |
 |---|---|---|
 | ngspice exits non-zero, logs an error or runs longer than the time-out | 300 s | the simulation failed |
-| a reading is missing, garbled or not finite, or the last one is off its time | | the log is not the one the deck asks for |
+| a reading is missing, garbled, printed twice or not finite, or the last one is off its time | | the log is not the one the deck asks for |
 | a top plate's first reading differs from vref/2 | 1 mV | the .ic did not hold |
 | a toggle's weight differs from its return's | 0.05 LSB | a plate leaks or a driver has not settled |
 | a weight is not positive and finite, or the weights of a side add up to more than 1 | | the loop cannot take the weights |
@@ -147,8 +147,8 @@ The bench prints no figure and exits 1 in each of these cases.
 The dac_settle bench, benches/dac_settle.py, measures how long each of the 28 bottom-plate
 drivers of the extracted dac cell takes to bring its group's bottom plate to within 1 mV of its
 rail, on the rising and on the falling edge. No row of the specification reads it. It runs as a
-command bench of signoff on the cell dac, and `make benches` runs it through `signoff sim` at
-every corner.
+command bench of signoff on the cell dac. `make long` runs it through `signoff sim` at every
+corner and `make benches` at the two extreme corners (section Short and long runs).
 
     .venv/bin/python benches/dac_settle.py
 
@@ -245,7 +245,7 @@ The bench prints no figure and exits 1 in each of these cases.
 |---|---|---|
 | ngspice exits non-zero, logs an error or runs longer than the time-out | 480 s | the simulation failed |
 | a meas finds no crossing of the band in its window | | the plate never reached its rail, or never left it |
-| a reading is missing, garbled or not finite | | the log is not the one the deck asks for |
+| a reading is missing, garbled, printed twice or not finite | | the log is not the one the deck asks for |
 | a plate lies outside the band at the end of its window | 1 mV | the plate did not settle in its step |
 | a last crossing lies outside its edge's window | | the log is not the one the deck asks for |
 | a setting in the environment is missing or not a number | | the run was not set up |
@@ -364,7 +364,10 @@ benches/primitive_check.py runs both decks as signoff does, with the kit's typic
 27 C and vdd = 3.3 V, on the gallery's schematic netlists, with one cell replaced by a planted
 case from tests/cases. It compares the bench's signed figure with a hand figure and fails when
 the two differ by more than 20 % of the hand figure, which rejects a figure off by a factor of
-2 and one of the wrong sign. tests/test_primitive_benches.py runs it.
+2 and one of the wrong sign. It also fails when ngspice fails or a reading is missing, garbled
+or printed twice. Each deck prints its row's figure, ratio_err_pct or vos_mv, once a cell under
+the same name, and the check leaves those lines out and reads each cell's signed figure.
+tests/test_primitive_benches.py runs it.
 
     .venv/bin/python benches/primitive_check.py
 
@@ -405,12 +408,12 @@ prints the mean and the standard deviation of each cell's signed figure over the
 also compares each mirror's standard deviation with a hand figure, as described under "Hand
 check" below.
 
-    make mismatch                                        # 30 samples at tt_3v3_27
+    make mismatch                                        # 100 mirror and 30 pair samples at tt_3v3_27
     .venv/bin/python benches/mismatch.py --samples N --corner CORNER
     .venv/bin/python benches/mismatch.py --no-run        # reads the runs already in build/signoff
 
-The script calls `signoff sim signoff/primitives.toml mirror --corner tt_3v3_27 --samples 30`,
-and the same for pair. signoff runs the deck once a sample on the rc-extracted cells, with the
+The script calls `signoff sim signoff/primitives.toml mirror --corner tt_3v3_27 --samples 100`,
+and the same for pair with --samples 30. signoff runs the deck once a sample on the rc-extracted cells, with the
 kit's mismatch libraries (mos_tt_mismatch of cornerMOShv.lib) and the sample's number as
 ngspice's seed, so each sample repeats exactly from run to run. The script reads
 ratio_err_signed_pct_CELL and vos_signed_mv_CELL from each sample's log,
@@ -419,9 +422,11 @@ spec/values.csv holds only the figure that a row reads, and only from the run wi
 so it cannot give these figures.
 
 The standard deviation divides by N - 1, as the sigma of signoff's own summary line does, and
-the two agree to that line's three digits in the run below. With 30 samples a standard
-deviation is known to about 13 % of itself (one standard error, 1/sqrt(2 (N - 1))), and a mean
-to about 18 % of the standard deviation (1/sqrt(N)).
+the two agree to that line's three digits in the run below. With N samples a standard
+deviation is known to 1/sqrt(2 (N - 1)) of itself (one standard error), 7.1 % for the mirrors'
+100 samples and 13 % for the pairs' 30, and a mean to 1/sqrt(N) of the standard deviation. The
+mirrors take 100 samples because their hand check needs the narrower error, and the pairs,
+which have a hand figure but no check, keep 30.
 
 The pair bench's sweep must hold the offset of every sample. Over +-20 mV, the offsets of
 gal_pair_n_quad_small in sample 10 and of gal_pair_n_row_small in sample 24 fell outside it,
@@ -431,24 +436,24 @@ run without mismatch agree with those of the narrower sweep to five digits.
 
 #### Results
 
-The tables are the output of `make mismatch`, 30 samples at tt_3v3_27 for each cell. It took
-63 s on 2 cores, about 17 s for the mirror bench and 45 s for the pair bench, with the
-extraction of the cells included in each.
+The tables are the output of `make mismatch` at tt_3v3_27, 100 samples for each mirror and 30
+for each pair. It took 53 s on 8 cores with other runs sharing them, the extraction of the cells
+included.
 
 | mirror | mean ratio error (%) | standard deviation (%) |
 |---|---|---|
-| gal_mirror_n_1to1_small | -0.819 | 3.517 |
-| gal_mirror_n_1to4_small | +1.155 | 3.323 |
-| gal_mirror_n_1to8_small | -0.843 | 2.539 |
-| gal_mirror_n_1to1_large | -0.149 | 1.242 |
-| gal_mirror_n_1to4_large | +0.311 | 1.024 |
-| gal_mirror_n_1to8_large | +0.237 | 1.388 |
-| gal_mirror_p_1to1_small | -0.029 | 1.213 |
-| gal_mirror_p_1to4_small | +0.247 | 1.516 |
-| gal_mirror_p_1to8_small | +0.125 | 0.988 |
-| gal_mirror_p_1to1_large | -0.121 | 0.391 |
-| gal_mirror_p_1to4_large | +0.002 | 0.510 |
-| gal_mirror_p_1to8_large | +0.064 | 0.476 |
+| gal_mirror_n_1to1_small | -0.904 | 3.985 |
+| gal_mirror_n_1to4_small | +0.533 | 3.446 |
+| gal_mirror_n_1to8_small | -0.066 | 3.407 |
+| gal_mirror_n_1to1_large | -0.054 | 1.119 |
+| gal_mirror_n_1to4_large | -0.019 | 1.177 |
+| gal_mirror_n_1to8_large | +0.078 | 1.255 |
+| gal_mirror_p_1to1_small | -0.023 | 1.388 |
+| gal_mirror_p_1to4_small | -0.246 | 1.523 |
+| gal_mirror_p_1to8_small | +0.168 | 1.214 |
+| gal_mirror_p_1to1_large | -0.102 | 0.434 |
+| gal_mirror_p_1to4_large | +0.013 | 0.532 |
+| gal_mirror_p_1to8_large | +0.008 | 0.439 |
 
 | pair | mean input offset (mV) | standard deviation (mV) |
 |---|---|---|
@@ -516,37 +521,34 @@ within 3 % of the reference device's own gm / Id (tests/test_primitive_benches.p
 difference being the diode's output conductance and the 1 % step. benches/mismatch.py takes
 the units and sizes from the gallery's table of sizes and delvto_mm, factuo_mm, dw_mm and
 dl_mm from the kit's sg13g2_moshv_mismatch.lib. It prints the table below after its mirror
-table, and it fails when a mirror's standard deviation lies further than a factor of 1.5 from
-the figure of all terms. With a standard error of 13 % for 30 samples, the band reaches 2.6
-standard errors below the hand figure and 3.8 above it, and a figure off by a factor of 2 lies
-outside it for every mirror whose samples lie above 0.75 times its hand figure. The table is the output of `make mismatch`.
+table, and it fails when a mirror's standard deviation lies outside 0.75 to 1.35 times the
+figure of all terms. The band's ends lie 1.8 times apart, so a deviation at twice or half of
+any ratio inside the band lies outside it. With the standard error of 7.1 % of 100 samples, the
+band reaches 3.5 standard errors below the hand figure and 4.9 above it. The table is the output
+of `make mismatch`.
 
 | mirror | gate area, reference and output (um^2) | gm/Id (1/V) | threshold term (%) | all terms (%) | samples (%) | samples / all terms |
 |---|---|---|---|---|---|---|
-| gal_mirror_n_1to1_small | 2, 2 | 4.82 | 3.375 | 3.438 | 3.517 | 1.02 |
-| gal_mirror_n_1to4_small | 1, 4 | 4.82 | 3.773 | 3.844 | 3.323 | 0.86 |
-| gal_mirror_n_1to8_small | 1, 8 | 4.82 | 3.580 | 3.647 | 2.539 | 0.70 |
-| gal_mirror_n_1to1_large | 16, 16 | 4.47 | 1.105 | 1.129 | 1.242 | 1.10 |
-| gal_mirror_n_1to4_large | 8, 32 | 4.47 | 1.236 | 1.262 | 1.024 | 0.81 |
-| gal_mirror_n_1to8_large | 8, 64 | 4.47 | 1.172 | 1.198 | 1.388 | 1.16 |
-| gal_mirror_p_1to1_small | 2, 2 | 2.44 | 1.100 | 1.245 | 1.213 | 0.97 |
-| gal_mirror_p_1to4_small | 1, 4 | 2.44 | 1.230 | 1.392 | 1.516 | 1.09 |
-| gal_mirror_p_1to8_small | 1, 8 | 2.44 | 1.167 | 1.320 | 0.988 | 0.75 |
-| gal_mirror_p_1to1_large | 16, 16 | 2.34 | 0.372 | 0.425 | 0.391 | 0.92 |
-| gal_mirror_p_1to4_large | 8, 32 | 2.34 | 0.416 | 0.475 | 0.510 | 1.07 |
-| gal_mirror_p_1to8_large | 8, 64 | 2.34 | 0.394 | 0.451 | 0.476 | 1.06 |
+| gal_mirror_n_1to1_small | 2, 2 | 4.82 | 3.375 | 3.438 | 3.985 | 1.16 |
+| gal_mirror_n_1to4_small | 1, 4 | 4.82 | 3.773 | 3.844 | 3.446 | 0.90 |
+| gal_mirror_n_1to8_small | 1, 8 | 4.82 | 3.580 | 3.647 | 3.407 | 0.93 |
+| gal_mirror_n_1to1_large | 16, 16 | 4.47 | 1.105 | 1.129 | 1.119 | 0.99 |
+| gal_mirror_n_1to4_large | 8, 32 | 4.47 | 1.236 | 1.262 | 1.177 | 0.93 |
+| gal_mirror_n_1to8_large | 8, 64 | 4.47 | 1.172 | 1.198 | 1.255 | 1.05 |
+| gal_mirror_p_1to1_small | 2, 2 | 2.44 | 1.100 | 1.245 | 1.388 | 1.12 |
+| gal_mirror_p_1to4_small | 1, 4 | 2.44 | 1.230 | 1.392 | 1.523 | 1.09 |
+| gal_mirror_p_1to8_small | 1, 8 | 2.44 | 1.167 | 1.320 | 1.214 | 0.92 |
+| gal_mirror_p_1to1_large | 16, 16 | 2.34 | 0.372 | 0.425 | 0.434 | 1.02 |
+| gal_mirror_p_1to4_large | 8, 32 | 2.34 | 0.416 | 0.475 | 0.532 | 1.12 |
+| gal_mirror_p_1to8_large | 8, 64 | 2.34 | 0.394 | 0.451 | 0.439 | 0.97 |
 
 The threshold term dominates. The mobility and W and L terms raise the hand figure by about
 2 % for the nMOS mirrors and by 13 % to 14 % for the pMOS mirrors, whose gm/Id is half as
-large. The samples lie between 0.70 and 1.16 times the figures of all terms, and between 0.71
-and 1.23 times the threshold term alone. The lowest, gal_mirror_n_1to8_small, is a low draw of
-its reference. Over the same 30 samples the reference's gate-source voltage has a standard
-deviation of 4.8 mV (vgs_v_n_1to8_small in the summary line of signoff sim), against
-delvto_mm / sqrt(1 um^2) = 7.0 mV, while the reference of gal_mirror_n_1to4_small, of the same
-area, has 6.6 mV. With 100 samples (`signoff sim signoff/primitives.toml mirror --corner
-tt_3v3_27 --samples 100`, then `.venv/bin/python benches/mismatch.py --no-run --benches mirror
---samples 100`) gal_mirror_n_1to8_small gives 3.407 % against 3.647 %, 0.93 times, and the
-twelve mirrors lie between 0.90 and 1.16 times their figures of all terms.
+large. The samples lie between 0.90 and 1.16 times the figures of all terms, 1.02 on average.
+Samples 1 to 30 alone lie between 0.70 and 1.16 times. Their lowest, gal_mirror_n_1to8_small,
+is a low draw of its reference, whose gate-source voltage has a standard deviation of 4.8 mV
+over those samples against delvto_mm / sqrt(1 um^2) = 7.0 mV. Over 100 samples it gives
+3.407 % against 3.647 %, 0.93 times.
 
 #### Failures
 
@@ -559,7 +561,7 @@ the configuration does not hold, and on a value that is not a finite number. For
 hand check it fails when PDK_ROOT is not set, when the kit's sg13g2_moshv_mismatch.lib cannot
 be read or does not set each parameter once as a positive number, when the run without
 mismatch lacks a gm_id_CELL or gives one that is not a positive number, and when a mirror lies
-further than a factor of 1.5 from its hand figure. No row of the specification reads these
+outside 0.75 to 1.35 times its hand figure. No row of the specification reads these
 figures.
 
 ## Comparator benches
@@ -567,7 +569,8 @@ figures.
 Six plain ngspice decks measure the comparator cell. signoff runs them on the comparator
 extracted with "rc" parasitics at every corner of the core's specification. The row noise reads
 the noise bench, and no row reads the others, which print their figures and fail only on a
-failed run.
+failed run. `make long` runs those at every corner with their whole sweeps, and `make benches`
+runs their short form (section Short and long runs).
 
     signoff sim signoff/sar_core.toml noise
     signoff sim signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40
@@ -598,46 +601,116 @@ the losing output stays at vss.
 
 ### Noise bench
 
-The noise bench holds clk low and en high, so that the preamplifier amplifies into the reset
-latch, at a common mode of vref/2. A DC sweep of vid from -150 mV to +150 mV in 0.1 mV steps
-finds the trip point, where v(xdut.preamp_p) equals v(xdut.preamp_n). The span covers the trip
-point of a comparator whose pMOS input device on inp is at half width, which lies 96 mV to
-138 mV from zero on the schematic. The deck then sets vid to the trip point and runs .noise from fs/4096
-(244.14 Hz, the converter's FFT record) to 1 GHz, 50 points a decade, with the output
-v(xdut.preamp_p, xdut.preamp_n) and the input source vid.
+The noise bench, benches/noise.py, is a command bench on the fine comparator at a common mode
+of vref/2. It measures the noise that a decision sees in two parts, the preamplifier's noise at
+its output referred by its gain, and the latch's own noise from noisy decisions. It prints
+both and their root sum of squares, vn_rms_mv, which the row noise reads.
 
-The extracted netlist names the preamplifier's outputs preamp_p and preamp_n, and the probe
-reaches them there and on the extracted netlist of the fault half_width_input, whose noise
-signoff's fault run reads at every corner.
+    signoff sim signoff/sar_core.toml noise --corner ss_2v7_125
+
+For the preamplifier the bench holds clk low and en high. A DC sweep of vid from -150 mV to
++150 mV in 0.1 mV steps finds the preamplifier's trip point, where v(xdut.preamp_p) equals
+v(xdut.preamp_n). The span covers the trip point of a comparator whose pMOS input device on
+inp is at half width, 138 mV from zero. At the trip point an operating point gives the gm of
+each preamplifier device, and .noise runs from fs/4096 (244.14 Hz, the converter's FFT record)
+to 1 GHz, 50 points a decade, from the input source vid to v(xdut.preamp_p, xdut.preamp_n). The
+bench integrates the output noise over the band and divides it by the low-frequency
+differential gain, the ratio of the output and input densities at the lowest frequency. The
+latch decides on the preamplifier's output, so noise that the preamplifier does not pass to its
+output does not reach a decision. Referred by the gain at each frequency instead, the noise
+above the preamplifier's bandwidth, where the gain falls to 0.1 to 0.4, would count several
+times over, and the figure would grow with the band's end. The bench also prints the
+bandwidth, the first frequency at which the gain falls below its low-frequency value over
+sqrt(2).
+
+For the latch the bench first runs a decision without noise at half an LSB from the
+preamplifier's trip point. The summed gm of the nMOS cross pair peaks where the latch's outputs
+part, which marks the start of regeneration, and the gm of every latch unit is read there. At
+the trip point itself that peak would wait on metastability. A bisection of transients without
+noise, 8 halvings over +-4 mV about the preamplifier's trip point, then finds the trip point of
+the whole decision. Both ends of the span must decide their way, or the run is void. The latch's
+offset adds less than 1 mV to the preamplifier's trip point at every corner.
+
+The bench then adds a noise current across drain and source of every unit of the latch's input
+pair, both cross pairs and its tail, each white with the one-sided density 4kT (2/3) gm at the
+unit's gm at the start of regeneration. A current is a Gaussian sequence on a 1 ns grid, linear
+in between, which numpy draws from a fixed seed, and it is zero outside each decision's window
+from clk's rise to 5 ns past the start of regeneration. ngspice's trnoise would not repeat from
+run to run. The reset switches and the output inverters get no source, since they are off or
+follow the decision. One transient of the converter's 100 ns cycles then makes one uncounted
+decision from the operating point, 100 decisions at the trip point less an estimate of the
+latch's sigma, and 100 at the trip point plus it. The estimate is sqrt(4kT (2/3) / (gm T)) / A,
+with gm the mean gm of an input half, T the time from clk's rise to the start of regeneration
+and A the preamplifier's gain. A decision is the sign of v(outp) - v(outn) 39 ns after clk
+rises. With the fractions of ones p1 and p2 at the inputs v1 and v2, the latch's sigma at the
+comparator's input is (v2 - v1) / (Q(p2) - Q(p1)), with Q the inverse of the normal
+distribution. The preamplifier is free of noise in this run, so the figure is the latch's own.
+With 100 decisions at fractions near 0.16 and 0.84 it is known to about 11 % (one standard
+error).
 
 | figure | unit | meaning |
 |---|---|---|
-| vn_rms_mv | mV | input-referred noise integrated over the band, read by the row noise |
-| trip_mv | mV | the trip point of the preamplifier, vid |
-| density_1mhz_nv | nV/rtHz | input-referred density at 1 MHz |
-| density_300mhz_nv | nV/rtHz | input-referred density at 300 MHz |
+| vn_rms_mv | mV | root sum of squares of preamp_mv and latch_mv, read by the row noise |
+| preamp_mv | mV | the preamplifier's output noise over the band over preamp_gain |
+| latch_mv | mV | the latch's own noise at the comparator's input |
+| preamp_trip_mv | mV | the preamplifier's trip point, vid |
+| trip_mv | mV | the trip point of the whole decision, vid |
+| preamp_gain | | low-frequency differential gain of the preamplifier |
+| preamp_bandwidth_mhz | MHz | where the gain falls to preamp_gain / sqrt(2) |
+| preamp_output_mv | mV | the preamplifier's output noise over the band |
+| regeneration_ns | ns | from clk's rise through vdd/2 to the start of regeneration |
+| latch_input_mv | mV | the estimate of the latch's sigma, the distance of either input from trip_mv |
+| latch_low_fraction, latch_high_fraction | | fractions of ones at the two inputs |
+| latch_unresolved | | decisions whose v(outp) - v(outn) had not reached vdd/2 in 39 ns |
+| gm_DEVICE_us | uS | gm of each preamplifier device at its trip point and of each latch device at the start of regeneration, the sum of its units |
 
-The densities show that the input-referred spectrum stays flat to the top of the band. The
-latch adds no noise in this analysis, since .noise sees only the preamplifier at its operating
-point.
+The bench runs about 3 to 4 minutes a corner on one core, most of it in the 201 decisions of
+the latch's transient.
+
+The bench finds each device's units in the extracted netlist by model, size, gate and the pair
+of channel nets, since the extraction may swap drain and source, and fails when their m do not
+add up to the schematic's. It fails, and names the reason, when a setting from signoff or the
+schematic netlist is missing, ngspice fails, logs an error line or runs longer than 1200 s, a
+reading is missing, garbled or printed twice, a gm is not positive, the gain never falls to
+its bandwidth's level in the band, an end of the trip search does not decide its way, or a
+fraction of ones is 0 or 1 or does not rise from the lower input to the higher.
 
 ### Offset bench
 
-The offset bench finds the trip point of the whole decision at the fine common mode. Each step
-is one transient of two cycles at the same vid, with clk rising through vdd/2 at 20.05 ns and
-120.05 ns, and reads which output is higher 30 ns after the second rise. The first decision only
-sets the state in which the second starts, as in the converter, where every decision follows
-another. The first cycle starts 40 ns into its low phase, since the latch is already reset at
-the operating point, and the second has the converter's 60 ns of reset before it. A first decision from the operating point starts from a state that no decision in the
-converter sees, and on the extracted cell at ss_2v7_m40 it turned at -2.0 mV where the second
-turned at +2.6 mV, whichever way the first had gone. Fourteen halvings of the span from
--150 mV to +150 mV leave 18 uV. Before the search, vid at +150 mV and at -150 mV must each
-decide its way within 30 ns, or their measures fail and void the run.
+The offset bench finds the trip point of the whole decision at the fine common mode. It first
+finds the trip point of the preamplifier, as the noise bench does, from a DC sweep of vid from
+-150 mV to +150 mV in 1 mV steps with clk low, and then bisects a span of 8 mV on either side
+of it. The preamplifier's gain at its trip point is only about 2.7 at tt_3v3_27, so the latch's
+own offset moves the decision's trip point away from the preamplifier's, and the span holds
+that part. Each step of the search is one transient of two cycles at the same vid, with clk
+rising through vdd/2 at 20.05 ns and 120.05 ns, and reads which output is higher 30 ns after
+the second rise. The first decision only sets the state in which the second starts, as in the
+converter, where every decision follows another. The first cycle starts 40 ns into its low
+phase, since the latch is already reset at the operating point, and the second has the
+converter's 60 ns of reset before it. A first decision from the operating point starts from a
+state that no decision in the converter sees, and on the extracted cell at ss_2v7_m40 it turned
+at -2.0 mV where the second turned at +2.6 mV, whichever way the first had gone. Ten halvings
+of the 16 mV span leave 16 uV. Before the search, vid at each end of the span must decide its
+way within 30 ns, or its measure fails and voids the run. A decision whose trip point lies
+outside the span turns one end the wrong way, so the search never clamps a trip point to an end
+of its span, and a preamplifier whose trip point lies outside the DC sweep voids the run as
+well.
+
+The search about the preamplifier's trip point gives the trip points of the former search over
++-150 mV, 14 halvings that left 18 uV, within one step of its own. Both decks were run with
+ngspice on the corner headers and the extracted comparator that `signoff run` wrote. At the five
+corners the two differ by 0.0 uV to 12.2 uV, for example -0.5157 mV against -0.5035 mV at
+ff_3v6_m40 and -0.1416 mV against -0.1373 mV at ss_2v7_125, and over seeds 1 to 12 at
+tt_3v3_27 by at most 14.5 uV. The preamplifier's trip point lies within 8 uV of zero at every
+corner. Over the 40 samples of `make long` the preamplifier's trip point, preamp_trip_mv, spans
+-12.65 mV to +8.54 mV, and the latch's part, vos_mv less preamp_trip_mv, -4.73 mV to +3.09 mV
+with a sigma of 1.92 mV, so the span's 8 mV hold it with a margin of 4.2 sigma.
 
 | figure | unit | meaning |
 |---|---|---|
 | vos_mv | mV | the trip point, vid at which the decision turns |
-| high_end_ns, low_end_ns | ns | decision time at the ends of the span |
+| preamp_trip_mv | mV | the preamplifier's trip point, the middle of the span |
+| high_end_ns, low_end_ns | ns | decision time at the ends of the span, 8 mV from the preamplifier's trip point |
 
 A run is one mismatch sample, and signoff's samples give the spread. `signoff sim
 signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40` runs seeds 1 to 40 with the
@@ -645,24 +718,125 @@ kit's mismatch libraries and prints the range and sigma of vos_mv.
 
 ### Common-mode range bench
 
-The range bench takes the fine and the coarse bias at common modes of 0.85 V, 1.0 V, 1.5 V and
-1.85 V. In each case it first finds the trip point with 11 halvings of the span from -150 mV to
-+150 mV, from the second of two equal decisions as in the offset bench. Then it runs two cycles
-twice. The input stands half an LSB on one side of the trip point in the first cycle and moves
-to half an LSB on the other side 1 ns after clk falls, and the second decision, from 120.05 ns,
-must go the new way within 30 ns. Each side of the trip point is decided once in this way.
+The range bench takes the fine bias at common modes of 0.85 V, 1.0 V, 1.5 V and 1.85 V, and
+the coarse bias at the same common modes and at 0.875 V and 1.125 V, the lowest and highest
+threshold levels of cycle 2. At each common mode it first finds the trip point of the whole
+decision. Then it runs two cycles twice. The input stands half an LSB on one side of the trip
+point in the first cycle and moves to half an LSB on the other side 1 ns after clk falls, and
+the second decision, from 120.05 ns, must go the new way within 30 ns. Each side of the trip
+point is decided once in this way.
+
+The search for the trip point starts from the preamplifier's trip point, which a DC sweep of
+vid from -150 mV to +150 mV in 0.5 mV steps finds with clk low, as in the offset bench. The
+latch's own offset, divided by the preamplifier's gain of about 2.7, moves the decision's trip
+point away from the preamplifier's. On the extracted cell that part is 0.06 to 1.19 mV over the
+corners and 0.19 mV at ss_2v7_125, so the search halves a span of 2 mV on either side of the
+preamplifier's trip point. Five halvings leave 0.125 mV. Each step is one transient of two
+cycles at the same vid that reads the second decision, as in the offset bench. After the
+search, vid at each end of the span, the same in both cycles, must decide its way within 30 ns.
+A trip point outside the span turns one end the wrong way and voids the run, so the search never
+clamps a trip point to an end of its span. A search takes the DC sweep and seven transients,
+where eleven halvings of the whole +-150 mV leave 0.146 mV. Such a search, run at ss_2v7_125 and
+ff_3v6_m40 on the same extracted cell, gave trip points within 0.111 mV of these, less than one
+step of either search.
 
 | figure | unit | meaning |
 |---|---|---|
 | trip_mv_INSTANCE_cmLEVEL | mV | trip point, for example trip_mv_coarse_cm1850 |
+| preamp_trip_mv_INSTANCE_cmLEVEL | mV | the preamplifier's trip point, the middle of the span |
 | delay_ns_INSTANCE_cmLEVEL_above | ns | decision time at half an LSB above the trip point |
 | delay_ns_INSTANCE_cmLEVEL_below | ns | decision time at half an LSB below it |
-| delay_ns | ns | the largest decision time of the run |
+| preamp_mv_INSTANCE_cmLEVEL_above, _below | mV | v(xdut.preamp_p) - v(xdut.preamp_n) at 120 ns in the same runs |
+| delay_ns_INSTANCE_cmLEVEL_high_end, _low_end | ns | decision time at the ends of the span, 2 mV from the preamplifier's trip point |
+| delay_ns | ns | the largest decision time at half an LSB in the run |
 | trip_largest_mv | mV | the largest \|trip point\| of the run |
 
-A decision that goes the wrong way or takes longer than 30 ns leaves its measure empty. The
-delay figure computed from it then has no value, which voids the run, and signoff reports the
-measure that found nothing. This was seen on a copy of the deck whose window was cut to 0.45 ns.
+The preamplifier inverts, so that its difference is negative for a vid above the trip point.
+The half-LSB steps are too small to leave any recovery, and their preamp_mv figures are the
+settled output half an LSB from the trip point. On the extracted cell they lie between 2 and
+8 mV, unequal on the two sides, since the trip point holds the latch's offset.
+
+A decision at an end of the span or at half an LSB that goes the wrong way or takes longer than
+30 ns leaves its measure empty. The delay figure computed from it then has no value, which
+voids the run, and signoff reports the measure that found nothing. On a copy of the deck whose
+windows were cut to 0.45 ns, run on the schematic at ss_2v7_125, every such measure failed and
+the figures computed from them logged errors, while the recovery cases printed 0.
+
+The short form, which `make benches` runs, decides at half an LSB at 0.85 V and 1.85 V alone
+and searches the trip point at the common modes of the recovery cases as well, for those cases.
+The long form, `signoff sim signoff/sar_core.toml comparator_range --at long=1` in `make long`,
+decides at every common mode.
+
+### Recovery
+
+The range bench also makes the largest step that each comparator sees between two decisions
+of a conversion, from the input of one decision to half an LSB the other way of the next. As in
+the half-LSB cases, the first input stands from the start, the step comes 1 ns after clk falls,
+and the second decision starts 59 ns later, at 120.05 ns.
+
+A coarse comparator k compares a top plate with level k of the ascending threshold levels,
+1.0, 1.5 and 1.75 V in cycle 1 and 0.875, 1.0 and 1.125 V in cycle 2 (The 2.5-bit/cycle study,
+section 2). In cycle 1 a plate stands 0.125 V above its sampled input, from the lift of C3b.
+The step q of cycle 1 moves it by -q x 0.25 V, and C3b down with C5b up moves it by
+-0.09375 V more. The plate that lands on level k in cycle 2 is therefore level k + 0.25 q +
+0.09375 V in cycle 1, where q must be the step that the correction table gives for that plate
+with the inputs at a common mode of vref/2. Of these plates the one furthest below level k and
+the one furthest above it make the cases rise and fall. Comparator 0 reaches 0.875 V only from
+q = -3 and has no fall case. The fine comparator sees the C3 + C4 step of cycle 2, 0.375 V on
+d, at the common mode of 1.03125 V that the lift of C5b gives, and then d near zero at 1.0 V in
+cycle 3. It is clocked from cycle 3 on, so its first decision in the bench is one the converter
+does not make, and it only sets the latch as in the other cases.
+
+| case | first cycle, v(inp) / v(inn) | second cycle, common mode | winning output |
+|---|---|---|---|
+| fine_rise | 0.84375 / 1.21875 V | 1.0 V | outp |
+| fine_fall | 1.21875 / 0.84375 V | 1.0 V | outn |
+| coarse0_rise | 0.21875 / 1.0 V | 0.875 V | outp |
+| coarse1_rise | 0.34375 / 1.5 V | 1.0 V | outp |
+| coarse1_fall | 1.84375 / 1.5 V | 1.0 V | outn |
+| coarse2_rise | 0.46875 / 1.75 V | 1.125 V | outp |
+| coarse2_fall | 1.96875 / 1.75 V | 1.125 V | outn |
+
+In the second cycle vid is the trip point at that common mode plus or minus 1.953 mV, toward
+the winning output. tests/test_comparator_benches.py derives the table from walledcap.sar's
+schedule, levels and correction table and holds the deck's lists to it.
+
+| figure | unit | meaning |
+|---|---|---|
+| recovery_CASE | | 1 when the winning output leads by vdd/2 within 30 ns of clk's rise, 0 otherwise |
+| recovery_preamp_mv_CASE | mV | v(xdut.preamp_p) - v(xdut.preamp_n) at 120 ns, just before clk rises |
+| recovery_delay_ns_CASE | ns | decision time, printed only when the decision is right |
+
+A wrong recovery decision does not void the run. The deck reads the lead of the winning output
+with a max measure over the 30 ns, which always finds a value, and measures the decision time
+only after a right decision, so that no measure is left empty. The preamp figure shows how far
+the preamplifier is from the settled half-LSB figures of the same common mode.
+
+The table gives each recovery decision of `signoff sim signoff/sar_core.toml comparator_range
+--at long=1` on the extracted comparator and, in the last column, on the schematic with
+--schematic. Each cell gives the decision, then the preamplifier's difference at 120 ns in mV
+and, after the slash, the settled difference of the half-LSB decision toward the same output at
+the same common mode.
+
+| case | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 | ss_2v7_125, schematic |
+|---|---|---|---|---|---|---|
+| fine_rise | right, -4.79 / -4.80 | right, -4.89 / -4.96 | right, -4.97 / -4.97 | right, -3.54 / -3.54 | right, -3.92 / -3.97 | right, -5.67 / -5.67 |
+| fine_fall | right, +5.81 / +5.82 | right, +5.94 / +6.01 | right, +5.30 / +5.30 | right, +6.41 / +6.41 | right, +7.14 / +7.19 | right, +5.31 / +5.31 |
+| coarse0_rise | wrong, +4.79 / -3.50 | wrong, +7.57 / -4.61 | wrong, +2.48 / -4.77 | wrong, +4.41 / -2.50 | wrong, +9.01 / -1.95 | right, -5.31 / -5.32 |
+| coarse1_rise | wrong, +1.68 / -3.51 | wrong, +4.02 / -4.62 | wrong, -0.30 / -4.79 | wrong, +1.54 / -2.51 | wrong, +5.18 / -1.96 | right, -5.32 / -5.33 |
+| coarse1_fall | right, +2.44 / +6.37 | right, +0.06 / +5.60 | right, +1.72 / +5.11 | right, +3.83 / +7.15 | right, +2.98 / +8.15 | right, +5.00 / +5.00 |
+| coarse2_rise | wrong, +0.83 / -3.52 | wrong, +3.12 / -4.62 | right, -1.10 / -4.81 | right, +0.66 / -2.52 | wrong, +4.20 / -1.96 | right, -5.00 / -5.00 |
+| coarse2_fall | right, +2.93 / +6.38 | right, +1.17 / +5.61 | right, +1.91 / +5.12 | right, +4.06 / +7.18 | right, +3.99 / +8.17 | right, +5.33 / +5.33 |
+
+The fine comparator recovers at every corner. Its preamplifier lies within 0.07 mV of its
+settled figure, and each recovery decision takes within 0.1 ns of the half-LSB decision at
+1.0 V, 20.72 ns at most at ss_2v7_125. The coarse comparator recovers on the schematic, where
+every recovery decision goes the right way at all five corners, but not after extraction. There
+its preamplifier is still several mV short of its settled figure 59 ns after a step, and it
+decides coarse0_rise and coarse1_rise the wrong way at every corner and coarse2_rise at three
+of the five. The fall cases go the right way, at ss_2v7_125 in 13.70 ns and 11.21 ns against
+9.97 ns at half an LSB. The miss is listed in signoff/pending as
+miss:comparator_coarse_recovery.
 
 ### Input capacitance bench
 
@@ -672,7 +846,9 @@ The reset latch leaves the preamplifier amplifying, so the Miller part of the in
 gate-drain capacitance is included near v(inp) = v(inn). The fine comparator's inn sits at
 1.0 V, the common mode of the other top plate. A coarse comparator's inn sits at each threshold
 level of the coarse decisions, 0.875, 1.0, 1.125, 1.5 and 1.75 V. The instance off repeats the
-coarse levels with en low and no bias current.
+coarse levels with en low and no bias current. The short form takes v(inp) at 0.85 V and
+1.85 V only, the fine comparator's level and the first and last level of each other instance,
+0.875 V and 1.75 V, and its figures over all levels cover those cases only.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -731,16 +907,16 @@ default reltol and steps of up to 0.1 ns, decisions near the trip point on the s
 schematic went the wrong way by up to 1.2 mV. With both settings every trip point on the
 schematic lies within the resolution of its search. The decks limit the step to 0.5 ns, five
 times the tran step, which takes about a third of the run time of steps limited to 0.1 ns. On
-one sample of the extracted cell at tt_3v3_27 the offset bench's trip point moved by one step of
-its search, 18 uV, and its decision times by 2 ps.
+one sample of the extracted cell at tt_3v3_27 the offset bench's trip point moved by 18 uV, one
+step of the search over +-150 mV that the bench then had, and its decision times by 2 ps.
 
 ### Results
 
 The first table comes from `signoff sim signoff/sar_core.toml BENCH` on the comparator that
 cells/comparator.py draws, extracted with "rc", and the second from the same runs with
 --schematic. Both use the sizes of cells/comparator_sizes.py with a fine bias of 1.6 uA and a
-coarse bias of 0.4 uA. The decision times of the range bench are the largest of its 16 cases
-at the corner.
+coarse bias of 0.4 uA. The range bench's figures come from its long form, with --at long=1,
+and its decision times are the largest of its 20 half-LSB cases at the corner.
 
 Extracted:
 
@@ -750,8 +926,8 @@ Extracted:
 | density_1mhz_nv (nV/rtHz) | 22.0 | 28.4 | 19.0 | 18.1 | 26.4 |
 | density_300mhz_nv (nV/rtHz) | 20.5 | 26.7 | 17.7 | 16.9 | 24.8 |
 | vos_mv (mV) | -0.23 | -0.14 | -0.10 | -0.50 | -0.49 |
-| trip_largest_mv, range (mV) | 0.51 | 0.22 | 0.07 | 0.95 | 1.10 |
-| delay_ns, range (ns) | 5.71 | 20.82 | 13.43 | 3.46 | 5.45 |
+| trip_largest_mv, range (mV) | 0.56 | 0.19 | 0.06 | 0.94 | 1.19 |
+| delay_ns, range (ns) | 5.70 | 20.82 | 13.44 | 3.46 | 5.46 |
 | cin_largest_ff_fine (fF) | 22.4 | 24.0 | 22.6 | 22.7 | 22.5 |
 | cin_smallest_ff_fine (fF) | 17.4 | 17.8 | 17.5 | 17.2 | 17.4 |
 | cin_largest_ff_coarse (fF) | 21.5 | 21.7 | 22.4 | 21.7 | 21.4 |
@@ -771,8 +947,8 @@ Schematic:
 |---|---|---|---|---|---|
 | vn_rms_mv (mV) | 0.648 | 0.853 | 0.556 | 0.530 | 0.794 |
 | vos_mv (mV) | +0.009 | -0.009 | +0.009 | +0.009 | +0.009 |
-| trip_largest_mv, range (mV) | 0.073 | 0.073 | 0.073 | 0.073 | 0.073 |
-| delay_ns, range (ns) | 1.65 | 5.15 | 3.25 | 1.04 | 1.68 |
+| trip_largest_mv, range (mV) | 0.063 | 0.063 | 0.063 | 0.063 | 0.063 |
+| delay_ns, range (ns) | 1.65 | 5.16 | 3.25 | 1.04 | 1.68 |
 | cin_largest_ff_fine (fF) | 11.3 | 12.4 | 11.4 | 11.8 | 11.3 |
 | cin_largest_ff_coarse (fF) | 10.4 | 10.4 | 11.1 | 10.9 | 10.4 |
 | cin_four_inputs_ff (fF) | 42.6 | 43.5 | 44.8 | 44.5 | 42.6 |
@@ -789,53 +965,91 @@ sampling switch's 7.9 fF and the wiring.
 
 `signoff sim signoff/sar_core.toml offset --samples 40` (tt_3v3_27, seeds 1 to 40) gave, on the
 extracted cell, vos_mv from -12.9 mV to +10.3 mV with a sigma of 4.44 mV, inside the 5 mV
-budgeted for a comparator. The same seeds on the schematic gave a sigma of 4.47 mV. Over 160
+budgeted for a comparator. The search about the preamplifier's trip point in `make long` gave
+the same range and sigma. The same seeds on the schematic gave a sigma of 4.47 mV. Over 160
 samples of the schematic the sigma is about 5.4 mV (Sizing of sample_switch, dac_driver and
 comparator, section Comparator), so seeds 1 to 40 fall low and the budget is not met with
 margin.
 
 ### Hand check of the noise figure
 
-benches/noise_check.py runs the noise deck as signoff does at one corner (ss_2v7_125 unless
---corner names another) and reads the gm of every device whose drain current reaches a
-preamplifier output from an operating point at the trip point. For each output these are the
-pMOS input half, the diode load, the fold mirror's output, and, through the fold mirror of gain
-A = gm_out / gm_ref, the mirror's reference and the nMOS input half that drains into it. It runs
-on the schematic netlist, or with --extracted on the netlist that signoff extracted with "rc".
-In the extracted netlist each of these devices is the sum of its units, found by model, size,
-gate and the pair of channel nets, since the extraction may swap drain and source. A device
-whose count of units differs from its m on the schematic fails the check.
+benches/noise_check.py compares each part of the noise bench's figure at one corner
+(ss_2v7_125 unless --corner names another) with a hand figure from the gm that the bench
+printed. It reads the bench's output of the last `signoff run`,
+build/signoff/sar_core/spec/noise/CORNER/command.log, or the file that --log names, and runs no
+simulation itself. `make test` runs it as `make noisecheck` after signoff.
 
-    .venv/bin/python benches/noise_check.py
     make noisecheck
+    .venv/bin/python benches/noise_check.py --corner ss_2v7_125 --log FILE
 
-`make test` runs the schematic form in pytest and the extracted form as `make noisecheck` after
-signoff.
+The preamplifier's hand figure takes channel noise 4kT (2/3) gm for every device whose drain
+current reaches an output. For each output these are the pMOS input half, the diode load, the
+fold mirror's output, and, through the fold mirror of gain A = gm_out / gm_ref, the mirror's
+reference and the nMOS input half that drains into it. It refers both outputs' noise currents
+to the input through the differential transconductance gm_p + A gm_n, and takes that density
+through one pole at the bench's bandwidth, whose noise bandwidth is pi/2 times the pole's:
 
-The hand figure takes channel noise 4kT (2/3) gm for each device, white over the band, and
-refers both outputs' noise currents to the input through the differential transconductance
-gm_p + A gm_n:
+    vn_preamp^2 = 4kT (2/3) sum over both outputs of (gm_p + gm_load + gm_out + A^2 (gm_ref + gm_n)) / (gm_p + A gm_n)^2 x pi/2 x bandwidth
 
-    vn^2 = 4kT (2/3) sum over both outputs of (gm_p + gm_load + gm_out + A^2 (gm_ref + gm_n)) / (gm_p + A gm_n)^2 x (1 GHz - fs/4096)
-
-It leaves out flicker noise, the induced gate noise, and the channel noise above (2/3) gm that
+It leaves out flicker noise, the induced gate noise and the channel noise above (2/3) gm that
 the kit's models give in moderate inversion, which all raise the bench's figure. The check
-passes when vn_rms_mv lies between 1.0 and 1.6 times the hand figure. On the schematic it lies
-1.24 to 1.31 times above at every corner, 0.853 mV against 0.651 mV at ss_2v7_125. On the
-extracted comparator at ss_2v7_125 (`make noisecheck`, 2026-12-23) it is 0.890 mV against
-0.651 mV, 1.368 times above. There the two units of a pMOS input half give 88.8 uS together,
-as the schematic's device of m = 2 does, so the hand figure is the same on both netlists and
-the wiring's resistance and capacitance raise the bench's figure by 4 %. So a factor of 2 either way falls outside the band, and
-so does a factor of 2 in noise power.
+passes when preamp_mv lies between 1.0 and 1.6 times the hand figure.
 
-The check fails, and names the reason, when PDK_ROOT is not set, a netlist is missing, the
-corner is not one of the locked limits, ngspice does not start, runs longer than 300 s, exits
-non-zero or logs an error line, and when a gm or vn_rms_mv is missing, garbled or not a
-positive number.
+The latch's hand figure counts the input pair alone. Its noise current, 4kT (2/3) gm for each
+half, integrates on the latch's nodes from clk's rise to the start of regeneration, T =
+regeneration_ns, while the input difference integrates as the signal current gm v / 2 of each
+half. Referred back through the preamplifier's gain, with gm the mean of the two halves,
+
+    vn_latch = sqrt(4kT (2/3) / (gm T)) / preamp_gain
+
+The noise of the cross pairs and the tail, which the bench injects as well, only adds, so the
+check passes when latch_mv lies between 1.1 and 2.1 times this figure. It also fails when
+vn_rms_mv is not the root sum of squares of the two parts to 1e-4. The ends of both bands lie
+less than a factor of 2 apart, so a part off by a factor of 2 either way falls outside its band.
+
+The check fails, and names the reason, when the output is missing, the corner is not one of the
+locked limits, the output holds an ngspice error line, or a reading is missing, garbled,
+printed twice or not a positive number.
 
 ### Failures
 
 A deck's run fails when a measure that a later line uses finds nothing. That is the case for a
-trip point outside the search span of the noise bench, for an end of the offset search that
-does not decide its way, and for a wrong or late decision in the range, kickback and supply
+trip point outside the search span of the noise bench or the DC sweep of the offset or range
+bench, for an end of the offset or range search that does not decide its way, and for a wrong or
+late decision in the range bench, apart from its recovery cases, and in the kickback and supply
 current benches. Any ngspice error line voids the run as well.
+
+## Short and long runs
+
+The benches that no row of the specification reads run in two forms. `make benches`, which
+`make test` calls, runs the short form. `make long` runs the long form, which is the run for
+the figures of this manual and of docs/comparator.md, and each table names the run it comes
+from.
+
+    make benches
+    make long
+
+The short form runs every such bench at the two extreme corners, ss_2v7_125 and ff_3v6_m40,
+in one call of `signoff sim` with `--corner`. A deck with a sweep takes its short sweep there,
+the ends of it. The long form runs every corner, the whole sweeps, and the offset bench's 40
+mismatch samples at tt_3v3_27 in a call of their own. The Makefile's list LONG_FORM names the
+decks that have a short sweep, and README.md, section CI time, lists what each short form
+leaves to the long one.
+
+A deck picks its form from the parameter long. It sets `.param long = 0` beside its sources
+and reads it in .control through `.csparam long = {long}`, so that a run without a setting is
+the short form. The long form passes `--at long=1`. signoff writes the parameters of the
+corner and of --at before the deck's lines and once more after them, and ngspice takes the
+last value, so --at overrides the deck's own. A value other than 0 or 1 logs an error line and
+voids the run. With --at, the run folder of a corner is CORNER_long_1.0, and signoff refuses
+--at long=1 for a deck that never reads {long}, which is why the long form calls the decks of
+LONG_FORM apart from the others.
+
+Each call writes into a folder of its own, build/benches/short for the short form and
+build/benches/long/corners, build/benches/long/sweeps and build/benches/long/samples for the
+long one, so that build/signoff/sar_core keeps the report of the last `signoff run`.
+tests/test_bench_forms.py runs the offset and capacitance decks on stand-in comparators with
+ngspice. It checks that the short form takes the first and the last level of each instance and
+the long form all eleven, that a trip point 8.1 mV past either end of the span or outside the
+DC sweep voids the offset run, that one 7.9 mV inside an end is found within one step of the
+search, and that a value of long other than 0 or 1 voids the run.

@@ -28,8 +28,9 @@ part of the gain at the top of the range, where the pMOS tail runs out of headro
 
 The preamplifier's gain is about 2.5 to 3. The diode loads hold its outputs near one gate-source
 voltage above vss (1.0 to 1.6 V over the corners and bias currents) whatever the input, so that
-the preamplifier needs no reset and recovers from an input of 0.3 V within the time that clk is
-low.
+the preamplifier needs no reset. On the schematic it recovers from the largest step between two
+decisions within the time that clk is low at both bias currents. After extraction the fine
+comparator does, and a coarse one does not (section Results).
 
 ### Latch and outputs
 
@@ -78,12 +79,30 @@ output at vdd/2, at an input of half an LSB (1.953 mV).
 
 | instance | current into ibias |
 |---|---|
-| fine comparator | 1.6 uA |
+| fine comparator | 1.2 uA |
 | coarse comparator | 0.4 uA |
 
-The fine comparator's current is set by its noise. A coarse comparator's current is set by
-its decision time and recovery, and its noise and offset sit well inside the error that a
-coarse decision tolerates (26.6 mV at alpha = 0.97, The 2.5-bit/cycle study, section 4).
+The fine comparator's current is set by its recovery from the largest step between two of its
+decisions, not by its noise. The noise that a decision sees hardly depends on the current. The
+preamplifier's part is its output noise over its gain, which goes with kT over the
+capacitance of its outputs rather than with its gm. At ss_2v7_125 it lies between 0.206 and
+0.212 mV from 0.4 uA to 1.6 uA. Below 1.2 uA the preamplifier's outputs settle too slowly after
+the step of 0.375 V that cycle 3 makes. At 1.2 uA they are left 0.45 mV from their settled value
+at clk's rise, 0.16 mV at the input or 8 % of half an LSB, and at 1.0 uA 22 % (Sizing of
+sample_switch, dac_driver and comparator, section Fine bias).
+
+A coarse comparator's current is set by its decision time and recovery, and its noise and
+offset sit well inside the error that a coarse decision tolerates (26.6 mV at alpha = 0.97, The
+2.5-bit/cycle study, section 4).
+
+### Noise
+
+A decision sees two sources of noise. The preamplifier's noise reaches the latch's inputs
+through the preamplifier's own bandwidth, so what counts is its output noise divided by its
+low-frequency gain. The latch adds its own noise while its input pair integrates the
+preamplifier's outputs, from clk's rise until regeneration starts. The noise bench measures the
+first with .noise and the second from decisions with noise currents across the latch's devices,
+and adds the two as a root sum of squares (Benches, section Noise bench).
 
 ### Enable
 
@@ -128,25 +147,26 @@ finger with every terminal on its rail. Units of 1 finger throughout.
 ### Before extraction
 
 The figures below are pre-layout, from `benches/sizing/comparator.py` on the netlist of the
-schematic. Sizing of sample_switch, dac_driver and comparator, section Comparator, describes the
-runs and gives every corner. Figures after
-extraction come from signoff's runs.
+schematic, with `--ibias 1.2e-6` for the fine comparator and `--ibias coarse` for a coarse one.
+Sizing of sample_switch, dac_driver and comparator, section Comparator, describes the runs and
+gives every corner. Figures after extraction come from signoff's runs.
 
-| figure | fine (1.6 uA) | coarse (0.4 uA) | run |
+| figure | fine (1.2 uA) | coarse (0.4 uA) | run |
 |---|---|---|---|
-| input-referred noise, 244 Hz to 1 GHz, worst corner (ss_2v7_125) | 0.875 mV rms | 1.343 mV rms | noise |
-| slowest decision at +-1.953 mV, common mode 0.85 to 1.85 V | 5.29 ns (ss_2v7_125) | 2.94 ns (ss_2v7_125) | transient |
-| offset sigma at tt_3v3_27, seeds 1 to 40, decision with the latch, common mode 1.0 V | 4.47 mV | 4.76 mV | offset |
-| input capacitance at v(inp) = v(inn) = 1.0 V, tt_3v3_27 | 10.7 fF | 9.9 fF | cin |
-| largest input capacitance, 0.85 to 1.85 V, every threshold level and corner | 13.2 fF | 11.1 fF | cin |
-| static supply current, ibias included, tt_3v3_27 | 40.3 uA | 10.4 uA | noise |
+| preamp's .noise referred to the input, 244 Hz to 1 GHz, latch excluded, worst corner (ss_2v7_125) | 0.938 mV rms | 1.343 mV rms | noise |
+| slowest decision at +-1.953 mV, common mode 0.85 to 1.85 V | 4.12 ns (ss_2v7_125) | 2.94 ns (ss_2v7_125) | transient |
+| offset sigma at tt_3v3_27, seeds 1 to 40, decision with the latch, common mode 1.0 V | 4.49 mV | 4.76 mV | offset |
+| input capacitance at v(inp) = v(inn) = 1.0 V, tt_3v3_27 | 10.6 fF | 9.9 fF | cin |
+| largest input capacitance, 0.85 to 1.85 V, every threshold level and corner | 12.7 fF | 11.1 fF | cin |
+| static supply current, ibias included, tt_3v3_27 | 30.4 uA | 10.4 uA | noise |
 
-Over 160 mismatch samples the fine comparator's decision has a sigma of about 5.4 mV at 1.0 V,
-above the offset budget of 5 mV, and seeds 1 to 40 happen to fall low (Sizing of sample_switch, dac_driver and comparator,
-section Comparator).
+At 1.6 uA, over 160 mismatch samples, the fine comparator's decision had a sigma of about 5.4 mV
+at 1.0 V, above the offset budget of 5 mV, and seeds 1 to 40 happened to fall low (Sizing of
+sample_switch, dac_driver and comparator, section Comparator). That run has not been repeated
+at 1.2 uA.
 
-The fault half_width_input raises the noise at ss_2v7_125 from 0.875 to 1.011 mV before
-extraction, a ratio of 1.156, and moves the trip point by 138 mV.
+The fault half_width_input raises the noise at ss_2v7_125 from 0.938 to 1.072 mV before
+extraction, a ratio of 1.143, and moves the trip point by 120 mV.
 
 ### After extraction
 
@@ -169,10 +189,21 @@ allows (Benches, section Hand check of the noise figure). The supply currents ar
 means over a conversion at 1 MS/s, with six decisions for the fine comparator and two for a
 coarse one, and the core's seven comparators take 114 to 129 uA of its 150 uA.
 
-The range bench decides at half an LSB either side of the trip point, at common modes of 0.85,
-1.0, 1.5 and 1.85 V, with both bias currents. Every decision goes the right way within the
-30 ns budget. At ss_2v7_125 the fine comparator takes 20.8 ns at 0.85 V and 1.0 V and 11.5 ns
-at 1.85 V. The trip points lie within 1.10 mV of zero at every corner and common mode.
+The range bench in `make long` decides at half an LSB either side of the trip point, at common
+modes of 0.85, 1.0, 1.5 and 1.85 V with both bias currents and at 0.875 and 1.125 V with the
+coarse bias. Every such decision goes the right way within the 30 ns budget. At ss_2v7_125 the
+fine comparator takes 20.8 ns at 0.85 V and 1.0 V and 11.5 ns at 1.85 V. The trip points lie
+within 1.19 mV of zero at every corner and common mode. The preamplifier's own trip point lies
+within 0.01 mV of zero, so the rest is the latch's offset divided by the preamplifier's gain.
+
+The same bench makes the largest step that each comparator sees between two decisions of a
+conversion and then decides at half an LSB the other way (Benches, section Recovery). The fine
+comparator recovers at every corner, within 0.1 ns of its half-LSB decision time. A coarse
+comparator recovers on the schematic but not after extraction. In the cases that it decides
+the wrong way, 59 ns after a step from a plate 0.78 to 1.28 V below its level, its
+preamplifier reads -0.30 to +9.01 mV where it settles to -1.95 to -4.79 mV. It decides two or
+three of its five cases the wrong way at every corner, and the miss is listed in
+signoff/pending as miss:comparator_coarse_recovery.
 
 Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.44 mV, from
 -12.9 mV to +10.3 mV.

@@ -124,99 +124,136 @@ runs go at a time, each on one thread. On this machine noise takes about 5 s, tr
 ### Chosen sizes
 
 The tables of `cells/comparator_sizes.py` hold the sizes, and The comparator, section Sizes, lists them.
-The bias current into ibias is 1.6 uA for the fine comparator and 0.4 uA for a
+The bias current into ibias is 1.2 uA for the fine comparator (Fine bias below) and 0.4 uA for a
 coarse one. The two nMOS references share ibias by their widths (one third to bias_tail_n, two
 thirds to bias_feed_p), so that tail_n carries 2/3 and tail_p 64/3 of ibias.
+
+### Fine bias (extracted)
+
+`fine_bias.py` runs the noise bench (benches/noise.py) and a recovery case on the comparator
+that signoff extracted with "rc", at ss_2v7_125 and at each of five bias currents. It reads the
+extracted netlist and the corner's header from the last signoff run, in
+build/signoff/sar_core/spec/noise/ss_2v7_125, and works in build/sizing/fine_bias.
+
+    .venv/bin/python benches/sizing/fine_bias.py
+
+The recovery case is the step of cycle 3, C3 and C4 together, from vid = -+0.375 V at a common
+mode of 1.03125 V to half an LSB (1.953 mV) of the other sign about the trip point at 1.0 V,
+59 ns before clk rises. The residual is the preamplifier's output difference at clk's rise less
+its value settled at the same input. Run on 8 shared cores, it took 4.6 minutes.
+
+| ibias (uA) | preamp_mv | latch_mv | vn_rms_mv | regeneration_ns | residual at clk, above / below (mV at the preamp's output) | decisions right |
+|---|---|---|---|---|---|---|
+| 0.4 | 0.212 | 0.173 | 0.273 | 7.1 | +10.76 / -11.00 | 0 of 2 |
+| 0.8 | 0.207 | 0.112 | 0.235 | 8.4 | +3.43 / -3.13 | 2 of 2 |
+| 1.0 | 0.206 | 0.123 | 0.240 | 9.9 | +1.22 / -1.11 | 2 of 2 |
+| 1.2 | 0.207 | 0.120 | 0.239 | 10.9 | +0.45 / -0.41 | 2 of 2 |
+| 1.6 | 0.211 | 0.104 | 0.236 | 14.8 | +0.07 / -0.07 | 2 of 2 |
+
+The noise hardly moves with the current. The preamplifier's output noise over its gain goes
+with kT over its outputs' capacitance, and the latch's noise, at about 11 % standard error, does
+not change beyond it above 0.8 uA. Recovery sets the current. At 1.2 uA the residual is 0.45 mV
+at the preamplifier's output, 0.16 mV at the input with its gain of 2.8, or 8 % of half an LSB.
+At 1.0 uA it is 22 %, and at 0.4 uA the decision goes wrong. The fine comparator therefore takes
+1.2 uA, a quarter less than the 1.6 uA that the noise bench's earlier .noise figure set.
 
 ### Results at each corner (pre-layout)
 
 Every figure below is from `benches/sizing/comparator.py` with the tables as they stand, on
-the netlist of the schematic, before extraction.
+the netlist of the schematic, before extraction. The fine figures are at 1.2 uA, from
+`comparator.py all --ibias 1.2e-6`, and the coarse figures at 0.4 uA, from the same runs with
+`--ibias coarse`. The noise figures are those that comparator.py prints, the preamp's .noise
+referred to the input and integrated from 244 Hz to 1 GHz. The signed-off noise figure is the
+noise bench's, which refers the preamp's output noise by its gain and adds the latch's
+(Benches, section Noise bench), so the two differ.
 
-Noise at the trip point (common mode 1.0 V), `noise` and `noise --ibias coarse`. The supply
-current is static, with clk low, and includes the current into ibias.
+Noise at the trip point (common mode 1.0 V), run `noise`. The supply current is static, with
+clk low, and includes the current into ibias.
 
 | corner | fine vn_rms_mv | fine gain | fine supply (uA) | coarse vn_rms_mv | coarse supply (uA) |
 |---|---|---|---|---|---|
-| tt_3v3_27 | 0.664 | 2.72 | 40.3 | 1.024 | 10.4 |
-| ss_2v7_125 | 0.875 | 2.81 | 39.7 | 1.343 | 10.1 |
-| ss_2v7_m40 | 0.569 | 2.63 | 39.1 | 0.871 | 10.1 |
-| ff_3v6_m40 | 0.542 | 2.55 | 40.6 | 0.827 | 10.6 |
-| ff_3v6_125 | 0.814 | 2.86 | 40.9 | 1.270 | 10.5 |
+| tt_3v3_27 | 0.721 | 2.69 | 30.4 | 1.024 | 10.4 |
+| ss_2v7_125 | 0.938 | 2.86 | 29.9 | 1.343 | 10.1 |
+| ss_2v7_m40 | 0.617 | 2.62 | 29.5 | 0.871 | 10.1 |
+| ff_3v6_m40 | 0.589 | 2.54 | 30.6 | 0.827 | 10.6 |
+| ff_3v6_125 | 0.883 | 2.83 | 30.9 | 1.270 | 10.5 |
 
-The input-referred density is flat, 26.0 nV/rtHz at 2.44 MHz and 26.1 nV/rtHz at 244 MHz at
+The input-referred density is flat, 27.3 nV/rtHz at 2.44 MHz and 27.8 nV/rtHz at 244 MHz at
 ss_2v7_125, and rises above the fold mirrors' pole, where the nMOS pair's share of the gain
 falls away. With a flat density the band from 100 MHz to 1 GHz carries nine tenths of the noise
 power, and flicker noise below 1 MHz adds little.
 
-Noise (mV rms) over the common mode, `range` and `range --ibias coarse`. At 1.85 V and 2.7 V
-the pMOS pair's tail runs short of headroom, and the noise rises where the nMOS pair carries
-more of the gain.
+Noise (mV rms) over the common mode, run `range`. At 1.85 V and 2.7 V the pMOS pair's tail runs
+short of headroom, and the noise rises where the nMOS pair carries more of the gain.
 
 | corner | fine at 0.85 / 1.0 / 1.5 / 1.85 V | coarse at 0.85 / 1.0 / 1.5 / 1.85 V |
 |---|---|---|
-| tt_3v3_27 | 0.666 / 0.664 / 0.662 / 0.664 | 1.022 / 1.024 / 1.031 / 1.038 |
-| ss_2v7_125 | 0.895 / 0.875 / 0.880 / 1.143 | 1.338 / 1.343 / 1.365 / 1.450 |
-| ss_2v7_m40 | 0.570 / 0.569 / 0.580 / 1.011 | 0.869 / 0.871 / 0.881 / 1.135 |
-| ff_3v6_m40 | 0.543 / 0.542 / 0.540 / 0.539 | 0.827 / 0.827 / 0.830 / 0.833 |
-| ff_3v6_125 | 0.819 / 0.814 / 0.810 / 0.812 | 1.268 / 1.270 / 1.278 / 1.287 |
+| tt_3v3_27 | 0.721 / 0.721 / 0.721 / 0.724 | 1.022 / 1.024 / 1.031 / 1.038 |
+| ss_2v7_125 | 0.943 / 0.938 / 0.948 / 1.177 | 1.338 / 1.343 / 1.365 / 1.450 |
+| ss_2v7_m40 | 0.617 / 0.617 / 0.625 / 1.032 | 0.869 / 0.871 / 0.881 / 1.135 |
+| ff_3v6_m40 | 0.590 / 0.589 / 0.588 / 0.588 | 0.827 / 0.827 / 0.830 / 0.833 |
+| ff_3v6_125 | 0.885 / 0.883 / 0.883 / 0.887 | 1.268 / 1.270 / 1.278 / 1.287 |
 
-Slowest decision (ns) at +-1.953 mV over the common modes 0.85, 1.0, 1.5 and 1.85 V, `transient`
-and `transient --ibias coarse`. Every decision was right, and the losing output stayed below
-2 mV. The supply current is the mean over the run at 1.0 V, ten decisions a microsecond.
+Slowest decision (ns) at +-1.953 mV over the common modes 0.85, 1.0, 1.5 and 1.85 V, run
+`transient`. Every decision was right, and the losing output rose to about 2 mV at most. The
+supply current is the mean over the run at 1.0 V, ten decisions a microsecond.
 
 | corner | fine delay | fine supply (uA) | coarse delay | coarse supply (uA) |
 |---|---|---|---|---|
-| tt_3v3_27 | 1.71 | 43.4 | 1.55 | 13.6 |
-| ss_2v7_125 | 5.29 | 41.9 | 2.94 | 12.3 |
-| ss_2v7_m40 | 3.34 | 41.1 | 2.09 | 12.1 |
-| ff_3v6_m40 | 1.09 | 44.3 | 1.05 | 14.6 |
-| ff_3v6_125 | 1.75 | 44.9 | 1.66 | 14.8 |
+| tt_3v3_27 | 1.64 | 33.5 | 1.55 | 13.6 |
+| ss_2v7_125 | 4.12 | 32.0 | 2.94 | 12.3 |
+| ss_2v7_m40 | 2.80 | 31.4 | 2.09 | 12.1 |
+| ff_3v6_m40 | 1.08 | 34.5 | 1.05 | 14.6 |
+| ff_3v6_125 | 1.71 | 34.9 | 1.66 | 14.8 |
 
-The fine comparator decides more slowly than a coarse one, because its larger preamp current
-raises the preamp's common mode and so lowers the latch inputs' gate drive. From these runs,
-the latch and the clock inverter take about 0.3 uA for each million decisions a second. At
-1 MS/s that is about 42 uA for the fine comparator (6 decisions a conversion) and 11 uA for a
-coarse one (2 decisions), 108 uA for all seven at tt_3v3_27.
+The fine comparator still decides more slowly than a coarse one at every corner, most at
+ss_2v7_125 (4.12 against 2.94 ns), because its larger preamp current raises the preamp's common
+mode and so lowers the latch inputs' gate drive. From these runs, the latch and the clock
+inverter take about 0.3 uA for each million decisions a second (3.1 uA more than the static
+supply for the fine comparator at tt_3v3_27 and 3.2 uA for a coarse one). At 1 MS/s that is
+about 32 uA for the fine comparator (6 decisions a conversion) and 11 uA for a coarse one
+(2 decisions), 98 uA for all seven at tt_3v3_27.
 
-Input capacitance (fF) into inp at 1 MHz with clk low, `cin` and `cin --ibias coarse`. The
-least and greatest are over v(inp) from 0.85 to 1.85 V and inn at each threshold level.
+Input capacitance (fF) into inp at 1 MHz with clk low, run `cin`. The least and greatest are
+over v(inp) from 0.85 to 1.85 V and inn at each threshold level.
 
 | corner | fine at 1.0 V | fine least | fine greatest | coarse at 1.0 V | coarse least | coarse greatest |
 |---|---|---|---|---|---|---|
-| tt_3v3_27 | 10.73 | 6.06 | 11.45 | 9.92 | 5.71 | 10.42 |
-| ss_2v7_125 | 10.96 | 6.79 | 13.18 | 9.80 | 5.98 | 10.38 |
-| ss_2v7_m40 | 10.72 | 6.27 | 12.98 | 10.01 | 5.86 | 11.13 |
-| ff_3v6_m40 | 10.89 | 5.87 | 11.92 | 10.22 | 5.65 | 10.85 |
-| ff_3v6_125 | 10.97 | 6.38 | 11.50 | 9.98 | 5.73 | 10.42 |
+| tt_3v3_27 | 10.56 | 5.92 | 11.24 | 9.92 | 5.71 | 10.42 |
+| ss_2v7_125 | 10.61 | 6.66 | 12.02 | 9.80 | 5.98 | 10.38 |
+| ss_2v7_m40 | 10.56 | 6.09 | 12.67 | 10.01 | 5.86 | 11.13 |
+| ff_3v6_m40 | 10.75 | 5.78 | 11.72 | 10.22 | 5.65 | 10.85 |
+| ff_3v6_125 | 10.74 | 6.03 | 11.28 | 9.98 | 5.73 | 10.42 |
 
-Trip points of 40 mismatch samples (seeds 1 to 40) at tt_3v3_27, `offset` and `offset --ibias
-coarse`. The decision's trip point comes from single decisions read 30 ns after clk rises.
+Trip points of 40 mismatch samples (seeds 1 to 40) at tt_3v3_27, run `offset`. The decision's
+trip point comes from single decisions read 30 ns after clk rises.
 
 | common mode (V) | fine preamp sigma (mV) | fine decision mean (mV) | fine decision sigma (mV) | fine largest (mV) | coarse decision sigma (mV) | coarse largest (mV) |
 |---|---|---|---|---|---|---|
-| 0.85 | 4.33 | 1.44 | 4.51 | 14.79 | 4.78 | 17.18 |
-| 1.0 | 4.30 | 1.43 | 4.47 | 14.51 | 4.76 | 17.06 |
-| 1.5 | 4.22 | 1.43 | 4.39 | 14.09 | 4.69 | 16.69 |
-| 1.85 | 4.16 | 1.44 | 4.33 | 13.82 | 4.64 | 16.43 |
+| 0.85 | 4.27 | 1.48 | 4.52 | 15.19 | 4.78 | 17.18 |
+| 1.0 | 4.25 | 1.48 | 4.49 | 14.99 | 4.76 | 17.06 |
+| 1.5 | 4.17 | 1.48 | 4.41 | 14.57 | 4.69 | 16.69 |
+| 1.85 | 4.12 | 1.49 | 4.35 | 14.31 | 4.64 | 16.43 |
 
-Over 160 samples (seeds 1 to 160) the fine comparator's decision has a sigma of 5.4 mV at
-1.0 V (4.47 mV over seeds 1 to 40 and 5.62 mV over seeds 41 to 160, from `decision_trip` of
-this file in a loop that is not committed). Seeds 1 to 40 happen to fall low. The input pair
-alone gives 4.4 mV, the threshold term of its area alone 3.7 mV.
+At 1.6 uA, over 160 samples (seeds 1 to 160), the fine comparator's decision had a sigma of
+5.4 mV at 1.0 V (4.47 mV over seeds 1 to 40 and 5.62 mV over seeds 41 to 160, from
+`decision_trip` of this file in a loop that is not committed). That run has not been repeated
+at 1.2 uA. Seeds 1 to 40 happen to fall low. The input pair alone gives 4.4 mV, the threshold
+term of its area alone 3.7 mV.
 
-The fault half_width_input, `fault`: Minput_p_a at half width (2 x 1.5/0.50 um).
+The fault half_width_input, run `fault` on the fine comparator: Minput_p_a at half width
+(2 x 1.5/0.50 um).
 
 | corner | intact vn_rms_mv | faulted vn_rms_mv | ratio | faulted trip (mV) |
 |---|---|---|---|---|
-| tt_3v3_27 | 0.664 | 0.761 | 1.147 | -112.0 |
-| ss_2v7_125 | 0.875 | 1.011 | 1.156 | -138.4 |
-| ss_2v7_m40 | 0.569 | 0.651 | 1.145 | -101.1 |
-| ff_3v6_m40 | 0.542 | 0.622 | 1.148 | -96.3 |
-| ff_3v6_125 | 0.814 | 0.935 | 1.149 | -128.6 |
+| tt_3v3_27 | 0.721 | 0.821 | 1.139 | -98.5 |
+| ss_2v7_125 | 0.938 | 1.072 | 1.143 | -120.1 |
+| ss_2v7_m40 | 0.617 | 0.702 | 1.137 | -89.1 |
+| ff_3v6_m40 | 0.589 | 0.671 | 1.140 | -84.8 |
+| ff_3v6_125 | 0.883 | 1.008 | 1.141 | -112.7 |
 
-At ss_2v7_125 the faulted comparator reads 1.011 mV before extraction, above the row's 1.0 mV,
-and its trip point lies 138 mV from zero, inside the noise bench's search of +-150 mV by 12 mV.
+At ss_2v7_125 the faulted comparator reads 1.072 mV before extraction, above the row's 1.0 mV,
+and its trip point lies 120 mV from zero, inside the noise bench's search of +-150 mV by 30 mV.
 
 ### How the sizes were chosen
 
