@@ -203,6 +203,12 @@ foreach level_mv $levels
         let delay_worst = max(delay_worst, $delay_text)
       end
       if $kind = 3
+
+        * The fine comparator recovers at every corner after extraction, so its wrong recovery
+        * voids the run. A coarse comparator's does not, as it is a listed miss.
+        if ($right = 0) & ($number = 1)
+          echo "Error: the fine comparator decided recovery case $decision the wrong way"
+        end
         let recovery_{$decision} = $right
         let recovery_preamp_mv_{$decision} = $preamp_text * 1000
         print recovery_{$decision} recovery_preamp_mv_{$decision}

@@ -299,3 +299,15 @@ def test_the_short_form_decides_at_the_ends_of_each_instances_range():
 def test_a_garbled_short_form_list_fails(edit, message):
     with pytest.raises(ValueError, match=message):
         short_levels(edit(deck_text("comparator_range")))
+
+
+def test_a_wrong_recovery_of_the_fine_instance_voids_the_run():
+    """Instance 1 of the deck's names is the fine comparator, and an echoed Error line voids an
+    ngspice run. With the fine bias at 0.4 uA the extracted cell at ss_2v7_125 decides both fine
+    recovery cases the wrong way and logs this line for each."""
+    text = deck_text("comparator_range")
+    names = re.search(r"(?m)^set names = \( *(\S+)", text).group(1)
+    assert names == "fine"
+    block = text.split("if $kind = 3", 1)[1].split("let recovery_{$decision} = $right", 1)[0]
+    assert "if ($right = 0) & ($number = 1)" in block
+    assert 'echo "Error: the fine comparator decided recovery case $decision the wrong way"' in block

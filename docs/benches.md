@@ -698,13 +698,13 @@ well.
 
 The search about the preamplifier's trip point gives the trip points of the former search over
 +-150 mV, 14 halvings that left 18 uV, within one step of its own. Both decks were run with
-ngspice on the corner headers and the extracted comparator that `signoff run` wrote. At the five
+ngspice, at the fine bias of 1.6 uA that the cell had before, on the corner headers and the extracted comparator that `signoff run` wrote. At the five
 corners the two differ by 0.0 uV to 12.2 uV, for example -0.5157 mV against -0.5035 mV at
 ff_3v6_m40 and -0.1416 mV against -0.1373 mV at ss_2v7_125, and over seeds 1 to 12 at
 tt_3v3_27 by at most 14.5 uV. The preamplifier's trip point lies within 8 uV of zero at every
 corner. Over the 40 samples of `make long` the preamplifier's trip point, preamp_trip_mv, spans
--12.65 mV to +8.54 mV, and the latch's part, vos_mv less preamp_trip_mv, -4.73 mV to +3.09 mV
-with a sigma of 1.92 mV, so the span's 8 mV hold it with a margin of 4.2 sigma.
+-12.36 mV to +8.55 mV, and the latch's part, vos_mv less preamp_trip_mv, -5.05 mV to +3.10 mV
+with a sigma of 2.06 mV, so the span's 8 mV hold it with a margin of 3.9 sigma.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -737,7 +737,7 @@ search, vid at each end of the span, the same in both cycles, must decide its wa
 A trip point outside the span turns one end the wrong way and voids the run, so the search never
 clamps a trip point to an end of its span. A search takes the DC sweep and seven transients,
 where eleven halvings of the whole +-150 mV leave 0.146 mV. Such a search, run at ss_2v7_125 and
-ff_3v6_m40 on the same extracted cell, gave trip points within 0.111 mV of these, less than one
+ff_3v6_m40 on the same extracted cell with the fine bias at 1.6 uA, gave trip points within 0.111 mV of these, less than one
 step of either search.
 
 | figure | unit | meaning |
@@ -807,36 +807,39 @@ schedule, levels and correction table and holds the deck's lists to it.
 | recovery_preamp_mv_CASE | mV | v(xdut.preamp_p) - v(xdut.preamp_n) at 120 ns, just before clk rises |
 | recovery_delay_ns_CASE | ns | decision time, printed only when the decision is right |
 
-A wrong recovery decision does not void the run. The deck reads the lead of the winning output
+A wrong recovery decision of a coarse comparator does not void the run, since it is a listed
+miss. One of the fine comparator, which recovers at every corner, echoes an error line and
+voids the run. The deck reads the lead of the winning output
 with a max measure over the 30 ns, which always finds a value, and measures the decision time
 only after a right decision, so that no measure is left empty. The preamp figure shows how far
 the preamplifier is from the settled half-LSB figures of the same common mode.
 
 The table gives each recovery decision of `signoff sim signoff/sar_core.toml comparator_range
---at long=1` on the extracted comparator and, in the last column, on the schematic with
---schematic. Each cell gives the decision, then the preamplifier's difference at 120 ns in mV
-and, after the slash, the settled difference of the half-LSB decision toward the same output at
-the same common mode.
+--at long=1` on the extracted comparator, as `make long` ran it, and, in the last column, of the
+same command with --schematic. Both runs are of 2026-12-23, with the fine bias at 1.2 uA and the
+coarse bias at 0.4 uA. Each cell gives the decision, then the preamplifier's difference at
+120 ns in mV and, after the slash, the settled difference of the half-LSB decision toward the
+same output at the same common mode.
 
 | case | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 | ss_2v7_125, schematic |
 |---|---|---|---|---|---|---|
-| fine_rise | right, -4.79 / -4.80 | right, -4.89 / -4.96 | right, -4.97 / -4.97 | right, -3.54 / -3.54 | right, -3.92 / -3.97 | right, -5.67 / -5.67 |
-| fine_fall | right, +5.81 / +5.82 | right, +5.94 / +6.01 | right, +5.30 / +5.30 | right, +6.41 / +6.41 | right, +7.14 / +7.19 | right, +5.31 / +5.31 |
+| fine_rise | right, -4.31 / -4.41 | right, -4.59 / -5.04 | right, -4.92 / -4.95 | right, -3.53 / -3.53 | right, -3.60 / -3.93 | right, -5.76 / -5.76 |
+| fine_fall | right, +6.01 / +6.09 | right, +5.70 / +6.11 | right, +5.25 / +5.28 | right, +6.37 / +6.39 | right, +6.82 / +7.11 | right, +5.40 / +5.40 |
 | coarse0_rise | wrong, +4.79 / -3.50 | wrong, +7.57 / -4.61 | wrong, +2.48 / -4.77 | wrong, +4.41 / -2.50 | wrong, +9.01 / -1.95 | right, -5.31 / -5.32 |
 | coarse1_rise | wrong, +1.68 / -3.51 | wrong, +4.02 / -4.62 | wrong, -0.30 / -4.79 | wrong, +1.54 / -2.51 | wrong, +5.18 / -1.96 | right, -5.32 / -5.33 |
 | coarse1_fall | right, +2.44 / +6.37 | right, +0.06 / +5.60 | right, +1.72 / +5.11 | right, +3.83 / +7.15 | right, +2.98 / +8.15 | right, +5.00 / +5.00 |
 | coarse2_rise | wrong, +0.83 / -3.52 | wrong, +3.12 / -4.62 | right, -1.10 / -4.81 | right, +0.66 / -2.52 | wrong, +4.20 / -1.96 | right, -5.00 / -5.00 |
 | coarse2_fall | right, +2.93 / +6.38 | right, +1.17 / +5.61 | right, +1.91 / +5.12 | right, +4.06 / +7.18 | right, +3.99 / +8.17 | right, +5.33 / +5.33 |
 
-The fine comparator recovers at every corner. Its preamplifier lies within 0.07 mV of its
-settled figure, and each recovery decision takes within 0.1 ns of the half-LSB decision at
-1.0 V, 20.72 ns at most at ss_2v7_125. The coarse comparator recovers on the schematic, where
-every recovery decision goes the right way at all five corners, but not after extraction. There
-its preamplifier is still several mV short of its settled figure 59 ns after a step, and it
-decides coarse0_rise and coarse1_rise the wrong way at every corner and coarse2_rise at three
-of the five. The fall cases go the right way, at ss_2v7_125 in 13.70 ns and 11.21 ns against
-9.97 ns at half an LSB. The miss is listed in signoff/pending as
-miss:comparator_coarse_recovery.
+The fine comparator recovers at every corner. Its preamplifier falls short of its settled
+figure by at most 0.45 mV, at ss_2v7_125, and each recovery decision takes within 0.13 ns of
+the half-LSB decision toward the same output at 1.0 V, 15.48 ns at most at ss_2v7_125. The
+coarse comparator recovers on the schematic, where every recovery decision goes the right way
+at all five corners, but not after extraction. There its preamplifier is still several mV short
+of its settled figure 59 ns after a step, and it decides coarse0_rise and coarse1_rise the wrong
+way at every corner and coarse2_rise at three of the five. The fall cases go the right way, at
+ss_2v7_125 in 13.70 ns and 11.21 ns against 9.97 ns at half an LSB. The miss is listed in
+signoff/pending as miss:comparator_coarse_recovery.
 
 ### Input capacitance bench
 
@@ -910,66 +913,82 @@ times the tran step, which takes about a third of the run time of steps limited 
 one sample of the extracted cell at tt_3v3_27 the offset bench's trip point moved by 18 uV, one
 step of the search over +-150 mV that the bench then had, and its decision times by 2 ps.
 
+The noise bench adds rshunt = 1e15 Ohm, a shunt from every node to ground, because the first
+point of its DC sweep did not converge at ff_3v6_m40 with the fine bias at 1.2 uA without it.
+Such a shunt passes 1 fA a volt, and its noise current lies ten orders below a latch device's.
+
 ### Results
 
-The first table comes from `signoff sim signoff/sar_core.toml BENCH` on the comparator that
-cells/comparator.py draws, extracted with "rc", and the second from the same runs with
---schematic. Both use the sizes of cells/comparator_sizes.py with a fine bias of 1.6 uA and a
-coarse bias of 0.4 uA. The range bench's figures come from its long form, with --at long=1,
-and its decision times are the largest of its 20 half-LSB cases at the corner.
+The tables give every corner for the fine comparator at a bias of 1.2 uA and a coarse one at
+0.4 uA, the currents of cells/comparator_sizes.py, from runs of 2026-12-23. The first table is
+the comparator that cells/comparator.py draws, extracted with "rc". Its noise rows come from
+`signoff run signoff/sar_core.toml` and the others from `make long`, which runs the range and
+capacitance benches in their long form with --at long=1. The second table comes from the same
+benches with --schematic, the noise bench as `signoff sim signoff/sar_core.toml noise
+--schematic`. The range bench's decision time, delay_ns, is the largest of its 20 half-LSB
+cases at the corner.
 
 Extracted:
 
 | figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| vn_rms_mv (mV) | 0.677 | 0.890 | 0.582 | 0.556 | 0.829 |
-| density_1mhz_nv (nV/rtHz) | 22.0 | 28.4 | 19.0 | 18.1 | 26.4 |
-| density_300mhz_nv (nV/rtHz) | 20.5 | 26.7 | 17.7 | 16.9 | 24.8 |
-| vos_mv (mV) | -0.23 | -0.14 | -0.10 | -0.50 | -0.49 |
+| vn_rms_mv (mV) | 0.221 | 0.239 | 0.179 | 0.208 | 0.303 |
+| preamp_mv (mV) | 0.180 | 0.207 | 0.161 | 0.160 | 0.202 |
+| latch_mv (mV) | 0.128 | 0.120 | 0.079 | 0.133 | 0.225 |
+| preamp_bandwidth_mhz (MHz) | 44.4 | 33.7 | 48.7 | 51.0 | 37.0 |
+| vos_mv (mV) | -0.27 | -0.13 | -0.08 | -0.60 | -0.61 |
 | trip_largest_mv, range (mV) | 0.56 | 0.19 | 0.06 | 0.94 | 1.19 |
-| delay_ns, range (ns) | 5.70 | 20.82 | 13.44 | 3.46 | 5.46 |
-| cin_largest_ff_fine (fF) | 22.4 | 24.0 | 22.6 | 22.7 | 22.5 |
-| cin_smallest_ff_fine (fF) | 17.4 | 17.8 | 17.5 | 17.2 | 17.4 |
+| delay_ns, range (ns) | 5.39 | 15.43 | 10.72 | 3.39 | 5.29 |
+| cin_largest_ff_fine (fF) | 22.2 | 22.5 | 22.4 | 22.5 | 22.1 |
+| cin_smallest_ff_fine (fF) | 17.4 | 17.7 | 17.5 | 17.2 | 17.4 |
 | cin_largest_ff_coarse (fF) | 21.5 | 21.7 | 22.4 | 21.7 | 21.4 |
 | cin_smallest_ff_coarse (fF) | 17.3 | 17.6 | 17.4 | 17.2 | 17.3 |
-| cin_largest_ff_off (fF) | 19.3 | 19.6 | 19.5 | 19.2 | 19.2 |
-| cin_four_inputs_ff (fF) | 86.8 | 89.0 | 89.9 | 87.9 | 86.7 |
+| cin_largest_ff_off (fF) | 19.3 | 19.5 | 19.5 | 19.2 | 19.2 |
+| cin_four_inputs_ff (fF) | 86.7 | 87.5 | 89.7 | 87.8 | 86.4 |
 | cycle_kick_lsb (LSB) | 0.0006 | 0.0006 | 0.0003 | 0.0007 | 0.0011 |
 | kick_peak_lsb (LSB) | 0.016 | 0.009 | 0.011 | 0.023 | 0.023 |
-| en_step_lsb (LSB) | 0.146 | 0.163 | 0.130 | 0.138 | 0.169 |
-| idd_fine_ua (uA) | 47.0 | 45.4 | 44.1 | 48.1 | 49.1 |
+| en_step_lsb (LSB) | 0.127 | 0.139 | 0.113 | 0.121 | 0.145 |
+| idd_fine_ua (uA) | 37.1 | 35.3 | 34.4 | 38.2 | 39.1 |
 | idd_coarse_ua (uA) | 12.6 | 11.9 | 11.7 | 13.2 | 13.3 |
-| idd_comparators_ua (uA) | 122.9 | 116.8 | 114.1 | 127.1 | 129.1 |
+| idd_comparators_ua (uA) | 112.9 | 106.7 | 104.3 | 117.2 | 119.1 |
 
 Schematic:
 
 | figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| vn_rms_mv (mV) | 0.648 | 0.853 | 0.556 | 0.530 | 0.794 |
-| vos_mv (mV) | +0.009 | -0.009 | +0.009 | +0.009 | +0.009 |
+| vn_rms_mv (mV) | 0.379 | 0.448 | 0.375 | 0.318 | 0.423 |
+| preamp_mv (mV) | 0.342 | 0.396 | 0.304 | 0.300 | 0.387 |
+| latch_mv (mV) | 0.163 | 0.209 | 0.220 | 0.104 | 0.172 |
+| preamp_bandwidth_mhz (MHz) | 185.2 | 140.5 | 203.1 | 212.6 | 154.0 |
+| vos_mv (mV) | +0.008 | -0.008 | -0.008 | -0.008 | +0.008 |
 | trip_largest_mv, range (mV) | 0.063 | 0.063 | 0.063 | 0.063 | 0.063 |
-| delay_ns, range (ns) | 1.65 | 5.16 | 3.25 | 1.04 | 1.68 |
-| cin_largest_ff_fine (fF) | 11.3 | 12.4 | 11.4 | 11.8 | 11.3 |
+| delay_ns, range (ns) | 1.57 | 4.02 | 2.70 | 1.03 | 1.63 |
+| cin_largest_ff_fine (fF) | 11.1 | 10.7 | 11.2 | 11.6 | 11.2 |
 | cin_largest_ff_coarse (fF) | 10.4 | 10.4 | 11.1 | 10.9 | 10.4 |
-| cin_four_inputs_ff (fF) | 42.6 | 43.5 | 44.8 | 44.5 | 42.6 |
-| en_step_lsb (LSB) | 0.145 | 0.157 | 0.128 | 0.141 | 0.170 |
-| idd_comparators_ua (uA) | 108.8 | 105.1 | 103.5 | 111.5 | 112.2 |
+| cin_four_inputs_ff (fF) | 42.4 | 41.8 | 44.6 | 44.3 | 42.4 |
+| en_step_lsb (LSB) | 0.126 | 0.134 | 0.111 | 0.123 | 0.147 |
+| idd_comparators_ua (uA) | 98.9 | 95.3 | 93.9 | 101.6 | 102.2 |
 
 On the schematic every vos_mv and trip point lies within the resolution of its search, as the
-symmetric circuit should give. The extracted cell has a systematic offset of -0.10 mV to
--0.50 mV for the fine bias and up to -1.10 mV for the coarse bias. Its layout mirrors each
+symmetric circuit should give. The extracted cell has a systematic offset of -0.08 mV to
+-0.61 mV for the fine bias and up to -1.19 mV for the coarse bias. Its layout mirrors each
 differential path about the axis of its zone, with vss shields between the twin tracks. The
-extracted inp carries about 10 fF more than the schematic's, so that the four inputs of a top
-plate take 87 to 90 fF, well over the about 54 fF that the plate has left for them, the
+extracted inp carries about 11 fF more than the schematic's, so that the four inputs of a top
+plate take 86 to 90 fF, well over the about 54 fF that the plate has left for them, the
 sampling switch's 7.9 fF and the wiring.
 
-`signoff sim signoff/sar_core.toml offset --samples 40` (tt_3v3_27, seeds 1 to 40) gave, on the
-extracted cell, vos_mv from -12.9 mV to +10.3 mV with a sigma of 4.44 mV, inside the 5 mV
-budgeted for a comparator. The search about the preamplifier's trip point in `make long` gave
-the same range and sigma. The same seeds on the schematic gave a sigma of 4.47 mV. Over 160
-samples of the schematic the sigma is about 5.4 mV (Sizing of sample_switch, dac_driver and
-comparator, section Comparator), so seeds 1 to 40 fall low and the budget is not met with
-margin.
+The noise is higher on the schematic than after extraction at every corner. Without the
+wiring's capacitance the preamplifier's outputs reach about four times the bandwidth, 140 to
+213 MHz against 34 to 51 MHz, and its output noise over its gain, which goes with kT over that
+capacitance, is about 1.9 times the extracted cell's. The latch's part is higher on the
+schematic at three corners and lower at the two ff corners.
+
+`make long` also runs the offset bench on 40 mismatch samples at tt_3v3_27, seeds 1 to 40. On
+the extracted cell vos_mv spans -12.8 mV to +10.6 mV with a sigma of 4.41 mV, inside the 5 mV
+budgeted for a comparator. At a fine bias of 1.6 uA the same seeds gave a sigma of 4.47 mV on
+the schematic, and 160 samples of the schematic about 5.4 mV (Sizing of sample_switch,
+dac_driver and comparator, section Comparator), so seeds 1 to 40 fall low and the budget is not
+met with margin. Neither run on the schematic has been repeated at 1.2 uA.
 
 ### Hand check of the noise figure
 

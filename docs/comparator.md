@@ -170,54 +170,61 @@ extraction, a ratio of 1.143, and moves the trip point by 120 mV.
 
 ### After extraction
 
-The figures below come from signoff on the layout of cells/comparator.py extracted with "rc":
-the noise row and the fault half_width_input in `signoff run signoff/sar_core.toml`, and the
-other benches in `make benches`. Benches, section Comparator benches, gives each bench's
-method and every figure at every corner.
+The figures below come from runs of 2026-12-23 on the layout of cells/comparator.py extracted
+with "rc", with the fine comparator at 1.2 uA and a coarse one at 0.4 uA. The noise row and the
+fault half_width_input come from `signoff run signoff/sar_core.toml`, and the other benches from
+`make long`. Benches, section Comparator benches, gives each bench's method and every figure at
+every corner.
 
 | corner | vn_rms_mv (fine) | vos_mv (fine) | slowest decision, 0.85 to 1.85 V | supply current, fine / coarse |
 |---|---|---|---|---|
-| tt_3v3_27 | 0.677 mV | -0.23 mV | 5.7 ns | 47.0 / 12.6 uA |
-| ss_2v7_125 | 0.890 mV | -0.14 mV | 20.8 ns | 45.4 / 11.9 uA |
-| ss_2v7_m40 | 0.582 mV | -0.10 mV | 13.4 ns | 44.1 / 11.7 uA |
-| ff_3v6_m40 | 0.556 mV | -0.50 mV | 3.5 ns | 48.1 / 13.2 uA |
-| ff_3v6_125 | 0.829 mV | -0.49 mV | 5.5 ns | 49.1 / 13.3 uA |
+| tt_3v3_27 | 0.221 mV | -0.27 mV | 5.4 ns | 37.1 / 12.6 uA |
+| ss_2v7_125 | 0.239 mV | -0.13 mV | 15.4 ns | 35.3 / 11.9 uA |
+| ss_2v7_m40 | 0.179 mV | -0.08 mV | 10.7 ns | 34.4 / 11.7 uA |
+| ff_3v6_m40 | 0.208 mV | -0.60 mV | 3.4 ns | 38.2 / 13.2 uA |
+| ff_3v6_125 | 0.303 mV | -0.61 mV | 5.3 ns | 39.1 / 13.3 uA |
 
-The worst noise is 0.890 mV at ss_2v7_125, against the limit of 1 mV. It lies 1.368 times
-above a hand figure from the extracted devices' gm, inside the 1.0 to 1.6 that the hand check
-allows (Benches, section Hand check of the noise figure). The supply currents are
-means over a conversion at 1 MS/s, with six decisions for the fine comparator and two for a
-coarse one, and the core's seven comparators take 114 to 129 uA of its 150 uA.
+The worst noise is 0.303 mV at ff_3v6_125, against the limit of 1 mV. The preamplifier's part,
+preamp_mv, is 0.160 to 0.207 mV over the corners, and the latch's own part, latch_mv, 0.079 to
+0.225 mV. At ss_2v7_125 each part lies inside the band that the hand check allows around its
+hand figure from the extracted devices' gm (Benches, section Hand check of the noise figure).
+The supply currents are means over a conversion at 1 MS/s, with six decisions for the fine
+comparator and two for a coarse one. With the fine bias at 1.6 uA the same bench gave 44.1 to
+49.1 uA for the fine comparator, 11.7 to 13.3 uA for a coarse one and 114.1 to 129.1 uA for all
+seven over the corners, and at 1.2 uA it gives 34.4 to 39.1 uA, 11.7 to 13.3 uA and 104.3 to
+119.1 uA of the core's 150 uA.
 
 The range bench in `make long` decides at half an LSB either side of the trip point, at common
 modes of 0.85, 1.0, 1.5 and 1.85 V with both bias currents and at 0.875 and 1.125 V with the
 coarse bias. Every such decision goes the right way within the 30 ns budget. At ss_2v7_125 the
-fine comparator takes 20.8 ns at 0.85 V and 1.0 V and 11.5 ns at 1.85 V. The trip points lie
+fine comparator takes 15.4 ns at 0.85 V and 1.0 V and 11.1 ns at 1.85 V. The trip points lie
 within 1.19 mV of zero at every corner and common mode. The preamplifier's own trip point lies
 within 0.01 mV of zero, so the rest is the latch's offset divided by the preamplifier's gain.
 
 The same bench makes the largest step that each comparator sees between two decisions of a
 conversion and then decides at half an LSB the other way (Benches, section Recovery). The fine
-comparator recovers at every corner, within 0.1 ns of its half-LSB decision time. A coarse
+comparator recovers at every corner, within 0.13 ns of its half-LSB decision time. A coarse
 comparator recovers on the schematic but not after extraction. In the cases that it decides
 the wrong way, 59 ns after a step from a plate 0.78 to 1.28 V below its level, its
 preamplifier reads -0.30 to +9.01 mV where it settles to -1.95 to -4.79 mV. It decides two or
 three of its five cases the wrong way at every corner, and the miss is listed in
 signoff/pending as miss:comparator_coarse_recovery.
 
-Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.44 mV, from
--12.9 mV to +10.3 mV.
+Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.41 mV, from
+-12.8 mV to +10.6 mV.
 
-An input takes 17.2 to 24.0 fF over 0.85 to 1.85 V, with the other input at a threshold level,
-and the fine comparator's changes by up to 6.2 fF over the range. Four inputs on a top plate
-take 87 to 90 fF. That is well over the about 54 fF that the dac leaves for four inputs, the
-sampling switch and wiring, and it is listed in signoff/pending. About 10 fF of each input is
+An input takes 17.2 to 22.5 fF over 0.85 to 1.85 V, with the other input at a threshold level,
+and the fine comparator's changes by up to 5.3 fF over the range. Four inputs on a top plate
+take 86 to 90 fF. That is well over the about 54 fF that the dac leaves for four inputs, the
+sampling switch and wiring, and it is listed in signoff/pending. About 11 fF of each input is
 the layout's wiring of inp and inn.
 
 On a top plate of 5 pF a decision leaves at most 0.0011 LSB and moves the plate by at most
-0.023 LSB while it regenerates. A change of en moves a floating plate by up to 0.169 LSB, which
+0.023 LSB while it regenerates. A change of en moves a floating plate by up to 0.145 LSB, which
 is why en changes only while the top plates sample.
 
-The fault half_width_input raises the noise at ss_2v7_125 from 0.890 mV to 1.025 mV, a ratio
-of 1.152, so the noise row fails and the fault is caught, by 2.5 %. Its trip point moves to
--138 mV, inside the search of +-150 mV.
+The fault half_width_input raises the noise at ss_2v7_125 from 0.239 mV to 0.308 mV, and to
+0.383 mV at ff_3v6_125, its worst corner. That is well under the limit of 1 mV, so the noise
+row passes with the fault and does not catch it, and the fault stands in signoff/pending as
+sar_core:faults:half_width_input. Its trip point moves to -120 mV at ss_2v7_125, inside the
+search of +-150 mV.
