@@ -303,8 +303,7 @@ def test_a_garbled_short_form_list_fails(edit, message):
 
 def test_a_wrong_recovery_of_the_fine_instance_voids_the_run():
     """Instance 1 of the deck's names is the fine comparator, and an echoed Error line voids an
-    ngspice run. With the fine bias at 0.4 uA the extracted cell at ss_2v7_125 decides both fine
-    recovery cases the wrong way and logs this line for each."""
+    ngspice run."""
     text = deck_text("comparator_range")
     names = re.search(r"(?m)^set names = \( *(\S+)", text).group(1)
     assert names == "fine"

@@ -25,27 +25,29 @@ writes with a path relative to the tree, so a copy of the tree runs its own sour
 ## CI time
 
 `make test` must end within 60 minutes on 2 cores with an empty HOME, and prints the wall time
-of each part. The benches part was measured after the benches took their short form, with
-`time taskset -c 0,1 make benches` while other runs shared the machine's other cores. Every
-other part comes from `make test` in a clean clone on 2 cores before that change.
+of each part. The table gives each part's minutes in two runs of `.ci/run` in a clean clone on
+2 cores (`taskset -c 0,1`) with an empty HOME, both on 2026-12-23. The earlier one ran every
+bench at every corner and the noise row on an AC noise deck. The later one runs the benches
+that no row reads in their short form, the noise row on the noise bench with its transient of
+noisy decisions, and the mismatch bench with 100 mirror samples.
 
-| part of make test | minutes on 2 cores | run |
+| part of make test | minutes, every bench at every corner | minutes, short forms |
 |---|---|---|
-| all | 0.3 | clean-clone make test |
-| pytest | 1.2 | clean-clone make test |
-| rules | 0.0 | clean-clone make test |
-| klvs | 1.5 | clean-clone make test |
-| signoff | 6.1 | clean-clone make test |
-| weights | 0.0 | clean-clone make test |
-| crosscheck | 0.1 | clean-clone make test |
-| noisecheck | 0.1 | clean-clone make test |
-| benches | 5.8 | `time taskset -c 0,1 make benches` |
-| mismatch | 1.2 | clean-clone make test |
-| total | 16.2 | |
+| all | 0.3 | 0.3 |
+| pytest | 1.2 | 1.0 |
+| rules | 0.0 | 0.0 |
+| klvs | 1.5 | 1.2 |
+| signoff | 6.1 | 23.8 |
+| weights | 0.0 | 0.0 |
+| crosscheck | 0.1 | 0.1 |
+| noisecheck | 0.1 | 0.0 |
+| benches | 35.7 | 5.6 |
+| mismatch | 1.2 | 1.5 |
+| total | 46.1 | 33.4 |
 
-The clean-clone run took 35.7 minutes for the benches when they ran every corner, and 46.1 in
-all. Its signoff part ran the AC noise deck benches/noise.sp, and the command bench
-benches/noise.py that replaces it has not been timed here.
+signoff's part grew because the noise bench runs about 3 to 4 minutes a corner on one core, at
+the five corners of the row and again at the five of the fault half_width_input. noisecheck
+now reads the bench's output instead of running a simulation.
 
 `make benches` runs each bench that no row reads at ss_2v7_125 and ff_3v6_m40 only, and leaves
 tt_3v3_27, ss_2v7_m40 and ff_3v6_125 to `make long`. The ron, driver_settle, dac_settle,
@@ -55,9 +57,9 @@ its 40 mismatch samples at tt_3v3_27. comparator_cin leaves the levels 1.0 V, 1.
 of the coarse and the off instance and the 39 inner points of its v(inp) sweep, and
 comparator_range the common modes inside its range that none of its recovery cases uses.
 docs/benches.md, section Short and long runs, gives the mechanism. `make long` took 29.8
-minutes on 2 cores (`time taskset -c 0,1 make long`), 8.5 for every corner of the benches
-without a short sweep, 15.1 for the whole sweeps of comparator_range and comparator_cin and 6.2
-for the offset bench's 40 samples.
+minutes on 2 cores (`time taskset -c 0,1 make long`, with the fine bias then at 1.6 uA), 8.5 for
+every corner of the benches without a short sweep, 15.1 for the whole sweeps of
+comparator_range and comparator_cin and 6.2 for the offset bench's 40 samples.
 
 ## Tools
 

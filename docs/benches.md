@@ -566,9 +566,9 @@ figures.
 
 ## Comparator benches
 
-Six plain ngspice decks measure the comparator cell. signoff runs them on the comparator
-extracted with "rc" parasitics at every corner of the core's specification. The row noise reads
-the noise bench, and no row reads the others, which print their figures and fail only on a
+A command bench and five plain ngspice decks measure the comparator cell. signoff runs them on
+the comparator extracted with "rc" parasitics at every corner of the core's specification. The
+row noise reads the noise bench, and no row reads the others, which print their figures and fail only on a
 failed run. `make long` runs those at every corner with their whole sweeps, and `make benches`
 runs their short form (section Short and long runs).
 
@@ -576,18 +576,18 @@ runs their short form (section Short and long runs).
     signoff sim signoff/sar_core.toml offset --corner tt_3v3_27 --samples 40
     signoff sim signoff/sar_core.toml comparator_range --schematic
 
-| bench | deck | measures |
+| bench | deck or command | measures |
 |---|---|---|
-| noise | benches/noise.sp | input-referred noise of the fine comparator at its trip point |
+| noise | benches/noise.py | the fine comparator's noise as a decision sees it, the preamplifier's and the latch's |
 | offset | benches/offset.sp | trip point of the whole decision, latch included |
 | comparator_range | benches/comparator_range.sp | trip point and decision time over the input common-mode range |
 | comparator_cin | benches/comparator_cin.sp | capacitance into inp against its voltage |
 | kickback | benches/kickback.sp | steps on a top plate from the decisions and from en |
 | comparator_power | benches/comparator_power.sp | mean supply current at 1 MS/s |
 
-Each deck feeds ibias from an ideal current source. The fine comparator takes the current
-IBIAS["fine"] of cells/comparator_sizes.py and a coarse one IBIAS["coarse"], and
-tests/test_comparator_benches.py holds every deck to that table, so that a retuned table
+Each bench feeds ibias from an ideal current source. The fine comparator takes the current
+IBIAS["fine"] of cells/comparator_sizes.py, 1.2 uA, and a coarse one IBIAS["coarse"], 0.4 uA,
+and tests/test_comparator_benches.py holds every deck and the noise bench to that table, so that a retuned table
 cannot leave a deck behind. A deck that measures both instances runs them one after the other
 and names its figures with the suffix fine or coarse. The differential decks drive
 v(inp) = cm + vid/2 and v(inn) = cm - vid/2 from one source vid.

@@ -91,6 +91,11 @@ the step of 0.375 V that cycle 3 makes. At 1.2 uA they are left 0.45 mV from the
 at clk's rise, 0.16 mV at the input or 8 % of half an LSB, and at 1.0 uA 22 % (Sizing of
 sample_switch, dac_driver and comparator, section Fine bias).
 
+At 1.2 uA the extracted fine comparator keeps these margins at its worst corners. Its noise
+is 0.303 mV at ff_3v6_125, 0.30 of the 1 mV limit. Its slowest decision at half an LSB takes
+15.4 ns at ss_2v7_125, half of the 30 ns budget. Its recovery after the cycle-3 step is right
+at every corner, and at ss_2v7_125 it leaves 8 % of half an LSB (section Results).
+
 A coarse comparator's current is set by its decision time and recovery, and its noise and
 offset sit well inside the error that a coarse decision tolerates (26.6 mV at alpha = 0.97, The
 2.5-bit/cycle study, section 4).
