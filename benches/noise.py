@@ -32,11 +32,13 @@ TMAX_NS = 0.5
 SPAN_MV = 4.0
 HALVINGS = 8
 
-# Each noise current is a Gaussian sequence on a grid of NOISE_STEP_NS, linear in between, and
-# zero outside each decision's window from clk's rise to WINDOW_AFTER_NS past the start of
-# regeneration. trnoise does not repeat from run to run under a fixed seed, and its grid would
-# hold the step to NOISE_STEP_NS through every reset too. The grid's 500 MHz lie well above the
-# latch's integration, which ends at the start of regeneration 10 to 20 ns after clk's rise.
+# Each noise current is a Gaussian sequence on a grid, linear in between, and zero outside each
+# decision's window from clk's rise to WINDOW_AFTER_NS past the start of regeneration. trnoise
+# does not repeat from run to run under a fixed seed, and its grid would hold the step through
+# every reset too. The latch integrates for 2 to 11 ns over the corners, and over N steps the
+# grid's charge has (N - 3/4) / N of white noise's variance, so the step is an eighth of the
+# integration, at most 1 ns. With a 1 ns step a 2 ns integration would keep only 5/8.
+STEPS_IN_INTEGRATION = 8
 NOISE_STEP_NS = 1.0
 WINDOW_AFTER_NS = 5.0
 LATCH_TMAX_NS = 2.0
@@ -127,10 +129,10 @@ def gm_probe(instance, model):
     return f"@n.xdut.{instance}.n{model}[gm]"
 
 
-def circuit(head, vdd, cm):
+def circuit(head, vdd, cm, ibias=IBIAS):
     """The deck's lines up to .control: the supplies, the clock and the inputs about cm."""
     return [*head,
-            f"Vdd vdd 0 {vdd:g}", f"Ven en 0 {vdd:g}", f"Ibias vdd ibias {IBIAS}",
+            f"Vdd vdd 0 {vdd:g}", f"Ven en 0 {vdd:g}", f"Ibias vdd ibias {ibias}",
             f"Vhalf half 0 {vdd / 2:g}",
             f"Vclk clk 0 pulse(0 {vdd:g} 20n 0.1n 0.1n {HIGH_NS:g}n {PERIOD_NS:g}n)",
             f"Vcm cm 0 {cm:g}", "Vid id 0 0 ac 1",
@@ -143,14 +145,14 @@ def circuit(head, vdd, cm):
             ".options method=gear reltol=1e-4 rshunt=1e15"]
 
 
-def preamp_deck(head, vdd, cm, start_hz, latch_units, preamp_units):
+def preamp_deck(head, vdd, cm, start_hz, latch_units, preamp_units, ibias=IBIAS):
     """The preamp's trip point, the gm of its devices there, its output noise, gain and bandwidth,
     and the latch units' gm at the start of regeneration."""
     marker = " + ".join(gm_probe(name, model) for device in MARKER for name, _, _, model in latch_units[device])
     unit_list = sorted({(name, model) for entries in latch_units.values() for name, _, _, model in entries})
     saves = " ".join(gm_probe(name, model) for name, model in unit_list)
     rise = FIRST_RISE_NS + PERIOD_NS
-    lines = circuit(head, vdd, cm) + [
+    lines = circuit(head, vdd, cm, ibias) + [
         ".control", "set num_threads=1",
         "alter @vclk[pulse] = [ 0 0 20n 0.1n 0.1n 40n 100n ]",
         "dc Vid -150m 150m 0.1m",
@@ -188,12 +190,12 @@ def preamp_deck(head, vdd, cm, start_hz, latch_units, preamp_units):
     return "\n".join(lines + [".endc", ".end", ""]), unit_list
 
 
-def trip_deck(head, vdd, cm, centre_v):
+def trip_deck(head, vdd, cm, centre_v, ibias=IBIAS):
     """Bisection of the whole decision's trip point, noise free, in SPAN_MV about centre_v: each
     step decides twice and reads the second decision, as the offset bench does."""
     rise = FIRST_RISE_NS + PERIOD_NS
     span = SPAN_MV * 1e-3
-    lines = circuit(head, vdd, cm) + [
+    lines = circuit(head, vdd, cm, ibias) + [
         ".control", "set num_threads=1",
 
         # span ends, each decided its way or the run is void
@@ -228,27 +230,31 @@ def estimate_mv(gm_inputs, temp_c, regeneration_ns, preamp_gain):
     return 1e3 * math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * GAMMA / (gm * regeneration_ns * 1e-9)) / preamp_gain
 
 
-def amplitude(gm, temp_c, step_s=NOISE_STEP_NS * 1e-9):
+def noise_step_ns(regeneration_ns):
+    return min(NOISE_STEP_NS, regeneration_ns / STEPS_IN_INTEGRATION)
+
+
+def amplitude(gm, temp_c, step_s):
     """rms of the grid values whose linear interpolation has the one-sided density 4kT gamma gm
     at low frequency, 2 rms^2 step."""
     return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * GAMMA * gm / (2 * step_s))
 
 
-def noise_sources(latch_units, gm, temp_c, cycles, seed, window_ns):
+def noise_sources(latch_units, gm, temp_c, cycles, seed, window_ns, step_ns):
     """Current source lines across every latch unit, one Gaussian sequence each from seed."""
     generator = np.random.default_rng(seed)
-    points = int(round(window_ns / NOISE_STEP_NS))
+    points = int(round(window_ns / step_ns))
     lines = []
     for device in LATCH:
         for number, (name, drain, source, model) in enumerate(latch_units[device]):
-            size = amplitude(gm[(name, model)], temp_c)
+            size = amplitude(gm[(name, model)], temp_c, step_ns * 1e-9)
             values = generator.standard_normal((cycles, points - 1)) * size
             pairs = ["0 0"]
             for cycle in range(cycles):
                 start = FIRST_RISE_NS + PERIOD_NS * cycle
                 pairs.append(f"{start:.3f}n 0")
-                pairs += [f"{start + NOISE_STEP_NS * (k + 1):.3f}n {value:.4e}" for k, value in enumerate(values[cycle])]
-                pairs.append(f"{start + NOISE_STEP_NS * points:.3f}n 0")
+                pairs += [f"{start + step_ns * (k + 1):.4f}n {value:.4e}" for k, value in enumerate(values[cycle])]
+                pairs.append(f"{start + step_ns * points:.4f}n 0")
             body = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
             lines.append(f"Inoise_{device}_{number} {drain} {source} pwl(\n+ {body})")
     return lines
@@ -263,7 +269,7 @@ def with_sources(netlist_text, lines, cell="comparator"):
     return netlist_text[:end.start()] + "\n".join(lines) + "\n" + netlist_text[end.start():]
 
 
-def latch_deck(head, vdd, cm, inputs_v):
+def latch_deck(head, vdd, cm, inputs_v, step_ns, ibias=IBIAS):
     """Decisions with the latch's noise sources, DECISIONS at each of inputs_v in turn after one
     that starts from the operating point and is not counted."""
     cycles = 1 + DECISIONS * len(inputs_v)
@@ -271,9 +277,9 @@ def latch_deck(head, vdd, cm, inputs_v):
     for number, value in enumerate(inputs_v[1:], start=1):
         start = FIRST_RISE_NS + PERIOD_NS * (1 + DECISIONS * number) - PERIOD_NS / 2
         pwl += [f"{start:.3f}n {inputs_v[number - 1]:.6e}", f"{start + 0.2:.3f}n {value:.6e}"]
-    lines = [f"Vid id 0 pwl({' '.join(pwl)})" if line.startswith("Vid ") else line for line in circuit(head, vdd, cm)]
+    lines = [f"Vid id 0 pwl({' '.join(pwl)})" if line.startswith("Vid ") else line for line in circuit(head, vdd, cm, ibias)]
     lines += [".control", "set num_threads=1", "save v(outp) v(outn)",
-              f"tran {NOISE_STEP_NS:g}n {FIRST_RISE_NS + PERIOD_NS * (cycles - 1) + HIGH_NS:g}n 0 {LATCH_TMAX_NS:g}n",
+              f"tran {step_ns:g}n {FIRST_RISE_NS + PERIOD_NS * (cycles - 1) + HIGH_NS:g}n 0 {LATCH_TMAX_NS:g}n",
               "let decision = v(outp) - v(outn)"]
     for cycle in range(1, cycles):
         at = FIRST_RISE_NS + PERIOD_NS * cycle + READ_NS
@@ -309,14 +315,14 @@ def combined_mv(preamp_mv, latch_mv):
     return math.hypot(preamp_mv, latch_mv)
 
 
-def measure(folder, header_lines, netlist, schematic_text, vdd, temp_c, fs, seed, cm, extra=None):
+def measure(folder, header_lines, netlist, schematic_text, vdd, temp_c, fs, seed, cm, ibias=IBIAS):
     """Every figure of the bench at one corner as {name: value}."""
     netlist_text = pathlib.Path(netlist).read_text()
     latch_units = units(schematic_text, netlist_text, LATCH)
     preamp_units = units(schematic_text, netlist_text, PREAMP)
     head = [*header_lines, f".include {netlist}"]
 
-    deck, unit_list = preamp_deck(head, vdd, cm, fs / 4096, latch_units, preamp_units)
+    deck, unit_list = preamp_deck(head, vdd, cm, fs / 4096, latch_units, preamp_units, ibias)
     found = bench.logged_values(bench.run(folder, "noise_preamp", deck, NGSPICE_TIMEOUT_S), VALUE)
     names = ["preamp_trip_mv", *(f"gm_{device}_us" for device in PREAMP), "preamp_gain", "preamp_bandwidth_mhz",
              "preamp_output_mv", "regeneration_ns"]
@@ -327,7 +333,7 @@ def measure(folder, header_lines, netlist, schematic_text, vdd, temp_c, fs, seed
             raise bench.BenchError(f"gm of {unit[0]} is {value:g} at the start of regeneration")
     figures["preamp_mv"] = figures["preamp_output_mv"] / figures["preamp_gain"]
 
-    found = bench.logged_values(bench.run(folder, "noise_trip", trip_deck(head, vdd, cm, figures["preamp_trip_mv"] * 1e-3),
+    found = bench.logged_values(bench.run(folder, "noise_trip", trip_deck(head, vdd, cm, figures["preamp_trip_mv"] * 1e-3, ibias),
                                           NGSPICE_TIMEOUT_S), TRIP)
     figures["trip_mv"] = bench.reading(found, "trip_mv")
 
@@ -336,14 +342,15 @@ def measure(folder, header_lines, netlist, schematic_text, vdd, temp_c, fs, seed
                                          temp_c, figures["regeneration_ns"], figures["preamp_gain"])
     inputs_mv = (figures["trip_mv"] - step_mv, figures["trip_mv"] + step_mv)
     window = min(figures["regeneration_ns"] + WINDOW_AFTER_NS, READ_NS)
+    step_ns = noise_step_ns(figures["regeneration_ns"])
     noisy = folder / "comparator_noisy.spice"
     noisy_head = [*header_lines, f".include {noisy}"]
-    deck, cycles = latch_deck(noisy_head, vdd, cm, [v * 1e-3 for v in inputs_mv])
-    noisy.write_text(with_sources(netlist_text, noise_sources(latch_units, gm, temp_c, cycles, seed, window)))
+    deck, cycles = latch_deck(noisy_head, vdd, cm, [v * 1e-3 for v in inputs_mv], step_ns, ibias)
+    noisy.write_text(with_sources(netlist_text, noise_sources(latch_units, gm, temp_c, cycles, seed, window, step_ns)))
     found = bench.logged_values(bench.run(folder, "noise_latch", deck, NGSPICE_TIMEOUT_S), VALUE)
     low, low_unresolved = fraction(found, 1, DECISIONS, vdd)
     high, high_unresolved = fraction(found, 1 + DECISIONS, DECISIONS, vdd)
-    figures.update(latch_input_mv=step_mv, latch_low_fraction=low, latch_high_fraction=high,
+    figures.update(latch_input_mv=step_mv, noise_step_ns=step_ns, latch_low_fraction=low, latch_high_fraction=high,
                    latch_unresolved=low_unresolved + high_unresolved)
     figures["latch_mv"] = latch_sigma_mv(*inputs_mv, low, high)
     figures["vn_rms_mv"] = combined_mv(figures["preamp_mv"], figures["latch_mv"])

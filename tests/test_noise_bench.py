@@ -102,20 +102,34 @@ def test_the_bench_finds_every_latch_and_preamp_device_in_the_cells_schematic():
 # the noise currents
 
 def test_the_amplitude_is_the_hand_figure():
-    """4kT x 2/3 x 30 uS at 27 C over twice the grid's 1 ns."""
-    assert noise.amplitude(30e-6, 27) == pytest.approx(math.sqrt(FOUR_KT_27 * (2 / 3) * 30e-6 / 2e-9))
+    """4kT x 2/3 x 30 uS at 27 C over twice a grid step of 1 ns."""
+    assert noise.amplitude(30e-6, 27, 1e-9) == pytest.approx(math.sqrt(FOUR_KT_27 * (2 / 3) * 30e-6 / 2e-9))
+
+
+def grid_charge(generator, steps, step_s, draws=4000):
+    """Charges of the linear interpolation from 0 at the window's start over steps grid steps."""
+    values = generator.standard_normal((draws, steps)) * noise.amplitude(30e-6, 27, step_s)
+    return (values[:, :-1].sum(axis=1) + values[:, -1] / 2) * step_s
 
 
 def test_the_grids_charge_has_the_density_of_4kt_gamma_gm():
     """The charge that a source puts through a capacitor over a window has the variance S T / 2 of
     white noise of one-sided density S, here from 4000 draws of a 40 ns window."""
-    generator = np.random.default_rng(7)
-    step = noise.NOISE_STEP_NS * 1e-9
-    points = 40
-    values = generator.standard_normal((4000, points - 1)) * noise.amplitude(30e-6, 27)
-    charge = values.sum(axis=1) * step
+    charge = grid_charge(np.random.default_rng(7), 40, 1e-9)
     density = FOUR_KT_27 * (2 / 3) * 30e-6
-    assert np.var(charge) == pytest.approx(density * points * step / 2, rel=0.06)
+    assert np.var(charge) == pytest.approx(density * 40e-9 / 2, rel=0.06)
+
+
+@pytest.mark.parametrize("steps, kept", [(8, 29 / 32), (2, 5 / 8)])
+def test_a_short_integration_keeps_n_less_three_quarters_over_n_of_the_variance(steps, kept):
+    charge = grid_charge(np.random.default_rng(8), steps, 0.25e-9, draws=20000)
+    density = FOUR_KT_27 * (2 / 3) * 30e-6
+    assert np.var(charge) == pytest.approx(kept * density * steps * 0.25e-9 / 2, rel=0.04)
+
+
+@pytest.mark.parametrize("regeneration_ns, step_ns", [(16.0, 1.0), (8.0, 1.0), (7.9, 0.9875), (2.0, 0.25)])
+def test_the_grid_step_is_an_eighth_of_the_integration_and_at_most_1_ns(regeneration_ns, step_ns):
+    assert noise.noise_step_ns(regeneration_ns) == pytest.approx(step_ns)
 
 
 UNITS = {device: [(f"x{number}", f"{device}_d", f"{device}_s", "sg13_hv_pmos")] for number, device in enumerate(noise.LATCH)}
@@ -129,16 +143,16 @@ def source_values(line):
 
 
 def test_one_source_across_each_unit_repeats_under_its_seed():
-    lines = noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0)
+    lines = noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0, 1.0)
     assert len(lines) == 8
     assert lines[0].startswith("Inoise_latch_input_a_0 latch_input_a_d latch_input_a_s pwl(")
     assert lines[1].startswith("Inoise_latch_input_a_1 drain_p__1 latch_source__2 pwl(")
-    assert noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0) == lines
-    assert noise.noise_sources(UNITS, GM, 27, 3, 2, 10.0) != lines
+    assert noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0, 1.0) == lines
+    assert noise.noise_sources(UNITS, GM, 27, 3, 2, 10.0, 1.0) != lines
 
 
 def test_each_source_is_zero_outside_its_window_from_each_rise():
-    values = source_values(noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0)[0])
+    values = source_values(noise.noise_sources(UNITS, GM, 27, 3, 1, 10.0, 1.0)[0])
     for cycle in range(3):
         start = noise.FIRST_RISE_NS + noise.PERIOD_NS * cycle
         inside = [value for time, value in values if start < time < start + 10.0]
@@ -221,11 +235,12 @@ def test_the_trip_deck_checks_both_span_ends_before_it_bisects():
 
 
 def test_the_latch_deck_holds_a_warm_up_and_each_inputs_decisions():
-    deck, cycles = noise.latch_deck([".include h.spice"], 2.7, 1.0, [-0.1e-3, 0.1e-3])
+    deck, cycles = noise.latch_deck([".include h.spice"], 2.7, 1.0, [-0.1e-3, 0.1e-3], 0.5)
     assert cycles == 1 + 2 * noise.DECISIONS
     lines = deck.splitlines()
     change = noise.FIRST_RISE_NS + noise.PERIOD_NS * (1 + noise.DECISIONS) - noise.PERIOD_NS / 2
     assert f"Vid id 0 pwl(0 -1.000000e-04 {change:.3f}n -1.000000e-04 {change + 0.2:.3f}n 1.000000e-04)" in lines
+    assert any(line.startswith("tran 0.5n ") for line in lines)
     reads = [line for line in lines if line.startswith("meas tran decision_")]
     assert len(reads) == 2 * noise.DECISIONS
     assert reads[0] == f"meas tran decision_1 find decision at={noise.FIRST_RISE_NS + noise.PERIOD_NS + noise.READ_NS:.3f}n"
@@ -271,7 +286,7 @@ def test_the_figures_of_made_up_runs(tmp_path, monkeypatch):
     netlist.write_text(".subckt comparator inp inn\n.ends comparator\n")
     figures = noise.measure(tmp_path, [".include h.spice"], netlist, "", 2.7, 27, 1e6, 1, 1.0)
     assert figures["preamp_mv"] == pytest.approx(0.2)
-    assert figures["trip_mv"] == pytest.approx(-0.13)
+    assert figures["trip_mv"] == pytest.approx(-0.13) and figures["noise_step_ns"] == pytest.approx(1.0)
     step = noise.estimate_mv([20e-6, 20e-6], 27, 15.0, 2.8)
     assert figures["latch_input_mv"] == pytest.approx(step)
     normal = statistics.NormalDist()

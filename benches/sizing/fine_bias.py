@@ -58,9 +58,8 @@ def run_current(current_ua, corner):
     text = header.read_text()
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", text).group(1))
     temp = float(re.search(r"(?m)^\.temp (\S+)", text).group(1))
-    noise.IBIAS = f"{current_ua:g}u"
     figures = noise.measure(folder, [f".include {header}"], netlist, noise.SCHEMATIC.read_text(), vdd, temp, 1e6,
-                            noise.SEED, 1.0)
+                            noise.SEED, 1.0, f"{current_ua:g}u")
     head = [f".include {header}", f".include {netlist}"]
     for sign, name in ((1, "above"), (-1, "below")):
         deck = recovery_deck(head, vdd, current_ua, figures["trip_mv"] * 1e-3, sign)

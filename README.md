@@ -162,7 +162,7 @@ worst Ron, 1082 Ohm at ss_2v7_125, meets its sizing target of 1.5 kOhm. No row o
 specification reads these benches yet, and the sizing runs are in benches/sizing/README.md.
 
 The comparator's noise bench feeds the row noise, which the extracted comparator meets at every
-corner with a worst of 0.303 mV at ff_3v6_125 (`signoff run signoff/sar_core.toml`,
+corner with a worst of 0.304 mV at ff_3v6_m40 (`signoff run signoff/sar_core.toml`,
 2026-12-23). The figure is the root sum of squares of the preamplifier's output noise over its
 gain and the latch's own noise from noisy decisions. Its other benches,
 offset, common-mode range, input capacitance, kickback and supply current, run in `make long`

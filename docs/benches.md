@@ -633,10 +633,14 @@ offset adds less than 1 mV to the preamplifier's trip point at every corner.
 
 The bench then adds a noise current across drain and source of every unit of the latch's input
 pair, both cross pairs and its tail, each white with the one-sided density 4kT (2/3) gm at the
-unit's gm at the start of regeneration. A current is a Gaussian sequence on a 1 ns grid, linear
-in between, which numpy draws from a fixed seed, and it is zero outside each decision's window
+unit's gm at the start of regeneration. A current is a Gaussian sequence on a grid, linear in
+between, which numpy draws from a fixed seed, and it is zero outside each decision's window
 from clk's rise to 5 ns past the start of regeneration. ngspice's trnoise would not repeat from
-run to run. The reset switches and the output inverters get no source, since they are off or
+run to run. Each grid value has the variance 4kT (2/3) gm / (2 step), so that the charge over a
+long window has white noise's variance. Over N steps from clk's rise it has (N - 3/4) / N of it,
+so the step is an eighth of the time to regeneration, at most 1 ns, and a decision keeps 91 % of
+the variance or more. The latch integrates for 2 ns at ff_3v6_m40, where a fixed 1 ns step would
+keep 5/8. The bench prints the step as noise_step_ns. The reset switches and the output inverters get no source, since they are off or
 follow the decision. One transient of the converter's 100 ns cycles then makes one uncounted
 decision from the operating point, 100 decisions at the trip point less an estimate of the
 latch's sigma, and 100 at the trip point plus it. The estimate is sqrt(4kT (2/3) / (gm T)) / A,
@@ -645,8 +649,13 @@ and A the preamplifier's gain. A decision is the sign of v(outp) - v(outn) 39 ns
 rises. With the fractions of ones p1 and p2 at the inputs v1 and v2, the latch's sigma at the
 comparator's input is (v2 - v1) / (Q(p2) - Q(p1)), with Q the inverse of the normal
 distribution. The preamplifier is free of noise in this run, so the figure is the latch's own.
-With 100 decisions at fractions near 0.16 and 0.84 it is known to about 11 % (one standard
-error).
+With 100 decisions at each input it is known to about 11 % (one standard error) when the
+fractions lie near 0.16 and 0.84, and to about 20 % when they lie near 0.3 and 0.7, as they do
+at most corners, where the estimate falls short of the sigma. At ff_3v6_m40 a fixed step of
+1 ns gave 0.133 mV, and steps of a quarter, an eighth and a sixteenth of the time to
+regeneration gave 0.170, 0.258 and 0.200 mV, the last two apart by about their statistical
+error (the noise bench with STEPS_IN_INTEGRATION set to each, on the corner's extracted
+netlist).
 
 | figure | unit | meaning |
 |---|---|---|
@@ -659,6 +668,7 @@ error).
 | preamp_bandwidth_mhz | MHz | where the gain falls to preamp_gain / sqrt(2) |
 | preamp_output_mv | mV | the preamplifier's output noise over the band |
 | regeneration_ns | ns | from clk's rise through vdd/2 to the start of regeneration |
+| noise_step_ns | ns | step of the noise currents' grid, regeneration_ns / 8 and at most 1 ns |
 | latch_input_mv | mV | the estimate of the latch's sigma, the distance of either input from trip_mv |
 | latch_low_fraction, latch_high_fraction | | fractions of ones at the two inputs |
 | latch_unresolved | | decisions whose v(outp) - v(outn) had not reached vdd/2 in 39 ns |
@@ -809,7 +819,7 @@ schedule, levels and correction table and holds the deck's lists to it.
 
 A wrong recovery decision of a coarse comparator does not void the run, since it is a listed
 miss. One of the fine comparator, which recovers at every corner, echoes an error line and
-voids the run. The deck reads the lead of the winning output
+voids the run. The deck reads by how much the winning output leads the losing one
 with a max measure over the 30 ns, which always finds a value, and measures the decision time
 only after a right decision, so that no measure is left empty. The preamp figure shows how far
 the preamplifier is from the settled half-LSB figures of the same common mode.
@@ -915,7 +925,10 @@ step of the search over +-150 mV that the bench then had, and its decision times
 
 The noise bench adds rshunt = 1e15 Ohm, a shunt from every node to ground, because the first
 point of its DC sweep did not converge at ff_3v6_m40 with the fine bias at 1.2 uA without it.
-Such a shunt passes 1 fA a volt, and its noise current lies ten orders below a latch device's.
+Such a shunt passes 1 fA a volt, and its noise current lies ten orders below a latch device's. The
+offset and range decks meet the same failed gmin and source stepping at ff_3v6_m40 and reach
+their operating points by ngspice's transient operating point, which signoff accepts. The noise
+bench's own log check counts such a line as a failure, and the shunt keeps it out.
 
 ### Results
 
@@ -932,9 +945,9 @@ Extracted:
 
 | figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| vn_rms_mv (mV) | 0.221 | 0.239 | 0.179 | 0.208 | 0.303 |
+| vn_rms_mv (mV) | 0.267 | 0.239 | 0.181 | 0.304 | 0.257 |
 | preamp_mv (mV) | 0.180 | 0.207 | 0.161 | 0.160 | 0.202 |
-| latch_mv (mV) | 0.128 | 0.120 | 0.079 | 0.133 | 0.225 |
+| latch_mv (mV) | 0.198 | 0.120 | 0.083 | 0.258 | 0.158 |
 | preamp_bandwidth_mhz (MHz) | 44.4 | 33.7 | 48.7 | 51.0 | 37.0 |
 | vos_mv (mV) | -0.27 | -0.13 | -0.08 | -0.60 | -0.61 |
 | trip_largest_mv, range (mV) | 0.56 | 0.19 | 0.06 | 0.94 | 1.19 |
@@ -956,9 +969,9 @@ Schematic:
 
 | figure | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| vn_rms_mv (mV) | 0.379 | 0.448 | 0.375 | 0.318 | 0.423 |
+| vn_rms_mv (mV) | 0.533 | 0.686 | 0.365 | 0.762 | 0.596 |
 | preamp_mv (mV) | 0.342 | 0.396 | 0.304 | 0.300 | 0.387 |
-| latch_mv (mV) | 0.163 | 0.209 | 0.220 | 0.104 | 0.172 |
+| latch_mv (mV) | 0.409 | 0.561 | 0.201 | 0.700 | 0.453 |
 | preamp_bandwidth_mhz (MHz) | 185.2 | 140.5 | 203.1 | 212.6 | 154.0 |
 | vos_mv (mV) | +0.008 | -0.008 | -0.008 | -0.008 | +0.008 |
 | trip_largest_mv, range (mV) | 0.063 | 0.063 | 0.063 | 0.063 | 0.063 |
@@ -980,8 +993,9 @@ sampling switch's 7.9 fF and the wiring.
 The noise is higher on the schematic than after extraction at every corner. Without the
 wiring's capacitance the preamplifier's outputs reach about four times the bandwidth, 140 to
 213 MHz against 34 to 51 MHz, and its output noise over its gain, which goes with kT over that
-capacitance, is about 1.9 times the extracted cell's. The latch's part is higher on the
-schematic at three corners and lower at the two ff corners.
+capacitance, is about 1.9 times the extracted cell's. The latch without its wiring regenerates
+three to four times sooner, and its part is 2.1 to 4.7 times the extracted cell's, with the
+largest, 0.700 mV, at ff_3v6_m40.
 
 `make long` also runs the offset bench on 40 mismatch samples at tt_3v3_27, seeds 1 to 40. On
 the extracted cell vos_mv spans -12.8 mV to +10.6 mV with a sigma of 4.41 mV, inside the 5 mV

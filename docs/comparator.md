@@ -92,7 +92,7 @@ at clk's rise, 0.16 mV at the input or 8 % of half an LSB, and at 1.0 uA 22 % (S
 sample_switch, dac_driver and comparator, section Fine bias).
 
 At 1.2 uA the extracted fine comparator keeps these margins at its worst corners. Its noise
-is 0.303 mV at ff_3v6_125, 0.30 of the 1 mV limit. Its slowest decision at half an LSB takes
+is 0.304 mV at ff_3v6_m40, 0.30 of the 1 mV limit. Its slowest decision at half an LSB takes
 15.4 ns at ss_2v7_125, half of the 30 ns budget. Its recovery after the cycle-3 step is right
 at every corner, and at ss_2v7_125 it leaves 8 % of half an LSB (section Results).
 
@@ -183,15 +183,15 @@ every corner.
 
 | corner | vn_rms_mv (fine) | vos_mv (fine) | slowest decision, 0.85 to 1.85 V | supply current, fine / coarse |
 |---|---|---|---|---|
-| tt_3v3_27 | 0.221 mV | -0.27 mV | 5.4 ns | 37.1 / 12.6 uA |
+| tt_3v3_27 | 0.267 mV | -0.27 mV | 5.4 ns | 37.1 / 12.6 uA |
 | ss_2v7_125 | 0.239 mV | -0.13 mV | 15.4 ns | 35.3 / 11.9 uA |
-| ss_2v7_m40 | 0.179 mV | -0.08 mV | 10.7 ns | 34.4 / 11.7 uA |
-| ff_3v6_m40 | 0.208 mV | -0.60 mV | 3.4 ns | 38.2 / 13.2 uA |
-| ff_3v6_125 | 0.303 mV | -0.61 mV | 5.3 ns | 39.1 / 13.3 uA |
+| ss_2v7_m40 | 0.181 mV | -0.08 mV | 10.7 ns | 34.4 / 11.7 uA |
+| ff_3v6_m40 | 0.304 mV | -0.60 mV | 3.4 ns | 38.2 / 13.2 uA |
+| ff_3v6_125 | 0.257 mV | -0.61 mV | 5.3 ns | 39.1 / 13.3 uA |
 
-The worst noise is 0.303 mV at ff_3v6_125, against the limit of 1 mV. The preamplifier's part,
-preamp_mv, is 0.160 to 0.207 mV over the corners, and the latch's own part, latch_mv, 0.079 to
-0.225 mV. At ss_2v7_125 each part lies inside the band that the hand check allows around its
+The worst noise is 0.304 mV at ff_3v6_m40, against the limit of 1 mV. The preamplifier's part,
+preamp_mv, is 0.160 to 0.207 mV over the corners, and the latch's own part, latch_mv, 0.083 to
+0.258 mV. At ss_2v7_125 each part lies inside the band that the hand check allows around its
 hand figure from the extracted devices' gm (Benches, section Hand check of the noise figure).
 The supply currents are means over a conversion at 1 MS/s, with six decisions for the fine
 comparator and two for a coarse one. With the fine bias at 1.6 uA the same bench gave 44.1 to
@@ -229,7 +229,7 @@ On a top plate of 5 pF a decision leaves at most 0.0011 LSB and moves the plate 
 is why en changes only while the top plates sample.
 
 The fault half_width_input raises the noise at ss_2v7_125 from 0.239 mV to 0.308 mV, and to
-0.383 mV at ff_3v6_125, its worst corner. That is well under the limit of 1 mV, so the noise
+0.370 mV at ff_3v6_m40, its worst corner. That is well under the limit of 1 mV, so the noise
 row passes with the fault and does not catch it, and the fault stands in signoff/pending as
 sar_core:faults:half_width_input. Its trip point moves to -120 mV at ss_2v7_125, inside the
 search of +-150 mV.

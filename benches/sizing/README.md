@@ -140,11 +140,11 @@ build/signoff/sar_core/spec/noise/ss_2v7_125, and works in build/sizing/fine_bia
 The recovery case is the step of cycle 3, C3 and C4 together, from vid = -+0.375 V at a common
 mode of 1.03125 V to half an LSB (1.953 mV) of the other sign about the trip point at 1.0 V,
 59 ns before clk rises. The residual is the preamplifier's output difference at clk's rise less
-its value settled at the same input. Run on 8 shared cores, it took 4.6 minutes.
+its value settled at the same input. Run on 8 shared cores, it took 3.7 minutes.
 
 | ibias (uA) | preamp_mv | latch_mv | vn_rms_mv | regeneration_ns | residual at clk, above / below (mV at the preamp's output) | decisions right |
 |---|---|---|---|---|---|---|
-| 0.4 | 0.212 | 0.173 | 0.273 | 7.1 | +10.76 / -11.00 | 0 of 2 |
+| 0.4 | 0.212 | 0.172 | 0.272 | 7.1 | +10.76 / -11.00 | 0 of 2 |
 | 0.8 | 0.207 | 0.112 | 0.235 | 8.4 | +3.43 / -3.13 | 2 of 2 |
 | 1.0 | 0.206 | 0.123 | 0.240 | 9.9 | +1.22 / -1.11 | 2 of 2 |
 | 1.2 | 0.207 | 0.120 | 0.239 | 10.9 | +0.45 / -0.41 | 2 of 2 |
