@@ -215,6 +215,38 @@ preamplifier reads -0.30 to +9.01 mV where it settles to -1.95 to -4.79 mV. It d
 three of its five cases the wrong way at every corner, and the miss is listed in
 signoff/pending as miss:comparator_coarse_recovery.
 
+### What slows the decision
+
+The decision after extraction is slow because of the wiring capacitance of the latch's nodes,
+not its resistance. With the wiring of latch_p and latch_n stripped from the extracted netlist,
+the slowest decision at half an LSB takes 6.60 ns at ss_2v7_125 in place of 15.43 ns, and at
+the five corners it falls to 1.4 to 1.8 times the schematic's figure. Stripping the clock's wiring
+saves 3.2 ns, the outputs' 2.7 ns and the drains' 1.9 ns, and that of the preamplifier, the
+tails, the fold mirrors and the inputs 0.6 ns or less each. Removing only the latch's
+capacitance gives 6.59 ns, and shorting only its resistance 15.44 ns. Each latch node carries
+about 46 fF of wiring, 16 fF of it to vss, 12 fF to the other latch node, 6 fF to clkb and 6 fF
+to its inverter's output. Sizing of sample_switch, dac_driver and comparator, section Parasitics
+that slow the decision, gives the method, the table at every corner and the runs.
+
+The same runs show how closely the layout's wiring must match between the two halves. Stripping
+one group moves the decision's trip point by up to 3.8 mV, while the layout with all its wiring
+stays within 0.6 mV of the preamplifier's trip point. A capacitor of 0.1 fF added to one half of
+the schematic moves the trip point by up to 82 mV per fF (latch_p to clkb), 44 to 62 mV per fF
+for drain_p to vss, preamp_p, preamp_n, latch_source and clkb, and 22 mV per fF for latch_p to
+vss, each at ff_3v6_m40, the worst corner. For a systematic offset under 1 mV the two halves of
+these nets must match within 12 to 46 aF, a fraction of a percent of their wiring. Every entry
+is largest at 3.6 V and smallest at 2.7 V, where the latch's pMOS input pair has the least
+gate drive above the preamplifier's outputs. Sizing of sample_switch, dac_driver and comparator, section
+Offset against wiring imbalance, gives every entry at every corner. A layout that shortens the
+latch's wiring must keep every net that crosses the latch equally near both halves to that
+degree.
+
+With the extracted wire resistance and capacitance at the maxima of the SG13G2 Process
+Specification (via resistance 2.222 times its target, metal capacitance 1.206 times), the
+slowest decision at ss_2v7_125 takes 18.20 ns against 15.43 ns as extracted, within the 30 ns
+budget. signoff's corners do not vary the wiring, and signoff/pending lists that with this run
+as the check that stands in.
+
 Over seeds 1 to 40 at tt_3v3_27 the extracted comparator's offset has a sigma of 4.41 mV, from
 -12.8 mV to +10.6 mV.
 

@@ -96,6 +96,26 @@ and B have one length at mirrored places. tests/test_diff_pair.py follows each n
 pin through Metal2, Via2 and Metal3 on the drawn shapes and compares the area and perimeter
 on each layer and the Via2 count of inp with inn and of outp with outn.
 
+The two halves are not alike in capacitance. The drain tracks stand in the order tail, A, B
+from the ring, so that A lies between the tail and B and B has A on one side and nothing on
+the other. The gate tracks stand in the order A, B. In the extracted gallery pairs outp
+therefore carries more capacitance than outn, most of it to the tail. The figures below are
+the totals of each drain net and its part to the tail in the "c" netlists of
+`signoff run signoff/primitives.toml`.
+
+| gallery pair | outp / outn (fF) | to the tail, outp / outn (fF) |
+|---|---|---|
+| gal_pair_n_row_small | 5.55 / 4.98 | 3.23 / 2.65 |
+| gal_pair_p_row_small | 5.56 / 5.02 | 3.29 / 2.74 |
+| gal_pair_n_row_large, gal_pair_p_row_large | 13.86 / 11.03 | 7.43 / 3.70 |
+| gal_pair_n_quad_small | 11.28 / 9.59 | 6.84 / 4.52 |
+| gal_pair_p_quad_small | 11.27 / 9.61 | 6.88 / 4.61 |
+| gal_pair_n_quad_large, gal_pair_p_quad_large | 14.03 / 11.52 | 7.94 / 4.51 |
+
+The comparator draws a Metal2 strip of the tail's net one track beyond B in each of its pairs,
+so that B too lies between the tail and the other drain. A pair used alone needs the same
+care from the cell that places it. signoff/pending lists the difference as a miss.
+
 | port | default name | layer | where |
 |---|---|---|---|
 | gate of half A | inp | Metal3 | centre of A's gate track (the lower row's in the quad) |

@@ -296,3 +296,227 @@ from 100 MHz to 1 GHz dominates the band and the loads' share of it grows with t
 ngspice's per-device noise summary of the first draft at ss_2v7_125, from 100 MHz to 1 GHz, in
 a deck outside this file, gave 64 % of the noise power to the input pMOS pair, 31 % to the loads
 and 5 % to the fold mirrors' outputs.
+
+### Parasitics that slow the decision
+
+`strip_parasitics.py` finds which wiring of the extracted comparator slows its decision. It reads
+a netlist of `.subckt comparator` from Magic's "rc" extraction, in which a node is named after its
+net (NET or NET__suffix) and the wiring elements are named Rw and Cw. For each group of nets in
+the table below it writes a copy with that group's wiring stripped. Each Rw between two nodes of
+a listed net becomes a short, its nodes merged into the bare net name, and each Cw with a node on
+a listed net is removed. All other lines stay as they are. A line that is neither a device, an
+Rw within one net, a Cw, a comment nor the subcircuit's own lines stops the script with exit
+code 1 and the line's number, and so does a group whose net is absent from the netlist.
+
+    .venv/bin/python benches/sizing/strip_parasitics.py EXTRACTED [--schematic NETLIST] [--folder FOLDER]
+    .venv/bin/python benches/sizing/strip_parasitics.py EXTRACTED --scale R C [--folder FOLDER]
+
+| group | nets |
+|---|---|
+| latch | latch_p, latch_n |
+| drain | drain_p, drain_n |
+| preamp | preamp_p, preamp_n |
+| fold | fold_p, fold_n |
+| tail | tail_p, latch_source, tail_n |
+| input | inp, inn |
+| clock | clk, clkb |
+| outputs | inverted_p, inverted_n, outp, outn |
+| all | the nets of every group above |
+
+The schematic's netlist (build/netlist/comparator.spice by default), the extracted netlist and
+each stripped copy then run at the five corners with 1.2 uA into ibias, at common modes of 0.85
+and 1.0 V. Each run finds the preamplifier's DC trip point and then the decision's trip point by
+seven halvings of +-8 mV about it, each step a decision read 30 ns after clk rises. The range
+bench searches only +-2 mV, but with the latch's wiring stripped the decision's trip point moved
+up to 3.3 mV from the preamplifier's. Two decisions follow, half an LSB (1.953 mV) above and
+below the decision's trip point, each after a decision half an LSB the other way. clk rises as
+in `benches/comparator_range.sp`, and the decision time runs from clk's rise through vdd/2 to
+the winning output's rise through vdd/2. Each cell of the table is the largest of the four
+decisions. A trip point at an end of the search, a wrong decision, a decision later than 30 ns
+or an ngspice error ends the run with exit code 1. Three ngspice runs go at a time, each on one
+thread, and the copies and runs go to build/sizing/strip_parasitics unless --folder names
+another folder.
+
+The figures below are from the comparator's layout of cells/comparator.py as
+`signoff run signoff/sar_core.toml` extracts it (build/signoff/sar_core/netlists/comparator.spice),
+run by `strip_parasitics.py EXTRACTED --schematic NETLIST --folder FOLDER` with
+build/netlist/comparator.spice as the schematic. The whole run took 7.5 minutes on 8 cores shared with other work. The
+schematic and extracted rows equal delay_ns of the range bench in Benches, section Comparator
+benches, Results.
+
+| group | Rw shorted | Cw removed | capacitance removed (fF) |
+|---|---|---|---|
+| latch | 30 | 92 | 80.7 |
+| drain | 10 | 73 | 37.3 |
+| preamp | 34 | 120 | 118.3 |
+| fold | 26 | 61 | 35.0 |
+| tail | 79 | 130 | 114.5 |
+| input | 12 | 65 | 24.4 |
+| clock | 13 | 66 | 48.0 |
+| outputs | 14 | 105 | 45.4 |
+| all | 218 | 454 | 401.3 |
+
+Slowest decision (ns):
+
+| netlist | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| schematic | 1.57 | 4.02 | 2.70 | 1.03 | 1.63 |
+| extracted | 5.39 | 15.43 | 10.72 | 3.39 | 5.29 |
+| without latch | 2.41 | 6.60 | 4.87 | 1.53 | 2.28 |
+| without drain | 4.80 | 13.57 | 9.07 | 3.06 | 4.83 |
+| without preamp | 5.36 | 14.97 | 10.34 | 3.42 | 5.31 |
+| without fold | 5.40 | 15.45 | 10.73 | 3.39 | 5.28 |
+| without tail | 5.13 | 14.83 | 10.26 | 3.23 | 5.07 |
+| without input | 5.41 | 15.44 | 10.73 | 3.40 | 5.28 |
+| without clock | 4.42 | 12.23 | 8.27 | 2.80 | 4.45 |
+| without outputs | 4.41 | 12.78 | 8.82 | 2.75 | 4.32 |
+| without all | 1.23 | 3.12 | 2.10 | 0.81 | 1.28 |
+
+The decision's trip point less the preamplifier's (mV), the one farther from zero of the two
+common modes:
+
+| netlist | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| schematic | -0.06 | -0.06 | -0.06 | -0.06 | -0.06 |
+| extracted | -0.31 | -0.19 | -0.06 | -0.56 | -0.56 |
+| without latch | +2.31 | +1.06 | +1.06 | +3.31 | +3.06 |
+| without drain | -1.31 | -0.56 | -0.56 | -2.19 | -2.06 |
+| without preamp | -2.44 | -1.06 | -0.94 | -3.81 | -3.44 |
+| without fold | -0.19 | -0.19 | -0.06 | -0.56 | -0.56 |
+| without tail | +1.19 | +0.56 | +0.56 | +1.44 | +1.31 |
+| without input | -0.19 | -0.19 | -0.06 | -0.44 | -0.56 |
+| without clock | -0.69 | -0.19 | -0.19 | -1.31 | -1.19 |
+| without outputs | -0.44 | -0.19 | -0.19 | -0.94 | -0.94 |
+| without all | +0.06 | +0.06 | +0.06 | +0.31 | +0.19 |
+
+The latch's wiring costs the most. Without it the decision at ss_2v7_125 takes 6.60 ns in place
+of 15.43 ns. The clock, the outputs and the drains follow with 3.2, 2.7 and 1.9 ns, and the
+preamplifier, the tails, the fold mirrors and the inputs cost 0.6 ns or less each. The savings
+of the groups add up to more than the 12.3 ns that stripping all of them saves, since a Cw
+between the nets of two groups leaves with either group. The capacitance does the harm and the resistance
+hardly any. In a loop that is not committed, at ss_2v7_125, removing only the latch's Cw gave
+6.59 ns and shorting only its Rw 15.44 ns, and the clock, outputs and drain groups behaved the
+same way. Each latch net carries about 46 fF of wiring capacitance, 16 fF of it to vss, 12 fF to
+the other latch net, 6 fF to clkb and 6 fF to its output inverter's output. With every group
+stripped the decision is faster than on the schematic. The remaining wiring is that of vdd, vss,
+bias_p, ibias, en and enb, and the extracted devices carry the drain and source areas of the
+drawing, where the schematic's take the model's defaults.
+
+Stripping one group moves the decision's trip point by up to 3.8 mV, while the extracted layout
+with all its wiring stays within 0.6 mV of the preamplifier's. The asymmetries of the groups'
+wiring largely cancel each other in this layout.
+
+#### Wiring margin
+
+With --scale R C the script multiplies every Rw by R and every Cw by C, and runs the extracted
+netlist, the netlist with both scaled, with R alone and with C alone at ss_2v7_125. The layout
+draws Metal1 to Metal5 and Via1 to Via4 and no top metal. The scales are the largest ratio of
+maximum to target over these layers in the SG13G2 Process Specification, Rev. 1.2.
+
+| section | row | min | target | max | max over target |
+|---|---|---|---|---|---|
+| 2.13 | RSMET1 (mOhm/sq) | 85 | 110 | 135 | 1.227 |
+| 2.13 | RSMET2 to RSMET5 (mOhm/sq) | 73 | 88 | 103 | 1.170 |
+| 2.14 | RVIA1 to RVIA4 (Ohm/via) | 5 | 9 | 20 | 2.222 |
+| 2.17 | CAMET1ACT (aF/um2) | 49 | 59 | 69 | 1.169 |
+| 2.17 | CAMET1SUB (aF/um2) | 31 | 37 | 43 | 1.162 |
+| 2.17 | CAMET1/2 to CAMET4/5 (aF/um2) | 54 | 68 | 82 | 1.206 |
+
+The vias set R at 2.222 and the metal-to-metal area capacitance sets C at 1.206. The contacts
+to silicide (RCM1NSD and the like, 2.14) reach at most 1.33 and do not change R. The
+specification gives area capacitances only, so the scale of C stands for the fringe and
+coupling capacitance as well. From `strip_parasitics.py EXTRACTED --scale 2.222 1.206`, which
+took 35 s:
+
+| wiring at ss_2v7_125 | slowest decision (ns) |
+|---|---|
+| as extracted | 15.43 |
+| Rw x 2.222 and Cw x 1.206 | 18.20 |
+| Rw x 2.222 | 15.64 |
+| Cw x 1.206 | 17.99 |
+
+The capacitance at its maximum adds 2.6 ns and the resistance at its maximum 0.2 ns. Both
+together leave the slowest decision at 18.20 ns, against the budget of 30 ns. The runs cover
+the fine bias only, the common modes 0.85 and 1.0 V only, and no mismatch.
+
+### Offset against wiring imbalance
+
+A capacitor between two nets of one half of the comparator, without its counterpart on the other
+half, moves the decision's trip point. With `--imbalance` the script measures by how much. For
+each entry of the table below it writes a copy of the netlist with one capacitor of the step
+(0.1 fF unless `--step` gives another value in farads) between the bare nodes of the two nets, as
+the last element of `.subckt comparator`. The entry latch_p to preamp_p is the same capacitor as
+preamp_p to latch_p.
+
+    .venv/bin/python benches/sizing/strip_parasitics.py --imbalance NETLIST [--step FARAD] [--folder FOLDER]
+
+The unchanged netlist and each copy run at the five corners, at a common mode of 1.0 V with
+1.2 uA into ibias. Each run finds the preamplifier's DC trip point and then the decision's trip
+point by 15 halvings of +-32 mV about it, with the deck of the stripping runs above, and
+takes the decision's trip point less the preamplifier's. The trip shift is the copy's figure less
+the unchanged netlist's, and the sensitivity is the trip shift over the step, in mV per fF. A
+positive sensitivity raises the trip point. The worst corner of a row is the one farthest from
+zero, and the last column gives the capacitance that moves the trip point by 1 mV there.
+
+The search ends on an interval of 1.95 uV. A trip shift under ten times that, 0.020 mV or
+0.20 mV per fF at the step of 0.1 fF, reads as under that floor, so every figure in the table is
+at least ten times the resolution. The runs take reltol 1e-6 in place of the stripping runs'
+1e-4. In a comparison that is not committed, of four entries at tt_3v3_27, ss_2v7_125 and
+ff_3v6_125, reltol 1e-4 moved the trip shifts by up to 60 uV against reltol 1e-7, and 1e-6 kept
+them within 2 uV of it. At 1e-4 one search at twice the step also stopped on a time step too
+small. A node that the netlist lacks, a capacitor from a net to itself, a step that is not
+positive and a trip point at an end of the search end the run with exit code 1.
+
+The figures below are from `strip_parasitics.py --imbalance build/netlist/comparator.spice`, on
+the schematic's netlist, which took 10.4 minutes with three ngspice runs at a time on 8 cores
+shared with other work. The decision's trip point of the unchanged netlist lies within 2 uV of
+the preamplifier's at every corner.
+
+| capacitor | tt_3v3_27 | ss_2v7_125 | ss_2v7_m40 | ff_3v6_m40 | ff_3v6_125 | worst | match for 1 mV (fF) |
+|---|---|---|---|---|---|---|---|
+| latch_p to vss | +13.46 | +5.45 | +5.49 | +21.86 | +19.22 | +21.86 | 0.046 |
+| latch_p to clkb | +51.64 | +21.80 | +19.80 | +81.82 | +76.37 | +81.82 | 0.012 |
+| latch_p to latch_source | -0.37 | +1.43 | +2.40 | -5.14 | -6.58 | -6.58 | 0.152 |
+| latch_p to inverted_p | +13.95 | +5.55 | +5.57 | +22.83 | +20.23 | +22.83 | 0.044 |
+| latch_p to drain_p | under 0.20 | under 0.20 | -0.31 | -5.00 | -2.79 | -5.00 | 0.200 |
+| latch_p to preamp_p | +9.80 | +6.21 | +6.54 | +12.54 | +11.02 | +12.54 | 0.080 |
+| drain_p to vss | +35.76 | +14.65 | +13.69 | +54.47 | +49.26 | +54.47 | 0.018 |
+| drain_p to preamp_p | +44.55 | +22.52 | +22.70 | +60.47 | +55.10 | +60.47 | 0.017 |
+| drain_p to preamp_n | +24.84 | +6.35 | +4.18 | +44.41 | +40.62 | +44.41 | 0.023 |
+| drain_p to latch_source | +30.29 | +11.54 | +10.57 | +46.60 | +43.48 | +46.60 | 0.021 |
+| drain_p to clkb | +42.73 | +21.50 | +22.38 | +62.17 | +54.06 | +62.17 | 0.016 |
+| preamp_p to vss | -1.91 | -0.37 | -0.31 | -3.18 | -2.95 | -3.18 | 0.314 |
+| preamp_p to clkb | -33.40 | -15.04 | -15.20 | -43.42 | -38.83 | -43.42 | 0.023 |
+| preamp_p to latch_n | -12.07 | -4.16 | -3.93 | -18.59 | -16.33 | -18.59 | 0.054 |
+| preamp_p to tail_p | -1.91 | -0.37 | -0.31 | -3.16 | -2.93 | -3.16 | 0.316 |
+| preamp_p to fold_p | -1.86 | -0.23 | under 0.20 | -3.28 | -2.99 | -3.28 | 0.305 |
+| inp to vss | under 0.20 | under 0.20 | under 0.20 | under 0.20 | under 0.20 | under 0.20 | over 5.12 |
+| inverted_p to vss | under 0.20 | under 0.20 | under 0.20 | under 0.20 | under 0.20 | under 0.20 | over 5.12 |
+
+The same command with `--step 5e-17` and with `--step 2e-16` checks that the step is small
+enough. For latch_p to clkb at ff_3v6_m40 it gave 82.27 mV per fF at 0.05 fF, 81.82 at 0.1 fF
+and 80.89 at 0.2 fF. Over every figure of 10 mV per fF or more, those at half and at twice the
+step lie within 1.2 % and 2.1 % of those at 0.1 fF. Of the smaller figures latch_p to drain_p
+bends most, at ff_3v6_125 from -2.62 through -2.79 to -3.17 mV per fF.
+
+The latch and the drains of its input pair set the budget. A capacitor from latch_p to clkb
+moves the trip point most, 82 mV per fF at ff_3v6_m40, and drain_p's couplings to clkb,
+preamp_p, vss, latch_source and preamp_n follow with 44 to 62 mV per fF. preamp_p to clkb and
+preamp_p to latch_n move it the other way, by 43 and 19 mV per fF. The preamplifier's output
+moves it by about 3 mV per fF against vss, tail_p or fold_p, and a capacitor on inp or on
+inverted_p by less than the floor. The testbench drives inp from an ideal source, so the inp row
+does not cover a capacitor on the DAC's top plate. Each row above the floor has its largest
+figure at a fast corner at 3.6 V, at ff_3v6_m40 in every row but latch_p to latch_source.
+
+For the systematic offset to stay under 1 mV at the worst corner with one imbalance alone, the
+two halves must match within 0.012 fF from the latch net to clkb, within 0.016 to 0.023 fF for
+the drain net's couplings and from the preamplifier's output to clkb, and within about 0.045 fF
+from the latch net to vss and to its output inverter. From the preamplifier's output to the
+latch net of the other half the match is 0.054 fF, and to vss, tail_p or fold_p about 0.3 fF.
+From the latch net to preamp_p it is 0.08 fF, and to latch_source or drain_p 0.15 to 0.2 fF.
+The extracted layout carries about 6 fF from each latch net to clkb and 16 fF to vss (Parasitics
+that slow the decision), so those must match within 0.2 % and 0.3 %. The imbalances of several
+entries add with their signs as far as the response is linear, and some cancel, but no
+combination was run. Neither were the entries of the other half, latch_n, drain_n and preamp_n,
+which by the circuit's symmetry move the trip point the other way. The runs cover the schematic's
+netlist only, at a common mode of 1.0 V and the fine bias, without mismatch.
