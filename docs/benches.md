@@ -999,10 +999,10 @@ largest, 0.700 mV, at ff_3v6_m40.
 
 `make long` also runs the offset bench on 40 mismatch samples at tt_3v3_27, seeds 1 to 40. On
 the extracted cell vos_mv spans -12.8 mV to +10.6 mV with a sigma of 4.41 mV, inside the 5 mV
-budgeted for a comparator. At a fine bias of 1.6 uA the same seeds gave a sigma of 4.47 mV on
-the schematic, and 160 samples of the schematic about 5.4 mV (Sizing of sample_switch,
-dac_driver and comparator, section Comparator), so seeds 1 to 40 fall low and the budget is not
-met with margin. Neither run on the schematic has been repeated at 1.2 uA.
+budgeted for a comparator. On the schematic at 1.2 uA the same seeds give a sigma of 4.49 mV and
+160 samples 5.36 mV (Sizing of sample_switch, dac_driver and comparator, section Offset over 160
+samples at the fine bias), so seeds 1 to 40 fall low and the budget is not met over 160
+samples.
 
 ### Hand check of the noise figure
 

@@ -165,10 +165,11 @@ gives every corner. Figures after extraction come from signoff's runs.
 | largest input capacitance, 0.85 to 1.85 V, every threshold level and corner | 12.7 fF | 11.1 fF | cin |
 | static supply current, ibias included, tt_3v3_27 | 30.4 uA | 10.4 uA | noise |
 
-At 1.6 uA, over 160 mismatch samples, the fine comparator's decision had a sigma of about 5.4 mV
-at 1.0 V, above the offset budget of 5 mV, and seeds 1 to 40 happened to fall low (Sizing of
-sample_switch, dac_driver and comparator, section Comparator). That run has not been repeated
-at 1.2 uA.
+Over 160 mismatch samples at 1.0 V the decision has a sigma of 5.36 mV at 1.2 uA and 5.57 mV at
+0.4 uA, above the offset budget of 5 mV, and seeds 1 to 40 happen to fall low. The two input
+pairs alone give 4.53 mV. A larger input pair meets the budget at 4.4 mV but adds 3 to 4 fF to
+each input (Sizing of sample_switch, dac_driver and comparator, section Offset over 160 samples
+at the fine bias), so the sizes stay and the miss is listed.
 
 The fault half_width_input raises the noise at ss_2v7_125 from 0.938 to 1.072 mV before
 extraction, a ratio of 1.143, and moves the trip point by 120 mV.

@@ -297,6 +297,61 @@ ngspice's per-device noise summary of the first draft at ss_2v7_125, from 100 MH
 a deck outside this file, gave 64 % of the noise power to the input pMOS pair, 31 % to the loads
 and 5 % to the fold mirrors' outputs.
 
+### Offset over 160 samples at the fine bias
+
+`comparator.py offset --samples 160` on the schematic's netlist, at tt_3v3_27 and a common mode
+of 1.0 V, gives the decision's trip point over seeds 1 to 160. A sample takes 4.9 s alone and
+5 to 7 s with three runs at a time.
+
+| bias into ibias | sigma (mV) | seeds 1 to 40 (mV) | seeds 41 to 160 (mV) | mean (mV) | largest (mV) |
+|---|---|---|---|---|---|
+| 1.2 uA | 5.36 | 4.49 | 5.60 | 0.46 | 19.18 |
+| 0.4 uA | 5.57 | 4.76 | 5.80 | 0.61 | 19.67 |
+
+The preamplifier's own trip point has a sigma of 4.82 mV over the same seeds, and the rest of the
+decision adds 2.30 mV. The groups' shares below come from the same 160 seeds with mismatch off
+(mm_ok = 0) on every device but one group, in netlist copies that are not committed, so each is
+an estimate of its own good to about 6 %. The preamplifier's groups were read at its DC trip
+point and the latch's from decisions.
+
+| group | sigma (mV) |
+|---|---|
+| input_p | 4.30 |
+| input_n | 1.43 |
+| load | 1.52 |
+| fold_p, fold_n | 0.42 |
+| latch_input | 2.11 |
+| latch_cross_n | 1.35 |
+| latch_cross_p_p, latch_cross_p_n | 1.01 |
+| reset devices | 0.50 |
+| the others | 0.33 |
+
+The two input pairs alone come to 4.53 mV, so no size of the other groups brings the whole to
+4.5 mV. Of input_p's 4.30 mV the threshold term gives 3.52 mV and the length term 2.13 mV, by
+copies of the kit's models with one mismatch term kept at a time. The hand figure of the
+threshold term, 4.5 mV um over the root of 3 um2 times the root of 2, is 3.67 mV. The kit draws
+the length term once for each device line whatever its m, so a longer gate helps it and more
+units do not.
+
+Sizes that meet the budget with margin enlarge the input pair, and with it the input
+capacitance. The runs below changed the tables of cells/comparator_sizes.py in copies and ran
+the same offset run and the capacitance, transient and noise runs of comparator.py on them.
+
+| input_p half | latch_input half | sigma at 1.2 uA (mV) | sigma at 0.4 uA (mV) | cin at 1.0 V, tt (fF) | largest cin, five corners (fF) | slowest decision, ss_2v7_125 (ns) | preamp noise, ss_2v7_125 (mV) |
+|---|---|---|---|---|---|---|---|
+| 2 x 3.0/0.50 (chosen) | 2 x 2.0/1.0 | 5.36 | 5.57 | 10.56 | 12.67 | 4.12 | 0.938 |
+| 2 x 3.0/0.50 | 2 x 6.0/1.0 | 5.06 | not run | 10.56 | not run | not run | not run |
+| 2 x 3.0/0.70 | 2 x 6.0/1.0 | 4.55 | not run | 13.20 | not run | not run | not run |
+| 2 x 3.5/0.60 | 2 x 6.0/1.0 | 4.41 | 4.46 | 13.59 | 16.44 | 3.57 | 0.951 |
+| 2 x 4.0/0.55 | 2 x 4.0/1.0 | 4.40 | 4.50 | 14.46 | 17.27 | 3.60 | 0.885 |
+
+Either of the last two meets 4.5 mV, with 3.0 to 3.9 fF more on each input at 1.0 V and 3.8 to
+4.6 fF more at the largest. The extracted inputs already take more than the top plates leave
+for four inputs and the switch, so the sizes stay as they are and the offset stays a listed miss
+until the comparator's layout gives that capacitance back. Neither proposal has been extracted,
+and the fine comparator's recovery after the cycle-3 step with the larger latch_input has not
+been run.
+
 ### Parasitics that slow the decision
 
 `strip_parasitics.py` finds which wiring of the extracted comparator slows its decision. It reads
