@@ -198,24 +198,31 @@ def decision_deck(cm, vdd, steps=DECISION_STEPS):
              "Xdut inp inn outp outn clk en ibias vdd 0 comparator",
              ".control", "set num_threads=1",
              f"set low_v = {-SEARCH_V}", f"set high_v = {SEARCH_V}",
-             f"repeat {steps}",
-             "let middle = ($low_v + $high_v) / 2",
-             'set middle_v = "$&middle"',
-             "alter Vid dc = $middle_v",
-             f"tran 50p {read + 1}n",
-             f"meas tran outp_v find v(outp) at={read}n",
-             f"meas tran outn_v find v(outn) at={read}n",
-             "if outp_v > outn_v",
-             'set high_v = "$middle_v"',
-             "else",
-             'set low_v = "$middle_v"',
-             "end",
-             "destroy",
-             "end",
-             "let decision_trip_v = ($low_v + $high_v) / 2",
+             *bisection("alter Vid dc = $middle_v", f"tran 50p {read + 1}n", read, steps),
+             "let decision_trip_v = (($low_v) + ($high_v)) / 2",
              "print decision_trip_v",
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def bisection(alter, tran, read_ns, steps):
+    """Control lines that halve $low_v to $high_v steps times: each step sets the input to the
+    middle with alter, runs tran and keeps the half on the side that the decision read at
+    read_ns took."""
+    return [f"repeat {steps}",
+            "let middle = (($low_v) + ($high_v)) / 2",
+            'set middle_v = "$&middle"',
+            alter,
+            tran,
+            f"meas tran outp_v find v(outp) at={read_ns}n",
+            f"meas tran outn_v find v(outn) at={read_ns}n",
+            "if outp_v > outn_v",
+            'set high_v = "$middle_v"',
+            "else",
+            'set low_v = "$middle_v"',
+            "end",
+            "destroy",
+            "end"]
 
 
 def decision_trip(corner, ibias, cm=FINE_CM, **options):

@@ -1,10 +1,4 @@
-"""Decision time of the comparator's "rc" extraction with the wiring of one group of nets
-stripped, or with all wiring scaled, and the decision's trip point against a capacitor added
-between two nets.
-
-    python benches/sizing/strip_parasitics.py EXTRACTED [--schematic NETLIST] [--folder FOLDER] [--scale R C]
-    python benches/sizing/strip_parasitics.py --imbalance NETLIST [--step FARAD] [--folder FOLDER]
-"""
+"""The comparator's decision with its extracted wiring stripped, scaled or unbalanced."""
 
 import argparse
 import concurrent.futures
@@ -276,20 +270,7 @@ def decision_deck(cm, vdd, span=SPAN_V, halvings=HALVINGS, reltol=RELTOL):
              'set low_v = "$&low"',
              'set high_v = "$&high"',
              "destroy",
-             f"repeat {halvings}",
-             "let middle = (($low_v) + ($high_v)) / 2",
-             'set middle_v = "$&middle"',
-             "alter @vtrip[dc] = $middle_v",
-             "tran 0.1n 151n 0 0.5n",
-             f"meas tran outp_v find v(outp) at={stop}n",
-             f"meas tran outn_v find v(outn) at={stop}n",
-             "if outp_v > outn_v",
-             'set high_v = "$middle_v"',
-             "else",
-             'set low_v = "$middle_v"',
-             "end",
-             "destroy",
-             "end",
+             *sizing.bisection("alter @vtrip[dc] = $middle_v", "tran 0.1n 151n 0 0.5n", stop, halvings),
              "let trip = (($low_v) + ($high_v)) / 2",
              'set trip_v = "$&trip"',
              "let trip_mv = trip * 1000",
