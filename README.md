@@ -178,6 +178,12 @@ each coarse cycle, and `make study` prints every table of it. `.venv/bin/python 
 walledcap.sar.tolerance` prints the tolerance bench's figure cycle2_mv, 31.3 mV at alpha = 1,
 the common cycle-2 error that every code of an exhaustive ramp tolerates.
 
+The input common mode must be vref/2 (1.0 V). A shift of it moves both top plates together, so
+it is an error common to all six coarse comparisons of both coarse cycles. They tolerate such
+an error only up to 26.6 mV at alpha = 0.97, and the coarse comparators' own offsets take part
+of that (The 2.5-bit/cycle study, section 4). The allowed range of the input common mode is not
+derived yet.
+
 ## The capacitor array and the library's own rules
 
 `walledcap.primitives.caparray` places named groups of both sides in one grid. Each group sits

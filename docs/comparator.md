@@ -18,13 +18,15 @@ each latch output.
 ### Preamplifier
 
 The preamplifier has complementary inputs, so that its input common-mode range covers 0.85 to
-1.85 V at a 2.7 V supply, where neither pair type alone does (Design review of the plan,
-finding 15). A pMOS pair (input_p, tail tail_p) drains into a pair of diode-connected nMOS loads
-(load) at preamp_p and preamp_n. A small nMOS pair (input_n, tail tail_n) drains into two pMOS
-diodes (mirrors fold_p and fold_n), which mirror its currents crossed into the same loads. The
-pMOS pair carries the gain and sets the noise at every common mode. The nMOS pair takes over
-part of the gain at the top of the range, where the pMOS tail runs out of headroom at 2.7 V and
--40 C. Its tail carries 1/32 of the pMOS tail, which keeps its share of the offset small.
+1.85 V at a 2.7 V supply, where neither pair type alone does (Design review of the plan, finding
+15). This is the range of the top plates and threshold levels that the comparator compares, not
+the converter's input common mode (the README, section The converter's algorithm). A pMOS pair
+(input_p, tail tail_p) drains into a pair of diode-connected nMOS loads (load) at preamp_p and
+preamp_n. A small nMOS pair (input_n, tail tail_n) drains into two pMOS diodes (mirrors fold_p
+and fold_n), which mirror its currents crossed into the same loads. The pMOS pair carries the
+gain and sets the noise at every common mode. The nMOS pair takes over part of the gain at the
+top of the range, where the pMOS tail runs out of headroom at 2.7 V and -40 C. Its tail carries
+1/32 of the pMOS tail, which keeps its share of the offset small.
 
 The preamplifier's gain is about 2.5 to 3. The diode loads hold its outputs near one gate-source
 voltage above vss (1.0 to 1.6 V over the corners and bias currents) whatever the input, so that
